@@ -1,0 +1,120 @@
+* bl_diff: bitline split at sense enable, the weak read, fast then low-noise speed.
+* The read path of Cowslip with its own timing: rsb_rail, ctrl, the row decoder with the dummy
+* row 17 and row 0 (its wordline loaded by a whole row of 16 cells), one column (16 cells,
+* precharge, write driver, sense amplifier and data latch), replica_col and sae_drv. Every
+* other wordline is decoded and held low. Row 0's cell holds 0 (BL discharges); the 15 other
+* cells of the column hold 1, so their leakage pulls BLB down: the weak case.
+* ctrl's crossed inputs come from lndrv senders on the digital supply into 20 fF wires, as in
+* the macro's interface. The address is 0 (A_T low, A_C high), held.
+* Prints dv_mv (fast read) and dv_ln_mv (LN read): BLB - BL when SAE crosses half the rail, and
+* read_errors (the latch must read 0 both times).
+.include ../spice/array.spice
+.include inc/package.inc
+.param vdd=1.8 vdig=1.8
+Vbvdd bvdd 0 {vdd}
+Xpv bvdd VDD package
+Xpg 0 VSS package
+Xrail VDD VDDL VSS rsb_rail
+Vdig vdig 0 {vdig}
+* stimulus: clock high at 20 ns (fast read, LN = 0), LN set at 35 ns, clock high at 60 ns (LN read)
+Vck sck 0 PWL(0 0 20n 0 20.15n {vdig} 25n {vdig} 25.15n 0 60n 0 60.15n {vdig} 70n {vdig} 70.15n 0)
+Vln sln 0 PWL(0 0 35n 0 35.15n {vdig})
+Vz sz 0 0
+Vo so1 0 {vdig}
+* sender fingers: the interface's LN register drives them; here the stimulus LN
+XiL sln lnbd vdig 0 inv_m
+XsCT sckb CK_T sln lnbd vdig 0 lndrv
+XsCC sck CK_C sln lnbd vdig 0 lndrv
+XiC sck sckb vdig 0 inv_m
+XsWT so1 WE_T sln lnbd vdig 0 lndrv
+XsWC sz WE_C sln lnbd vdig 0 lndrv
+XsLT slnb LN_T sln lnbd vdig 0 lndrv
+XsLC sln LN_C sln lnbd vdig 0 lndrv
+XiN sln slnb vdig 0 inv_m
+XsA0 so1 AT sln lnbd vdig 0 lndrv
+XsA1 sz AC sln lnbd vdig 0 lndrv
+Cx1 CK_T VSS 20f
+Cx2 CK_C VSS 20f
+Cx3 WE_T VSS 20f
+Cx4 WE_C VSS 20f
+Cx5 LN_T VSS 20f
+Cx6 LN_C VSS 20f
+Cx7 AT VSS 80f
+Cx8 AC VSS 80f
+Xctl CK_T CK_C WE_T WE_C LN_T LN_C WL_END RWL WLEN PCB PCB_W WEP RD LNL LNBL VDDL VSS ctrl
+Xdec AT AC AT AC AT AC AT AC WLEN LNL LNBL WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 RWL VDDL VSS row_decoder
+Xrep RWL LNBL PCB_W RBL VDDL VSS replica_col
+Xsae RBL RD LNL LNBL SAE WL_END VDDL VSS sae_drv
+Xpc BL BLB PCB PCB_W VDDL precharge
+Xwd BL BLB DT DC WEP VSS write_driver
+Xdt sz DT VDDL VSS inv_m
+Xdc so1 DC VDDL VSS inv_m
+Xsa BL BLB SAE LNL SO SOB VDDL VSS sense_amp
+Xdl SO SOB LNL LNBL QT QC VDDL VSS dout_latch
+Cqt QT VSS 20f
+Cqc QC VSS 20f
+Cw1 WLEN VSS 40f
+Cw2 PCB VSS 40f
+Cw3 PCB_W VSS 40f
+Cw4 SAE VSS 40f
+Cw5 WEP VSS 40f
+Cbl BL VSS 8f
+Cblb BLB VSS 8f
+Xc0 BL BLB WL0 VDDL VSS bitcell
+Xc1 BL BLB WL1 VDDL VSS bitcell
+Xc2 BL BLB WL2 VDDL VSS bitcell
+Xc3 BL BLB WL3 VDDL VSS bitcell
+Xc4 BL BLB WL4 VDDL VSS bitcell
+Xc5 BL BLB WL5 VDDL VSS bitcell
+Xc6 BL BLB WL6 VDDL VSS bitcell
+Xc7 BL BLB WL7 VDDL VSS bitcell
+Xc8 BL BLB WL8 VDDL VSS bitcell
+Xc9 BL BLB WL9 VDDL VSS bitcell
+Xc10 BL BLB WL10 VDDL VSS bitcell
+Xc11 BL BLB WL11 VDDL VSS bitcell
+Xc12 BL BLB WL12 VDDL VSS bitcell
+Xc13 BL BLB WL13 VDDL VSS bitcell
+Xc14 BL BLB WL14 VDDL VSS bitcell
+Xc15 BL BLB WL15 VDDL VSS bitcell
+Xr1 VDDL VDDL WL0 VDDL VSS bitcell
+Xr2 VDDL VDDL WL0 VDDL VSS bitcell
+Xr3 VDDL VDDL WL0 VDDL VSS bitcell
+Xr4 VDDL VDDL WL0 VDDL VSS bitcell
+Xr5 VDDL VDDL WL0 VDDL VSS bitcell
+Xr6 VDDL VDDL WL0 VDDL VSS bitcell
+Xr7 VDDL VDDL WL0 VDDL VSS bitcell
+Xr8 VDDL VDDL WL0 VDDL VSS bitcell
+Xr9 VDDL VDDL WL0 VDDL VSS bitcell
+Xr10 VDDL VDDL WL0 VDDL VSS bitcell
+Xr11 VDDL VDDL WL0 VDDL VSS bitcell
+Xr12 VDDL VDDL WL0 VDDL VSS bitcell
+Xr13 VDDL VDDL WL0 VDDL VSS bitcell
+Xr14 VDDL VDDL WL0 VDDL VSS bitcell
+Xr15 VDDL VDDL WL0 VDDL VSS bitcell
+.ic v(xc0.q)=0 v(xc0.qb)={vdd}
+.ic v(xc1.q)={vdd} v(xc1.qb)=0 v(xc2.q)={vdd} v(xc2.qb)=0 v(xc3.q)={vdd} v(xc3.qb)=0 v(xc4.q)={vdd} v(xc4.qb)=0 v(xc5.q)={vdd} v(xc5.qb)=0 v(xc6.q)={vdd} v(xc6.qb)=0 v(xc7.q)={vdd} v(xc7.qb)=0 v(xc8.q)={vdd} v(xc8.qb)=0 v(xc9.q)={vdd} v(xc9.qb)=0 v(xc10.q)={vdd} v(xc10.qb)=0 v(xc11.q)={vdd} v(xc11.qb)=0 v(xc12.q)={vdd} v(xc12.qb)=0 v(xc13.q)={vdd} v(xc13.qb)=0 v(xc14.q)={vdd} v(xc14.qb)=0 v(xc15.q)={vdd} v(xc15.qb)=0
+.ic v(xr1.q)=0 v(xr1.qb)={vdd} v(xr2.q)=0 v(xr2.qb)={vdd} v(xr3.q)=0 v(xr3.qb)={vdd} v(xr4.q)=0 v(xr4.qb)={vdd} v(xr5.q)=0 v(xr5.qb)={vdd} v(xr6.q)=0 v(xr6.qb)={vdd} v(xr7.q)=0 v(xr7.qb)={vdd} v(xr8.q)=0 v(xr8.qb)={vdd} v(xr9.q)=0 v(xr9.qb)={vdd} v(xr10.q)=0 v(xr10.qb)={vdd} v(xr11.q)=0 v(xr11.qb)={vdd} v(xr12.q)=0 v(xr12.qb)={vdd} v(xr13.q)=0 v(xr13.qb)={vdd} v(xr14.q)=0 v(xr14.qb)={vdd} v(xr15.q)=0 v(xr15.qb)={vdd}
+.ic v(xctl.act)=0 v(xctl.actb)={vdd} v(xctl.ck)=0 v(xctl.ckb)={vdd}
+.ic v(xdl.ql)={vdd} v(xdl.qlb)=0
+.tran 10p 100n 0 50p
+.csparam vhalf = {0.5*vdd}
+.control
+set num_threads=1
+save v(SAE) v(BL) v(BLB) v(xdl.ql) v(VDDL)
+run
+meas tran t_sae1 when v(SAE)=$&vhalf rise=1
+meas tran bl1 find v(BL) when v(SAE)=$&vhalf rise=1
+meas tran blb1 find v(BLB) when v(SAE)=$&vhalf rise=1
+meas tran t_sae2 when v(SAE)=$&vhalf rise=2
+meas tran bl2 find v(BL) when v(SAE)=$&vhalf rise=2
+meas tran blb2 find v(BLB) when v(SAE)=$&vhalf rise=2
+meas tran q1 find v(xdl.ql) at=34n
+meas tran q2 find v(xdl.ql) at=99n
+meas tran vl find v(VDDL) at=99n
+* the latch must read 0 after each read, and SAE must fire once in each window
+let read_errors = (q1 gt vl/2) + (q2 gt vl/2) + (t_sae1 gt 30n) + (t_sae2 lt 60n)
+let dv_mv = (blb1 - bl1) * 1000
+let dv_ln_mv = (blb2 - bl2) * 1000
+print read_errors dv_mv dv_ln_mv
+.endc
+.end
