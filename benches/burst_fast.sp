@@ -10,11 +10,14 @@
 .include ../spice/array.spice
 .include ../spice/cowslip.spice
 .include inc/harness.inc
+.include inc/preset.inc
+Vbvdd bvdd 0 {vdd}
+Vbvdig VDIG 0 {vdig}
 .include inc/stim_burst_fast.inc
 * the bit cell's read butterfly at the local rail's lowest point during the write burst
 .include inc/butterfly.inc
 .param vdd=1.8 vdig=1.8
-.tran 10p 170n 0 100p
+.tran 10p 170n 0 50p
 .control
 set num_threads=1
 save v(vss) v(vdig) v(xdut.vddl) i(vbvdd) v(clk) v(xdut.wlen) v(xdut.rbl) v(xdut.xctl.act)

@@ -1,5 +1,5 @@
 * burst_ln: Cowslip whole macro, low-noise speed (25 MHz, LN = 1).
-* After 200 ns of idle (the rail settles; benches/burst_post.py checks that ctrl is idle
+* After 80 ns of idle (the rail settles; benches/burst_post.py checks that ctrl is idle
 * and every data latch and Q pin sits near a rail): write word 5; an idle cycle in which A and D
 * move (idle_bounce_mv); read word 5, which presets Q to the inverse of word 0; four checkerboard
 * writes (words 0-3: 5555, AAAA, 5555, AAAA) and four reads, each flipping every Q bit.
@@ -10,9 +10,12 @@
 .include ../spice/array.spice
 .include ../spice/cowslip.spice
 .include inc/harness.inc
+.include inc/preset.inc
+Vbvdd bvdd 0 {vdd}
+Vbvdig VDIG 0 {vdig}
 .include inc/stim_burst_ln.inc
 .param vdd=1.8 vdig=1.8
-.tran 20p 680n 0 100p
+.tran 20p 560n 0 100p
 .control
 set num_threads=1
 save v(vss) v(vdig) v(xdut.vddl) i(vbvdd) v(clk) v(xdut.wlen) v(xdut.rbl) v(xdut.xctl.act)

@@ -116,15 +116,17 @@ def edge_time(k, period):
     return (k + 0.5) * period
 
 
-def check(data, schedule):
-    """Returns (errors, messages, figures)."""
+def check(data, schedule, with_figures=True):
+    """Returns (errors, messages, figures); figures only when errors = 0 and with_figures."""
     period, cycles = schedule["period"], schedule["cycles"]
     t = need(data, "time")
     vdig = float(np.median(need(data, "v(vdig)")))
     vddl = need(data, "v(xdut.vddl)")
     half = vdig / 2
     errors, notes = 0, []
-    first = next(k for k, c in enumerate(cycles) if c["en"])
+    first = next((k for k, c in enumerate(cycles) if c["en"]), None)
+    if first is None:
+        raise DataError("the schedule has no enabled cycle")
     # 1. idle state just before the first access
     at = edge_time(first, period) - 1e-9
     rail = value_at(t, vddl, at)
@@ -180,12 +182,16 @@ def check(data, schedule):
                 else:
                     accesses.append((moves[-1] - rises[0], f"edge {k} Q{c}"))
     figures = {}
-    if errors == 0:
+    if errors == 0 and with_figures:
         burst = [k for k, c in enumerate(cycles) if c.get("burst")]
+        if not burst:
+            raise DataError("the schedule has no burst cycle")
         t0, t1 = edge_time(burst[0], period) - 0.5e-9, edge_time(burst[-1], period) + period
         vss = need(data, "v(vss)")
         figures["bounce_mv"] = 1e3 * peak_to_peak(t, vss, t0, t1)
-        idle = next(k for k, c in enumerate(cycles) if c.get("role") == "idle_toggle")
+        idle = next((k for k, c in enumerate(cycles) if c.get("role") == "idle_toggle"), None)
+        if idle is None:
+            raise DataError("the schedule has no cycle with role idle_toggle")
         figures["idle_bounce_mv"] = 1e3 * peak_to_peak(t, vss, edge_time(idle, period), edge_time(idle + 1, period) - 0.2e-9)
         slowest, label = worst(accesses)
         figures["t_access_ns"] = 1e9 * slowest

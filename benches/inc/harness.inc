@@ -2,13 +2,11 @@
 * VDD and VSS reach the board only through the package (1.2 ohm, 1.5 nH each); so do VDDD and
 * VSSD, the controller's domain, from {vdig}. The chip-side return node VSS is where bounce is
 * read, raw. The pin drivers (kit cells in the deck's stimulus) sit on VDIG and ground.
-* The deck supplies .param vdd and vdig (signoff's corner), the stimulus and the analysis.
+* The deck supplies the board sources Vbvdd (node bvdd) and Vbvdig (node VDIG), .param vdd
+* and vdig (signoff's corner), the start state, the stimulus and the analysis.
 .include package.inc
-.include preset.inc
-Vbvdd bvdd 0 {vdd}
 Xpv bvdd VDD package
 Xpg 0 VSS package
-Vbvdig VDIG 0 {vdig}
 Xpd VDIG VDDD package
 Xps 0 VSSD package
 Xdut VDD VSS VDDD VSSD CLK EN WE LN A0 A1 A2 A3

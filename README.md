@@ -1,0 +1,109 @@
+# Cowslip
+
+Cowslip is a 16-word by 16-bit self-timed 6T SRAM macro on SKY130 1.8 V devices, for a
+power-management chip. It holds trim words and the fault log beside the bandgap and the LDO
+error amplifiers, on the return they share, so its headline figure is the bounce it leaves on
+that return: at most 2 mV peak to peak in its low-noise speed (LN, 25 MHz) and 6 mV in its fast
+speed (100 MHz). It gets there with a reduced-supply-bounce local rail: a series device Md and
+a poly resistor Rd feed a 30 pF MIM reservoir Cd, whose bottom plate is the macro's local
+ground, so each access is fed from Cd on chip and the package carries only the smoothed
+recharge (tau = (Ron + Rd) * Cd, about 4.6 ns at tt).
+
+This is the first cut: every block as hand-written transistors, working at the typical corner,
+with every bench of the specification in place and run at every corner by the sign-off
+command. Nothing is drawn yet; figures are schematic. What is not met or not built stands in
+[signoff/pending](signoff/pending).
+
+## Block diagram
+
+```
+ board -1.2 ohm-1.5 nH- VDD --+                                   VDDD  VSSD (controller's domain)
+ board -1.2 ohm-1.5 nH- VSS --+-----------+              +--------+-----+----------------------+
+                  rsb_rail    | Md-Rd-+- VDDL            | interface: latch clock gate,        |<- CLK EN WE LN
+                              |       Cd  |              | input registers, lndrv senders,     |<- A[3:0] D[15:0]
+                              | VSS --+---+              | Q receivers and kit buffers;        |-> Q[15:0]
+                              +-----------+ VDDL / VSS   | nfets in a deep n-well on VSSD      |
+                                          |              +--------+-------------^--------------+
+                                          |       complementary   | CK WE LN A D | Q pairs
+  +---------------------------------------+-----------------------v-------------+--------------+
+  | ctrl: cross-coupled receivers, matched delay (two replica crossings), one-shot;            |
+  |       WL_END (RBL low) is a dominant level reset to idle                                   |
+  | row_decoder: 2+2 predecode, 16 rows + dummy row 17 -> WL[15:0] -> array 16 x 16 -> BL/BLB  |
+  |       dummy row -> RWL -> replica_col -> RBL -> sae_drv -> SAE (reads only), WL_END        |
+  | per column: precharge, write_driver, sense_amp, dout_latch (moves on reads only)           |
+  +--------------------------------------------------------------------------------------------+
+```
+
+## Pins
+
+| pin | kind | meaning |
+|---|---|---|
+| VDD, VSS | supply | the macro's own rail and return; VSS is the local ground, the substrate and Cd's bottom plate |
+| VDDD, VSSD | supply | the controller's domain: feeds only the interface |
+| CLK | in | a rising edge with EN = 1 starts one access; EN is held by a latch clock gate while CLK is low |
+| EN, WE, A[3:0], D[15:0] | in | registered on VDDD at CLK rising |
+| LN | in | 1 = low-noise speed, 0 = fast; registered on the ungated CLK; change it only with EN = 0 for one cycle before use |
+| Q[15:0] | out | read data, held until the next read (writes leave it unchanged) |
+
+## Blocks (spice/, one block a file; sizes and their reasons beside the devices)
+
+| block | ports | what it is |
+|---|---|---|
+| rsb_rail | VDD VDDL VSS | Md pfet 16 x 5 um, Rd res_high_po 5.73 x 0.6 um, Cd cap_mim_m3_1 17 x 30 x 30 um = 30.6 pF |
+| bitcell | BL BLB WL VDDL VSS | 6T of two bitcell_half: PD 0.84/0.15, PA 0.42/0.15, PU 0.42/0.20 |
+| array | BL[15:0] BLB[15:0] WL[15:0] VDDL VSS | 256 bit-cell instances and estimated wire loads (generated) |
+| precharge | BL BLB PCB PCB_W VDDL | strong finger (fast only) and weak finger (both speeds) |
+| write_driver | BL BLB D_T D_C WEP VSS | nfet stacks; the crossed data pair gates them directly |
+| sense_amp | BL BLB SAE LN SO SOB VDDL VSS | StrongARM latch, input pair 5 x 0.5 um; LN leaves only the weak reset finger |
+| dout_latch | SO SOB LN LNB Q_T Q_C VDDL VSS | NAND latch and two lndrv crossing senders |
+| replica_col | RWL LNB PCB_W RBL VDDL VSS | 16 replica cells; 6 pull RBL down in the fast speed, 4 in LN |
+| sae_drv | RBL RD LN LNB SAE WL_END VDDL VSS | skewed trip inverter, SAE on reads only, WL_END to ctrl |
+| row_decoder | A0T A0C ... A3C WLEN LN LNB WL[15:0] RWL VDDL VSS | predecode, 16 rows, dummy row 17 (generated) |
+| ctrl | CK_T CK_C WE_T WE_C LN_T LN_C WL_END RWL WLEN PCB PCB_W WEP RD LN LNB VDDL VSS | the self-timed one-shot |
+| interface | VDDD VSSD VSS, the pins, the crossing pairs | kit dlclkp_1, dfxbp_1 registers, lndrv senders, nand2_m Q receivers, kit buf_2 (generated) |
+| lndrv, inv_m, nand2_m, nand3_m, oai21_m | | the project's own gates: lndrv is the two-finger edge-setting driver |
+| cowslip | all pins | the macro, with estimated wire loads between blocks (generated) |
+
+Ports changed from the plan: write_driver takes the crossed pair D_T/D_C and no VDDL; sense_amp
+takes LN; dout_latch takes LN/LNB and no RD (SAE fires on reads only); replica_col takes PCB_W
+(its own precharge) and LNB; sae_drv takes LN/LNB.
+
+The generated netlists come from `scripts/gen_netlists.py`; the benches' stimulus, schedules and
+start state from `benches/gen_stim.py`. Edit the generators, then run `make netlists`.
+
+## Results
+
+Every figure here is from the schematic (no block is drawn yet), at the typical corner
+(tt, 1.80 V, 27 C), from `signoff sim signoff/cowslip.toml BENCH --corner tt`.
+The whole-corner run's figures are in build/signoff/cowslip/spec/table.md after `signoff run`.
+
+RESULTS_TABLE
+
+## Sign-off
+
+The project needs `signoff`, the machine's tested sign-off command (`signoff help`). It runs
+the benches at the five locked corners, with fixed-seed mismatch where a row asks for it, and
+holds each figure to the specification's locked rows (signoff/cowslip.limits.toml, an unchanged
+copy of the lock) and to the project's own rows (signoff/cowslip.toml). Only a run whose last
+line is **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that failed stands
+in signoff/pending.
+
+## Commands
+
+Both do all set-up on a fresh machine (a Python venv in build/venv from requirements.txt, and
+the March controller compiled for d_cosim):
+
+    make tt      # the whole macro and every bench at the typical corner; prints the figures
+    make test    # the project's tests (pytest: measurement scripts, logic, offset search)
+
+CI runs `bash .ci/run`: set-up, `make test`, `signoff run` on every configuration in signoff/,
+then it prints signoff/pending.
+
+## Run time
+
+RUNTIME_TABLE
+
+## Documents
+
+- docs/design-notes.md: each design failure met while building, its cause and fix.
+- docs/review.md: each design-review finding and the test or run that shows it fixed.

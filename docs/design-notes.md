@@ -1,0 +1,52 @@
+# Cowslip design notes
+
+Each design failure met while building the macro: what was seen, its cause and its fix. Runs are
+named by bench and corner; all figures here are schematic unless said otherwise.
+
+## 1. The one-shot did not start (ctrl, first cut)
+Seen: in a ctrl-alone run at tt the set pulse `s` (about 0.1 ns wide) rose, but `act` never
+latched, so WLEN stayed low and no access happened. Cause: the latch node `actb` also drove the
+two WLEN lndrv stages, whose long-channel weak fingers put about 17 fF of gate on it; the
+oai21 could not move that in the pulse. Fix: the lndrv weak finger became a minimum switch in
+series with an always-on long device (input about 5 fF); the latch nodes now carry only the
+latch, with two inv_m buffering them to the loads; the pulse is made by two lndrv stages (about
+0.3 ns fast, 1-2 ns LN) instead of five minimum inverters.
+
+## 2. The bitlines split by the whole swing before SAE
+Seen: bl_diff at tt (schematic): BLB - BL at SAE is about 1.8 V fast and 1.7 V LN. The cell reads
+about 144 uA at tt (minimum access device), and a 16-row bitline with the sense amplifier's
+input gate is only about 35-40 fF, so a bitline falls at 4-5 V/ns; the trip inverter, the SAE
+gate and its drivers take about 0.4 ns after RBL trips. The replica therefore cannot stop the
+split at the planned 150 mV. Reads are right (a full-swing read of a cell is no disturb: its
+own low node is on that side) and the split row is met, but each read moves up to 16 x 40 fF x
+1.8 V = 1.2 pC, above the read budget of 1 pC, and restores it through the precharge.
+Fix: open. The ways are a shorter SAE path (fire SAE from the trip inverter through one strong
+stage, reads only) and a replica that trips earlier (more pull-down cells, a higher trip
+point), or a weaker read path. Tracked in signoff/pending against the read charge budget.
+
+## 3. Whole-macro transients crawled
+Seen: a 30 ns whole-macro transient took over 10 minutes. Causes: (a) with the trapezoidal rule
+the package inductors ring numerically against the devices' stiff capacitances and the step
+shrinks; (b) scratch decks that included the whole standard-cell library spent about 400 s
+parsing it (signoff includes only the cells a deck uses). Fix: `method=gear` in the
+configuration's [spice] options; decks run through signoff.
+
+## 4. The operating point left latches at mid-rail
+Seen: the first operating point drew about 1.1 mA from VDD: bit cells, data latches and the
+interface registers sat at their metastable points, and every crossing downstream of them
+drew crowbar current. Fix: benches/inc/preset.inc (written by benches/gen_stim.py) presets
+every bit cell, data latch, Q receiver, register output and ctrl's latch; the burst benches
+check the idle state before they measure.
+
+## 5. The replica cells' pull-up did not match the bit cell
+Seen: the replica cells had L = 0.25 for PU; the bit cell uses 0.20. Fix: 0.20, so the replica's
+junctions and leakage follow the array.
+
+## 6. The idle-bounce window held no D edge (found by a test)
+Seen: tests/test_burst_post.py showed that in the idle cycle's window only A and EN moved; the D
+flip of that cycle was launched inside the preceding write. Fix: benches/gen_stim.py gives the
+preset read the other data word (a read ignores D), so all of A and D move in the idle window.
+
+## 7. burst_post.py crashed on a short schedule (found by a test)
+Seen: a schedule with no enabled, burst or idle_toggle cycle ended in a traceback. Fix: each
+lookup raises a clear error.
