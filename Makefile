@@ -4,7 +4,7 @@ IVERILOG ?= iverilog
 VVP      ?= vvp
 BUILD    := build
 
-.PHONY: all setup rtl test-rtl test tt clean
+.PHONY: netlists stim all setup rtl test-rtl test tt clean
 
 all: rtl
 
@@ -57,3 +57,10 @@ tt: setup
 
 clean:
 	rm -rf $(BUILD)/rtl $(BUILD)/pycache $(BUILD)/pytest-cache
+
+# ---- Generated netlists and stimulus (committed; run after editing a generator) -----------
+netlists:
+	python3 scripts/gen_netlists.py
+
+stim:
+	python3 benches/gen_stim.py

@@ -17,7 +17,7 @@ Vbvdig VDIG 0 {vdig}
 * the bit cell's read butterfly at the local rail's lowest point during the write burst
 .include inc/butterfly.inc
 .param vdd=1.8 vdig=1.8
-.tran 10p 170n 0 50p
+.tran 10p 170n 0 100p
 .control
 set num_threads=1
 save v(vss) v(vdig) v(xdut.vddl) i(vbvdd) v(clk) v(xdut.wlen) v(xdut.rbl) v(xdut.xctl.act)

@@ -120,9 +120,8 @@ def check(data, schedule, with_figures=True):
     """Returns (errors, messages, figures); figures only when errors = 0 and with_figures."""
     period, cycles = schedule["period"], schedule["cycles"]
     t = need(data, "time")
-    vdig = float(np.median(need(data, "v(vdig)")))
+    vdig = need(data, "v(vdig)")          # taken where it is used: it may ramp (startup)
     vddl = need(data, "v(xdut.vddl)")
-    half = vdig / 2
     errors, notes = 0, []
     first = next((k for k, c in enumerate(cycles) if c["en"]), None)
     if first is None:
@@ -130,13 +129,15 @@ def check(data, schedule, with_figures=True):
     # 1. idle state just before the first access
     at = edge_time(first, period) - 1e-9
     rail = value_at(t, vddl, at)
+    if rail <= 0:
+        raise DataError(f"VDDL is {rail:.3g} V before the first access")
     for name, want in (("v(xdut.wlen)", 0), ("v(xdut.xctl.act)", 0), ("v(xdut.rbl)", 1)):
         level = value_at(t, need(data, name), at) / rail
         if abs(level - want) > 0.1:
             errors += 1
             notes.append(f"idle check: {name} at {level:.2f} of the rail, not {want}")
     for c in range(COLS):
-        for name, supply in ((f"v(xdut.xdl{c}.ql)", rail), (f"v(q{c})", vdig)):
+        for name, supply in ((f"v(xdut.xdl{c}.ql)", rail), (f"v(q{c})", value_at(t, vdig, at))):
             level = value_at(t, need(data, name), at) / supply
             if 0.1 < level < 0.9:
                 errors += 1
@@ -165,6 +166,7 @@ def check(data, schedule, with_figures=True):
         else:
             want = cycle["q"]
             held = want
+        half = value_at(t, vdig, sample) / 2
         for c in range(COLS):
             bit = value_at(t, q[c], sample) > half
             if bit != bool((want >> c) & 1):

@@ -18,7 +18,7 @@ Vrst rstn 0 PWL(0 0 40n 0 40.15n {vdig})
 Xbist clkin rstn VDIG 0 CLK EN WE LN A0 A1 A2 A3
 + D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
 + Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 DONE FAIL march_driver
-.tran 10p 480n 0 50p
+.tran 10p 480n 0 100p
 .control
 set num_threads=1
 save v(done) v(fail) v(vdig) v(xdut.vddl)

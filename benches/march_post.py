@@ -31,7 +31,10 @@ def verdict(data):
         notes.append(f"FAIL is {fail:.2f} V at the end: a read miscompared")
     for r in range(ROWS):
         want = OPS_PER_WORD if r < WORDS else 0
-        got = len(crossings(t, need(data, f"v(xdut.wl{r})") - vddl / 2, 0.0, rising=True))
+        wl = need(data, f"v(xdut.wl{r})")
+        if wl[0] > vddl[0] / 2:
+            notes.append(f"row {r}: the wordline is high at the start of the run")
+        got = len(crossings(t, wl - vddl / 2, 0.0, rising=True))
         if got != want:
             notes.append(f"row {r}: {got} wordline pulses for {want} accesses")
     return (0 if notes else 1), notes

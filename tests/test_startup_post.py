@@ -13,7 +13,7 @@ Known answers:
   macro does what the schedule says gives pass = 1, no note, and settle_ns as built. ctrl active
   at the end of the ramp, RBL low at the end of the ramp, a wrong Q bit at the read, a wordline
   pulse on another row and a missing pulse on row 3 each give pass = 0 with a note.
-- A Q pin at mid-rail (half of VDIG) before the first access must give pass = 0 (marked xfail:
+- A Q pin at mid-rail (half of VDIG) before the first access must give pass = 0 (it was an xfail:
   see the test).
 - Missing, empty, header-only, garbled, NaN and truncated files, a file without a vector, and an
   unreadable schedule make main() return 1 with "cannot judge" and print no figure.
@@ -38,7 +38,7 @@ import startup_post  # noqa: E402
 from test_burst_post import near, pulses, replace_words, set_word, steps_wave, table_text  # noqa: E402
 
 COLS = ROWS = 16
-VDIG, VDDL = 1.8, 1.75         # pin supply and the local rail's settled level
+VDIG, VDDL = 1.8, 1.78         # pin supply and the local rail's settled level (20 mV idle drop)
 RAMP = 1e-6                    # supplies ramp from 0 over this (the deck's PWL)
 STEP = 0.1e-9                  # sample step of the synthetic tables
 DELAY = 1.37e-9                # CLK at half swing to Q at half swing
@@ -205,10 +205,6 @@ def test_each_fault_fails_with_its_note(schedule, faults, note):
     assert any(n.startswith(note) for n in notes), notes
 
 
-@pytest.mark.xfail(strict=True, reason=(
-    "burst_post.check takes VDIG as the median of v(vdig) over the whole run; in the start-up "
-    "run VDIG ramps over 1 us of 1.075 us, so that median is about 0.97 V, not 1.8 V, and a Q pin "
-    "at 0.9 V (half of VDIG) reads as 0.93 of its rail: 'near a rail'"))
 def test_q_pin_at_mid_rail_before_the_first_access_fails(schedule):
     passed, _, notes = startup_post.verdict(make_table(schedule, q0_mid=True), schedule)
     assert passed == 0
@@ -289,3 +285,12 @@ def test_unreadable_schedule_fails(tmp_path, capsys, good_text, monkeypatch):
     code, out, err = run_main(capsys, data)
     assert code == 1 and "pass = " not in out
     assert "startup_post: cannot judge" in err
+
+
+def test_rail_far_below_the_board_supply_fails(schedule):
+    """A rail settled 100 mV below the board's supply (over the 50 mV DC-drop budget) fails."""
+    t = np.arange(round(len(schedule["cycles"]) * schedule["period"] / STEP) + 1) * STEP
+    low = np.where(t <= RAMP, (VDIG - 0.1) * t / RAMP, VDIG - 0.1)
+    passed, _, notes = startup_post.verdict(make_table(schedule, vddl=low), schedule)
+    assert passed == 0
+    assert any("from the board's supply" in n for n in notes), notes
