@@ -50,3 +50,25 @@ preset read the other data word (a read ignores D), so all of A and D move in th
 ## 7. burst_post.py crashed on a short schedule (found by a test)
 Seen: a schedule with no enabled, burst or idle_toggle cycle ended in a traceback. Fix: each
 lookup raises a clear error.
+
+## 8. Whole-corner runs ran out of memory and time
+Seen: with seven whole-macro simulations at once the machine's 24 GB ran out and the kernel
+ended three of them; one whole-macro ngspice holds about 3.3 GB, because the kit's binned
+transistor models are copied for every instance. A profile of a 5 ns piece (plain ngspice,
+`rusage all`) showed the operating point taking about 220 s of 306 s and, in the transient, the
+default sparse solver spending half its time factoring. Fix: CI runs signoff with one
+simulation per 3.6 GB of memory (6 here); the configuration uses KLU (about 6x faster
+factoring) and reltol = 3e-3, and the fast whole-macro decks cap the step at 100 ps; a 70 ns
+piece of burst_fast then took 90 s of transient (from 1e-3 and 50 ps: about 100 s for the
+transient alone at 3e-3/50 ps, and longer at 1e-3). Skipping the operating point (`uic`) failed:
+a kit register's inner node forced a time step of 1e-22 s.
+
+## 9. The return bounced on every clock edge, idle or not
+Seen: burst_ln at fs (schematic): 27 mV peak to peak over the burst and 19 mV in the idle cycle,
+each peak about 0.5 ns after a CLK rise, idle edges included. Cause: the bench fed the
+controller's domain VDDD/VSSD through a bare package of its own; the ungated clock's cells
+(clock gate, LN register, clock buffers) bounced that domain by tens of mV, and VSS, whose only
+path to the board is its package inductor, followed it through about 1 pF of coupling (the
+crossing wires and the deep n-well junction). Fix: the benches put the controller's domain on
+the digital supply, as the kit cells that drive the pins already are; the package network of
+the specification stays on the macro's own VDD and VSS.
