@@ -72,3 +72,25 @@ path to the board is its package inductor, followed it through about 1 pF of cou
 crossing wires and the deep n-well junction). Fix: the benches put the controller's domain on
 the digital supply, as the kit cells that drive the pins already are; the package network of
 the specification stays on the macro's own VDD and VSS.
+
+## 10. At tt the low-noise speed never took hold
+Seen: burst_ln (schematic) ran with 0.4 ns wordline edges and a 4.6 ns access at tt, but with
+3.4 ns edges at ss: LN was 0 inside the macro at tt and 1 at ss. Cause: SPICE names are
+case-blind, and the interface's buffered LN-register output was called `ln`, the same net as
+the pin LN: the buffer (holding the register's start value 0) fought the pin's driver, and the
+winner depended on the corner. Fix: the inner nets are lnd and lnbd; every spice/ file was
+scanned for an inner net that differs from a port only by case (none left).
+
+## 11. The return bounces when the registers launch new data (open)
+Seen: burst_ln in the whole-corner run (schematic; at tt still in the fast speed, note 10):
+the burst's bounce sits within 1 ns after each enabled CLK rise, when the registers launch:
+80-90 mV on the checkerboard writes (all 16 D bits flip), 22 mV on reads (A and WE move), none
+in the idle cycle. Cause, from the waveforms and the netlist: VSS reaches the board only through
+its package inductor, and the crossing wires (about 20 fF each, over the substrate) couple it to
+the controller's domain; each pair's senders start from the register's Q and Q_N, which are one
+inverter apart inside the kit cell (about 50-80 ps), so every change of a bit injects a net
+charge into VSS instead of cancelling, and VSS rings with its inductor against about 1.5 pF.
+Fix: open. The senders must launch T and C from matched points (for example both through one
+inverter stage from a true and a complement taken at the same node, or a dual-rail register),
+and the imbalance must be checked with the idle bounce and a pair-skew figure. Rows bounce_ln
+and bounce_fast stay pending with their measured figures.
