@@ -32,7 +32,9 @@
 *   dc sweep makes a new plot; `set bf_v = "$&bf_vmin"` copies its value into a variable,
 *   which every later line reads as $bf_v. (`alter vbf dc = bf_vmin` also takes the vector,
 *   but the dc line's limits must be numbers, hence the variable.)
-* - The step is the supply over 400, so the sweep ends on the supply itself.
+* - The step is the supply over 400, so the sweep ends on the supply itself (burst_fast takes
+*   100 points: there each point re-solves the whole macro; on the real tt butterfly 100 points
+*   gave 393.63 mV against 393.72 from 400).
 * - wrdata writes butterfly.txt in the run's own folder, with a first line of vector names
 *   (wr_vecnames) and one sweep column (wr_singlescale): v-sweep v(bf_q) v(bf_qb) v(bf_vdd).
 *   The last column is the supply of the sweep; benches/snm.py reads it and checks that the

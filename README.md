@@ -82,19 +82,19 @@ The full list of figures per corner is build/signoff/cowslip/spec/table.md after
 
 | row | limit | tt | worst measured (corner) | run | state |
 |---|---|---|---|---|---|
-| bounce_ln, return bounce, LN | <= 2 mV | BLN_TT | 55.6 mV (ff; ss 45.9) | W (ss, ff); R (tt) | unmet: design note 11 |
+| bounce_ln, return bounce, LN | <= 2 mV | 75.6 mV | 55.6 mV (ff; ss 45.9) | W (ss, ff); R (tt) | unmet: design note 11 |
 | bounce_fast, return bounce, fast | <= 6 mV | 66.5 mV | 66.5 mV (tt; fs 10.2) | W (tt, fs; ss, ff, sf not measured) | unmet: design note 11 |
 | access_fast, CLK to Q, fast | <= 6 ns | 4.81 ns | 5.79 ns (fs) | W (tt, fs; ss, ff, sf not measured) | pending: ss, ff, sf not measured |
-| access_ln, CLK to Q, LN | <= 18 ns | ALN_TT | 28.2 ns (ss) | W (ss, ff); R (tt) | unmet at ss |
+| access_ln, CLK to Q, LN | <= 18 ns | 16.2 ns | 28.2 ns (ss) | W (ss, ff); R (tt) | unmet at ss |
 | bitline_split, split at SAE, fast | >= 90 mV | 1768-1811 mV | 1579 mV (sf, 20 samples each corner) | W | met (the whole swing: note 2) |
 | sa_offset, SA offset sigma | <= 12 mV | 6.75 mV (50 samples) | 6.75 mV | W | met |
 | read_snm, read SNM at the rail's minimum | >= 120 mV | 394 mV | 394 mV (tt; fs 401) | W (tt, fs; ss, ff, sf not measured) | met where measured |
 | supply_current, mean VDD current, fast | <= 350 uA | 345.9 uA | 345.9 uA (tt only) | W | met, 1 % margin |
-| march_tt, March C- over 4 words in d_cosim | = 1 | MARCH_TT | | R (march, every corner) | MARCH_STATE |
-| march, the same at every corner | = 1 | | MARCH_ALL | R | |
+| march_tt, March C- over 4 words in d_cosim | = 1 | 1 (pass) | | R (march, every corner) | met at tt |
+| march, the same at every corner | = 1 | | 0 at ss (pass at tt, fs, sf; ff not run to its end) | R | unmet at ss: note 12 |
 | startup, ramp, idle start, write and read | = 1 | STARTUP_TT | STARTUP_ALL | R (startup, every corner) | |
 | burst_fast_errors (project) | <= 0 | 0 | 0 (tt, fs) | W | met where measured |
-| burst_ln_errors (project) | <= 0 | BLNE_TT | 0 (ss, ff) | W; R (tt, fs, sf) | |
+| burst_ln_errors (project) | <= 0 | 0 | wrong data at fs (0 at tt, ss, ff) | W (ss, ff); R (tt, fs) | unmet at fs: note 12 |
 | bitline_split_ln, split at SAE, LN (project) | >= 90 mV | 1730 mV | 1485 mV (sf) | W | met |
 | bl_diff_reads (project) | <= 0 | 0 | 0 | W | met |
 | snm_cell, cell SNM on the rail less 80 mV (project) | >= 120 mV | 394 mV | 305 mV (sf) | W | met |
@@ -133,7 +133,7 @@ single-thread time: each ngspice runs on one thread). One whole-macro ngspice ho
 |---|---|---|
 | burst_fast | 170 ns, then the butterfly (a dc sweep of 400 points that re-solves the whole macro) | about 36 min (tt) |
 | burst_ln | 560 ns | about 12.5 min |
-| march | 480 ns, with Icarus in d_cosim | MARCH_MIN |
+| march | 480 ns, with Icarus in d_cosim | about 20 min |
 | startup | 1.075 us (1 us ramp) | about 6 min (tt) |
 | bl_diff | 100 ns, 20 samples a corner | about 20 s a sample |
 | sa_offset | 14 transients of 3 ns, 50 samples | about 4 s a sample |

@@ -94,3 +94,13 @@ Fix: open. The senders must launch T and C from matched points (for example both
 inverter stage from a true and a complement taken at the same node, or a dual-rail register),
 and the imbalance must be checked with the idle bounce and a pair-skew figure. Rows bounce_ln
 and bounce_fast stay pending with their measured figures.
+
+## 12. Accesses lost at ss, and a wrong LN read at fs (open)
+Seen: march at ss (schematic, rerun after note 10): rows 0-3 pulsed 5 to 8 times for 10
+accesses each, and a read miscompared; the March passes at tt, fs and sf. burst_ln at fs (LN):
+word 5, written AAAA, reads back with its odd bits 0. Cause: not yet found. Both are at a slow
+end of a speed: at ss a 10 ns fast cycle holds the one-shot, the replica restore through its
+weak precharge (RBL took about 5 ns to recover at tt in the start-up run) and the next clock's
+matched delay, so an edge can arrive while WL_END still holds ctrl in reset; at fs in LN the
+write pulse ends with WL_END, which may come before a slow-pfet cell has flipped. Fix: open; the
+next step is to probe act, WL_END and RBL around the lost edges, and the cell nodes of word 5.
