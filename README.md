@@ -92,7 +92,7 @@ The full list of figures per corner is build/signoff/cowslip/spec/table.md after
 | supply_current, mean VDD current, fast | <= 350 uA | 345.9 uA | 345.9 uA (tt only) | W | met, 1 % margin |
 | march_tt, March C- over 4 words in d_cosim | = 1 | 1 (pass) | | R (march, every corner) | met at tt |
 | march, the same at every corner | = 1 | | 0 at ss (pass at tt, fs, sf; ff not run to its end) | R | unmet at ss: note 12 |
-| startup, ramp, idle start, write and read | = 1 | STARTUP_TT | STARTUP_ALL | R (startup, every corner) | |
+| startup, ramp, idle start, write and read | = 1 | 0 | 0 at tt and ss (1 at ff, fs, sf) | R (startup, every corner) | unmet: note 12 |
 | burst_fast_errors (project) | <= 0 | 0 | 0 (tt, fs) | W | met where measured |
 | burst_ln_errors (project) | <= 0 | 0 | wrong data at fs (0 at tt, ss, ff) | W (ss, ff); R (tt, fs) | unmet at fs: note 12 |
 | bitline_split_ln, split at SAE, LN (project) | >= 90 mV | 1730 mV | 1485 mV (sf) | W | met |

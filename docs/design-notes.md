@@ -97,7 +97,9 @@ and bounce_fast stay pending with their measured figures.
 
 ## 12. Accesses lost at ss, and a wrong LN read at fs (open)
 Seen: march at ss (schematic, rerun after note 10): rows 0-3 pulsed 5 to 8 times for 10
-accesses each, and a read miscompared; the March passes at tt, fs and sf. burst_ln at fs (LN):
+accesses each, and a read miscompared; the March passes at tt, fs and sf. startup at tt and ss:
+the read that follows the first write after the ramp never starts (act stays low at that edge
+though RBL has recovered to 1.75 V). burst_ln at fs (LN):
 word 5, written AAAA, reads back with its odd bits 0. Cause: not yet found. Both are at a slow
 end of a speed: at ss a 10 ns fast cycle holds the one-shot, the replica restore through its
 weak precharge (RBL took about 5 ns to recover at tt in the start-up run) and the next clock's
