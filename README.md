@@ -82,9 +82,9 @@ The full list of figures per corner is build/signoff/cowslip/spec/table.md after
 
 | row | limit | tt | worst measured (corner) | run | state |
 |---|---|---|---|---|---|
-| bounce_ln, return bounce, LN | <= 2 mV | 75.6 mV | 55.6 mV (ff; ss 45.9) | W (ss, ff); R (tt) | unmet: design note 11 |
+| bounce_ln, return bounce, LN | <= 2 mV | 75.6 mV | 75.6 mV (tt; ff 55.6, ss 45.9) | W (ss, ff); R (tt) | unmet: design note 11 |
 | bounce_fast, return bounce, fast | <= 6 mV | 66.5 mV | 66.5 mV (tt; fs 10.2) | W (tt, fs; ss, ff, sf not measured) | unmet: design note 11 |
-| access_fast, CLK to Q, fast | <= 6 ns | 4.81 ns | 5.79 ns (fs) | W (tt, fs; ss, ff, sf not measured) | pending: ss, ff, sf not measured |
+| access_fast, CLK to Q, fast | <= 6 ns | 4.81 ns | 6.88 ns (sf, from burst_ln run in the fast speed before note 10's fix; fs 5.79) | W | unmet at sf; ss and ff not measured |
 | access_ln, CLK to Q, LN | <= 18 ns | 16.2 ns | 28.2 ns (ss) | W (ss, ff); R (tt) | unmet at ss |
 | bitline_split, split at SAE, fast | >= 90 mV | 1768-1811 mV | 1579 mV (sf, 20 samples each corner) | W | met (the whole swing: note 2) |
 | sa_offset, SA offset sigma | <= 12 mV | 6.75 mV (50 samples) | 6.75 mV | W | met |
