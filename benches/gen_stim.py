@@ -64,8 +64,8 @@ def write(name, period, ln, cycles, notes, clock_from=0):
 def burst(name, period, ln):
     idle = {"en": 0, "we": 0, "a": 0, "d": 0}
     cb0, cb1 = 0x5555, 0xAAAA
-    lead = max(2, -(-45e-9 // period))                                  # >= 40 ns of idle first
-    cycles = [dict(idle) for _ in range(int(lead))]
+    idle_first = max(2, -(-45e-9 // period))                                  # >= 40 ns of idle first
+    cycles = [dict(idle) for _ in range(int(idle_first))]
     cycles.append({"en": 1, "we": 1, "a": 5, "d": cb1, "role": "write"})   # an access
     cycles.append({"en": 0, "we": 0, "a": 10, "d": cb0, "role": "idle_toggle"})  # idle, A and D move
     cycles.append({"en": 1, "we": 0, "a": 5, "d": cb1, "role": "preset", "q": cb1})  # Q = inverse of word 0
@@ -76,7 +76,7 @@ def burst(name, period, ln):
         cycles.append({"en": 1, "we": 0, "a": w, "d": cb1 if w % 2 == 0 else cb0, "role": "read", "burst": 1,
                        "q": cb0 if w % 2 == 0 else cb1})
     cycles.append(dict(idle, role="tail"))
-    write(name, period, ln, cycles, f"idle {int(lead)} cycles; write word 5; idle with A and D toggling; read word 5 "
+    write(name, period, ln, cycles, f"idle {int(idle_first)} cycles; write word 5; idle with A and D toggling; read word 5 "
           "(Q preset to the inverse of word 0); write words 0-3 checkerboard; read words 0-3")
 
 
