@@ -50,7 +50,7 @@ test: setup
 # samples are left out (bl_diff and sa_offset still run once, without mismatch). Over an hour.
 # Needs PDK_ROOT, ngspice and signoff. Logs and figures in build/tt.
 
-TT_BENCHES := march burst_fast burst_ln bl_diff sa_offset startup butterfly
+TT_BENCHES := march burst_fast burst_ln ln_switch bl_diff sa_offset startup butterfly crossing
 
 tt: setup
 	PATH=$(VENV_BIN):$$PATH signoff sim signoff/cowslip.toml $(TT_BENCHES) --corner tt --samples 0 --out $(BUILD)/tt

@@ -43,7 +43,7 @@ Cx7 AT VSS 80f
 Cx8 AC VSS 80f
 Xctl CK_T CK_C WE_T WE_C LN_T LN_C WL_END RWL WLEN PCB PCB_W WEP RD LNL LNBL VDDL VSS ctrl
 Xdec AT AC AT AC AT AC AT AC WLEN LNL LNBL WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 RWL VDDL VSS row_decoder
-Xrep RWL LNBL PCB_W RBL VDDL VSS replica_col
+Xrep RWL LNBL RD PCB PCB_W RBL VDDL VSS replica_col
 Xsae RBL RD LNL LNBL SAE WL_END VDDL VSS sae_drv
 Xpc BL BLB PCB PCB_W VDDL precharge
 Xwd BL BLB DT DC WEP VSS write_driver

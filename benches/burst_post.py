@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Figures of Cowslip's burst benches (burst_fast, burst_ln), from the vectors the deck wrote.
 
-Usage: burst_post.py SCHEDULE.json [DATA]   (DATA defaults to $SIGNOFF_DIR/burst.txt)
+Usage: burst_post.py [--errors-only] SCHEDULE.json [DATA]   (DATA defaults to $SIGNOFF_DIR/burst.txt)
 
 DATA is ngspice `wrdata` output with `set wr_vecnames` and `set wr_singlescale`: a header of
 vector names, then rows of time and one column per vector. SCHEDULE is the pin schedule from benches/gen_stim.py.
@@ -13,6 +13,8 @@ is 0 does it print the figures: bounce_mv (peak to peak of the chip-side VSS ove
 checkerboard burst), idle_bounce_mv (the idle cycle in which A and D move), t_access_ns (CLK
 pin at half swing to the last Q bit at half swing, slowest bit of the slowest burst read) and
 i_vdd_ua (mean current into the VDD pin over the burst). Otherwise it exits 1.
+With --errors-only (ln_switch, whose schedule has no burst) it prints errors alone and exits
+0 once the data could be read, so that the row judges the count.
 """
 
 import json
@@ -203,19 +205,24 @@ def check(data, schedule, with_figures=True):
 
 
 def main(argv):
+    errors_only = len(argv) > 1 and argv[1] == "--errors-only"
+    if errors_only:
+        argv = argv[:1] + argv[2:]
     if len(argv) not in (2, 3):
         print(__doc__, file=sys.stderr)
         return 2
     try:
         schedule = json.loads(Path(argv[1]).read_text())
         data = load(argv[2] if len(argv) == 3 else Path(os.environ.get("SIGNOFF_DIR", ".")) / "burst.txt")
-        errors, notes, figures = check(data, schedule)
+        errors, notes, figures = check(data, schedule, with_figures=not errors_only)
     except (DataError, OSError, ValueError, KeyError) as error:
         print(f"burst_post: cannot measure: {error}", file=sys.stderr)
         return 1
     for note in notes:
         print(f"note: {note}")
     print(f"errors = {errors}")
+    if errors_only:
+        return 0
     if errors:
         print("burst_post: wrong data, so no figure is printed", file=sys.stderr)
         return 1

@@ -94,20 +94,28 @@ def interface():
     out.append(f"Xrln clkb LN {kit} lnq lnqn sky130_fd_sc_hd__dfxbp_1")
     out.append(f"Xlnb1 lnq {kit} lnd sky130_fd_sc_hd__buf_2")
     out.append(f"Xlnb2 lnqn {kit} lnbd sky130_fd_sc_hd__buf_2")
+    out.append("* Every pair leaves one node through two matched stages: the true side through an inverter")
+    out.append("* (a register's own Q_N, one inverter after its Q) and an lndrv, the complement through")
+    out.append("* tgdly (an always-on transmission gate) and an lndrv, so the two wires' charges into VSS")
+    out.append("* cancel within the edge (note 11).")
     out.append("* clock crossing: CK_T follows the gated clock")
     out.append(f"Xgi gclk {kit} gclkn sky130_fd_sc_hd__clkinv_1")
     out.append("XckT gclkn CK_T lnd lnbd VDDD VSSD lndrv")
-    out.append("XckC gclk CK_C lnd lnbd VDDD VSSD lndrv")
-    out.append("* LN crossing")
+    out.append("Xgd gclk gclkd VDDD VSSD tgdly")
+    out.append("XckC gclkd CK_C lnd lnbd VDDD VSSD lndrv")
+    out.append("* LN crossing (a register's Q_N is one inverter after its Q: Q_N is the true side's")
+    out.append("* inverter, Q through tgdly the complement's stage)")
     out.append("XlnT lnqn LN_T lnd lnbd VDDD VSSD lndrv")
-    out.append("XlnC lnq LN_C lnd lnbd VDDD VSSD lndrv")
+    out.append("Xgln lnq lnqd VDDD VSSD tgdly")
+    out.append("XlnC lnqd LN_C lnd lnbd VDDD VSSD lndrv")
     regs = [("WE", "WE")] + [(f"A{b}", f"A{b}") for b in range(ABITS)] + [(f"D{c}", f"D{c}") for c in range(COLS)]
     out.append("* input registers and their crossing pairs (T = registered value, C = its complement)")
     for pin, name in regs:
         t, c = (f"{name}_T", f"{name}_C") if name == "WE" else (f"{name}T", f"{name}C")
         out.append(f"Xr{name} gclk {pin} {kit} q{name} qn{name} sky130_fd_sc_hd__dfxbp_1")
         out.append(f"Xt{name} qn{name} {t} lnd lnbd VDDD VSSD lndrv")
-        out.append(f"Xc{name} q{name} {c} lnd lnbd VDDD VSSD lndrv")
+        out.append(f"Xg{name} q{name} qd{name} VDDD VSSD tgdly")
+        out.append(f"Xc{name} qd{name} {c} lnd lnbd VDDD VSSD lndrv")
     out.append("* Q receivers (cross-coupled nand2_m: each wire sees one ~2 fF input) and pin drivers")
     for c in range(COLS):
         out.append(f"Xqa{c} Q{c}C qyb{c} qy{c} VDDD VSSD nand2_m")
@@ -140,7 +148,7 @@ def top():
            "Xctl CK_T CK_C WE_T WE_C LN_T LN_C WL_END RWL WLEN PCB PCB_W WEP RD LN_L LNB_L VDDL VSS ctrl",
            f"Xdec {addr} WLEN LN_L LNB_L {wl} RWL VDDL VSS row_decoder",
            f"Xarr {bl} {blb} {wl} VDDL VSS array",
-           "Xrep RWL LNB_L PCB_W RBL VDDL VSS replica_col",
+           "Xrep RWL LNB_L RD PCB PCB_W RBL VDDL VSS replica_col",
            "Xsae RBL RD LN_L LNB_L SAE WL_END VDDL VSS sae_drv"]
     for c in range(COLS):
         out += [f"Xpc{c} BL{c} BLB{c} PCB PCB_W VDDL precharge",

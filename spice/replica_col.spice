@@ -2,13 +2,27 @@
 * k of them hold a 0 and are opened by RWL (the dummy row 17's wordline), so RBL falls about
 * k times faster than a real bitline read by one cell. sae_drv trips at ~1.0 V: the real
 * bitlines have then split by about (VDDL - 1.0 V) / k, plus what the trip chain adds.
-* Fast speed: k = 6 (groups A and B). LN: k = 4 (group A), since LN's slower SAE and WL
-* ramps are matched by a longer wait.
+* Fast speed: k = 6 (groups A, A2 and B). LN: k = 4 on reads (A and A2), since LN's slower SAE
+* and WL ramps are matched by a longer wait, and k = 2 on LN writes (A): WL_END ends the write
+* too, and with four cells an LN write ended about 1 ns after the wordline crossed half the rail
+* at fs; the longer write did not cure that corner, whose cause is the write driver's floating
+* side (design notes, note 15); it stays, and only lengthens LN writes.
 * Each replica cell is the read path of a bit cell (PA, PD with its gate high) and the
 * cell's off pull-up as load; its storage node is held at 0 by the on PD.
-.subckt replica_col RWL LNB PCB_W RBL VDDL VSS
-* RBL precharge: weak (minimum width, L = 0.5), on with PCB_W in both speeds
+.subckt replica_col RWL LNB RD PCB PCB_W RBL VDDL VSS
+* RBL precharge: weak (minimum width, L = 0.5), on with PCB_W in both speeds, and strong in
+* the fast speed as a real column's (PCB): WL_END falls, and the next access may start, only
+* once RBL is back above sae_drv's trip point; on the weak finger alone that took about 3.5 ns
+* at tt and over 6 ns at ss, which held the next edge's access back (design notes, note 12)
 XPpre RBL PCB_W VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPprs RBL PCB VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+* rdl = RD or LNB (a nor and an inverter, minimum devices): group A2's PD gates
+XPr1 rn1 RD VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1134 pd=2.26 ps=1.11
+XPr2 rdln LNB rn1 VDDL sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.1134 as=0.2436 pd=1.11 ps=2.26
+XNr1 rdln RD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNr2 rdln LNB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPr3 rdl rdln VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNr3 rdl rdln VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * replica cell 0: group A: discharges in both speeds
 XA0 RBL RWL x0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
 XD0 x0 VDDL VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -17,13 +31,13 @@ XU0 x0 VDDL VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=0.20 ad=0.0609 as=0.0609 
 XA1 RBL RWL x1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
 XD1 x1 VDDL VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XU1 x1 VDDL VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=0.20 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
-* replica cell 2: group A: discharges in both speeds
+* replica cell 2: group A2: discharges in the fast speed and on LN reads (PD gate on rdl)
 XA2 RBL RWL x2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
-XD2 x2 VDDL VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XD2 x2 rdl VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XU2 x2 VDDL VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=0.20 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
-* replica cell 3: group A: discharges in both speeds
+* replica cell 3: group A2: discharges in the fast speed and on LN reads (PD gate on rdl)
 XA3 RBL RWL x3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
-XD3 x3 VDDL VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XD3 x3 rdl VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XU3 x3 VDDL VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=0.20 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
 * replica cell 4: group B: discharges in the fast speed only (PD gate on LNB)
 XA4 RBL RWL x4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.0609 pd=0.71 ps=0.71

@@ -116,12 +116,15 @@ def make_table(schedule, step=STEP, delay=DELAY, slow=None, ring=None, wrong=Non
         d[f"v(q{c})"] = q
         d[f"v(xdut.xdl{c}.ql)"] = q * VDDL / VDIG
     # v(vss): a sine in the burst window and a smaller one inside the idle cycle, 0 elsewhere
+    # (a schedule with no burst, as ln_switch's, leaves v(vss) at 0)
     burst = [k for k in range(n) if cycles[k].get("burst")]
-    idle = next(k for k in range(n) if cycles[k].get("role") == "idle_toggle")
-    t0, t1 = edge[burst[0]] - 0.5e-9, edge[burst[-1]] + period
-    i0, i1 = edge[idle] + 0.5e-9, edge[idle] + period - 0.5e-9
-    vss = np.where((t >= t0) & (t <= t1), BOUNCE_V * np.sin(2 * np.pi * 1e9 * (t - t0)), 0.0)
-    vss += np.where((t >= i0) & (t <= i1), IDLE_V * np.sin(2 * np.pi * 1e9 * (t - i0)), 0.0)
+    idle = next((k for k in range(n) if cycles[k].get("role") == "idle_toggle"), None)
+    vss = np.zeros_like(t)
+    if burst and idle is not None:
+        t0, t1 = edge[burst[0]] - 0.5e-9, edge[burst[-1]] + period
+        i0, i1 = edge[idle] + 0.5e-9, edge[idle] + period - 0.5e-9
+        vss += np.where((t >= t0) & (t <= t1), BOUNCE_V * np.sin(2 * np.pi * 1e9 * (t - t0)), 0.0)
+        vss += np.where((t >= i0) & (t <= i1), IDLE_V * np.sin(2 * np.pi * 1e9 * (t - i0)), 0.0)
     d["v(vss)"] = vss
     # i(vbvdd): current out of the supply is negative in ngspice; a 2 ns pulse each cycle
     d["i(vbvdd)"] = -(I_BASE + pulses(t, [(e + 0.2e-9, e + 2.2e-9) for e in edge], I_PULSE))
@@ -329,6 +332,42 @@ def test_main_wrong_bit_fails_without_figures(tmp_path, capsys, short):
     assert "edge 7 (read): Q2" in out
     assert "t_access_ns" not in out and "bounce_mv" not in out
     assert "no figure" in err
+
+
+# ---- --errors-only: the ln_switch bench (fast to LN and back) -------------------------------
+
+LN_SWITCH = ROOT / "benches" / "inc" / "stim_ln_switch.json"
+
+
+def test_ln_switch_schedule_sets_ln_in_idle_cycles_only():
+    cycles = json.loads(LN_SWITCH.read_text())["cycles"]
+    ln = [c.get("ln", 0) for c in cycles]
+    changes = [k for k in range(1, len(cycles)) if ln[k] != ln[k - 1]]
+    assert len(changes) == 2, ln                     # to LN and back
+    assert all(cycles[k]["en"] == 0 for k in changes)
+    after = [k for k in range(changes[0] + 1, len(cycles)) if cycles[k]["en"]]
+    assert cycles[after[0]]["we"] == 1 and ln[after[0]] == 1   # an LN write right after the switch
+    back = [k for k in range(changes[1] + 1, len(cycles)) if cycles[k]["en"]]
+    assert cycles[back[0]]["we"] == 1 and ln[back[0]] == 0
+
+
+@pytest.mark.parametrize("wrong,want", [(None, 0), ((6, 3), 1), ((11, 0), 1)])
+def test_errors_only_prints_the_count_and_exits_0(tmp_path, capsys, wrong, want):
+    schedule = json.loads(LN_SWITCH.read_text())
+    data = tmp_path / "burst.txt"
+    data.write_text(table_text(make_table(schedule, wrong=wrong)))
+    code = burst_post.main(["burst_post.py", "--errors-only", str(LN_SWITCH), str(data)])
+    out, err = capsys.readouterr()
+    assert code == 0, err
+    assert f"errors = {want}" in out.splitlines()
+    assert "bounce_mv" not in out and "t_access_ns" not in out
+
+
+def test_errors_only_missing_data_fails(tmp_path, capsys):
+    code = burst_post.main(["burst_post.py", "--errors-only", str(LN_SWITCH), str(tmp_path / "none.txt")])
+    out, err = capsys.readouterr()
+    assert code == 1
+    assert "errors = " not in out and "no such file" in err
 
 
 def test_script_reads_signoff_dir(tmp_path, good_text):

@@ -26,8 +26,8 @@ command. Nothing is drawn yet; figures are schematic. What is not met or not bui
                                           |              +--------+-------------^--------------+
                                           |       complementary   | CK WE LN A D | Q pairs
   +---------------------------------------+-----------------------v-------------+--------------+
-  | ctrl: cross-coupled receivers, matched delay (two replica crossings), one-shot;            |
-  |       WL_END (RBL low) is a dominant level reset to idle                                   |
+  | ctrl: cross-coupled receivers, matched delay (a replica crossing), one-shot set by a       |
+  |       handshake; WL_END (RBL low) is a dominant level reset to idle                        |
   | row_decoder: 2+2 predecode, 16 rows + dummy row 17 -> WL[15:0] -> array 16 x 16 -> BL/BLB  |
   |       dummy row -> RWL -> replica_col -> RBL -> sae_drv -> SAE (reads only), WL_END        |
   | per column: precharge, write_driver, sense_amp, dout_latch (moves on reads only)           |
@@ -56,48 +56,58 @@ command. Nothing is drawn yet; figures are schematic. What is not met or not bui
 | write_driver | BL BLB D_T D_C WEP VSS | nfet stacks; the crossed data pair gates them directly |
 | sense_amp | BL BLB SAE LN SO SOB VDDL VSS | StrongARM latch, input pair 5 x 0.5 um; LN leaves only the weak reset finger |
 | dout_latch | SO SOB LN LNB Q_T Q_C VDDL VSS | NAND latch and two lndrv crossing senders |
-| replica_col | RWL LNB PCB_W RBL VDDL VSS | 16 replica cells; 6 pull RBL down in the fast speed, 4 in LN |
+| replica_col | RWL LNB RD PCB PCB_W RBL VDDL VSS | 16 replica cells; 6 pull RBL down in the fast speed, 4 on LN reads, 2 on LN writes |
 | sae_drv | RBL RD LN LNB SAE WL_END VDDL VSS | skewed trip inverter, SAE on reads only, WL_END to ctrl |
 | row_decoder | A0T A0C ... A3C WLEN LN LNB WL[15:0] RWL VDDL VSS | predecode, 16 rows, dummy row 17 (generated) |
-| ctrl | CK_T CK_C WE_T WE_C LN_T LN_C WL_END RWL WLEN PCB PCB_W WEP RD LN LNB VDDL VSS | the self-timed one-shot |
-| interface | VDDD VSSD VSS, the pins, the crossing pairs | kit dlclkp_1, dfxbp_1 registers, lndrv senders, nand2_m Q receivers, kit buf_2 (generated) |
-| lndrv, inv_m, nand2_m, nand3_m, oai21_m | | the project's own gates: lndrv is the two-finger edge-setting driver |
+| ctrl | CK_T CK_C WE_T WE_C LN_T LN_C WL_END RWL WLEN PCB PCB_W WEP RD LN LNB VDDL VSS | the self-timed one-shot: one access per clock-high phase, set by a handshake, reset by WL_END |
+| interface | VDDD VSSD VSS, the pins, the crossing pairs | kit dlclkp_1, dfxbp_1 registers, matched lndrv senders (true side through an inverter, complement through tgdly), nand2_m Q receivers, kit buf_2 (generated) |
+| lndrv, tgdly, inv_m, nand2_m, nand3_m, oai21_m | | the project's own gates: lndrv is the two-finger edge-setting driver; tgdly an always-on transmission gate that matches a crossing pair's two sides |
 | cowslip | all pins | the macro, with estimated wire loads between blocks (generated) |
 
 Ports changed from the plan: write_driver takes the crossed pair D_T/D_C and no VDDL; sense_amp
-takes LN; dout_latch takes LN/LNB and no RD (SAE fires on reads only); replica_col takes PCB_W
-(its own precharge) and LNB; sae_drv takes LN/LNB.
+takes LN; dout_latch takes LN/LNB and no RD (SAE fires on reads only); replica_col takes PCB
+and PCB_W (its own precharge, strong in the fast speed as a real column's) and LNB; sae_drv
+takes LN/LNB.
 
 The generated netlists come from `scripts/gen_netlists.py`; the benches' stimulus, schedules and
 start state from `benches/gen_stim.py`. Edit the generators, then run `make netlists`.
 
 ## Results
 
-Every figure is from the schematic (no block is drawn yet). Runs: **W** is the whole-corner
-`signoff run signoff/cowslip.toml` of this landing's design (the kernel ended some of its
-simulations for lack of memory; those are marked "not measured" and were rerun where said);
-**R** are reruns with `signoff sim signoff/cowslip.toml BENCH --corner C`, after the fix of
-design note 10 (the LN pin), which changed only runs in the low-noise speed and start-up.
-The full list of figures per corner is build/signoff/cowslip/spec/table.md after a run.
+Every figure is from the schematic (no block is drawn yet), from run **S**: the whole-corner
+`signoff run signoff/cowslip.toml -j 6` of this design (58.6 minutes of wall time, SIGNOFF OPEN),
+which CI repeats. The figures per corner are in build/signoff/cowslip/spec/table.md after a run.
 
-| row | limit | tt | worst measured (corner) | run | state |
-|---|---|---|---|---|---|
-| bounce_ln, return bounce, LN | <= 2 mV | 75.6 mV | 75.6 mV (tt; ff 55.6, ss 45.9) | W (ss, ff); R (tt) | unmet: design note 11 |
-| bounce_fast, return bounce, fast | <= 6 mV | 66.5 mV | 66.5 mV (tt; fs 10.2) | W (tt, fs; ss, ff, sf not measured) | unmet: design note 11 |
-| access_fast, CLK to Q, fast | <= 6 ns | 4.81 ns | 6.88 ns (sf, from burst_ln run in the fast speed before note 10's fix; fs 5.79) | W | unmet at sf; ss and ff not measured |
-| access_ln, CLK to Q, LN | <= 18 ns | 16.2 ns | 28.2 ns (ss) | W (ss, ff); R (tt) | unmet at ss |
-| bitline_split, split at SAE, fast | >= 90 mV | 1768-1811 mV | 1579 mV (sf, 20 samples each corner) | W | met (the whole swing: note 2) |
-| sa_offset, SA offset sigma | <= 12 mV | 6.75 mV (50 samples) | 6.75 mV | W | met |
-| read_snm, read SNM at the rail's minimum | >= 120 mV | 394 mV | 394 mV (tt; fs 401) | W (tt, fs; ss, ff, sf not measured) | met where measured |
-| supply_current, mean VDD current, fast | <= 350 uA | 345.9 uA | 345.9 uA (tt only) | W | met, 1 % margin |
-| march_tt, March C- over 4 words in d_cosim | = 1 | 1 (pass) | | R (march, every corner) | met at tt |
-| march, the same at every corner | = 1 | | 0 at ss (pass at tt, fs, sf; ff not run to its end) | R | unmet at ss: note 12 |
-| startup, ramp, idle start, write and read | = 1 | 0 | 0 at tt and ss (1 at ff, fs, sf) | R (startup, every corner) | unmet: note 12 |
-| burst_fast_errors (project) | <= 0 | 0 | 0 (tt, fs) | W | met where measured |
-| burst_ln_errors (project) | <= 0 | 0 | wrong data at fs (0 at tt, ss, ff) | W (ss, ff); R (tt, fs) | unmet at fs: note 12 |
-| bitline_split_ln, split at SAE, LN (project) | >= 90 mV | 1730 mV | 1485 mV (sf) | W | met |
-| bl_diff_reads (project) | <= 0 | 0 | 0 | W | met |
-| snm_cell, cell SNM on the rail less 80 mV (project) | >= 120 mV | 394 mV | 305 mV (sf) | W | met |
+| row | limit | tt | worst (corner) and the others | state |
+|---|---|---|---|---|
+| bounce_ln, return bounce, LN | <= 2 mV | 28.9 mV | 72.9 mV (ff); ss 54.0, sf 35.7; fs no value (burst_ln_errors) | unmet: design notes 11, 15 |
+| bounce_fast, return bounce, fast | <= 6 mV | 19.9 mV | 66.7 mV (ff); sf 25.8, ss 14.9, fs 10.5 | unmet: design note 11 |
+| access_fast, CLK to Q, fast | <= 6 ns | 4.24 ns | 7.22 ns (ss); sf 6.54, fs 5.24, ff 2.89 | unmet at ss and sf |
+| access_ln, CLK to Q, LN | <= 18 ns | 14.7 ns | 26.2 ns (ss); sf 24.6, ff 9.38; fs no value | unmet at ss and sf |
+| bitline_split, split at SAE, fast, 20 samples a corner | >= 90 mV | 1791 mV (nominal) | 1555 mV (fs, sample 5) | met (the whole swing: design note 2) |
+| sa_offset, SA offset sigma, 50 samples | <= 12 mV | 6.75 mV | tt only | met |
+| read_snm, read SNM at the rail's minimum | >= 120 mV | 396 mV | 309 mV (sf) | met |
+| supply_current, mean VDD current, fast | <= 350 uA | 342.3 uA | tt only | met, 2 % margin |
+| march_tt, March C- over 4 words in d_cosim | = 1 | 1 | tt only | met |
+| march, the same at every corner | = 1 | 1 | 0 at ss (1 at ff, fs, sf) | unmet at ss: design note 16 |
+| startup, ramp, idle start, write and read | = 1 | 1 | 1 at every corner | met (design note 12) |
+| burst_fast_errors (project) | <= 0 | 0 | 0 at every corner | met |
+| burst_ln_errors (project) | <= 0 | 0 | 136 at fs (0 at tt, ss, ff, sf) | unmet at fs: design note 15 |
+| ln_switch_errors, fast to LN and back (project; tt, ss, ff) | <= 0 | 0 | 0 at ss and ff | met |
+| bitline_split_ln, split at SAE, LN (project) | >= 90 mV | 1729 mV | 1484 mV (sf) | met |
+| bl_diff_reads (project) | <= 0 | 0 | 0 at every corner | met |
+| snm_cell, cell SNM on the rail less 80 mV (project) | >= 120 mV | 394 mV | 305 mV (sf) | met |
+
+The crossing charge (benches/crossing.sp, no row; `signoff sim signoff/cowslip.toml crossing
+--corner tt`): the net charge that a launch of the checkerboard puts into the core's domain is
+55 fC fast and 26 fC LN at tt (plan: 20 fC an access), with a net current of 643 and 752 uA
+peak to peak (design note 11).
+
+![burst_ln at tt](docs/burst_ln_tt.png)
+
+burst_ln at tt (run S, schematic; scripts/plot_burst.py): the chip-side return, the local rail,
+CLK and Q0; the grey band is the checkerboard burst over which bounce_mv is read. Each spike
+on VSS sits at a register launch, 0.4-0.5 ns after CLK rises.
 
 Not built yet (signoff/pending): the model and estimator (model_agreement, tone_25mhz), the
 model's bench, the reset bench and the flow (bist_*, march16_model, flow_*), the layout of
@@ -125,24 +135,25 @@ then it prints signoff/pending.
 
 ## Run time
 
-Wall time of one simulation while six ran at once on this 8-core, 24 GB machine (about the
-single-thread time: each ngspice runs on one thread). One whole-macro ngspice holds about
-3.3 GB, so CI runs six at once (design note 8).
+Wall time of one simulation in run S, six at once on this 8-core, 24 GB machine (each ngspice
+runs on one thread, so about its single-thread time). One whole-macro ngspice holds about
+3.3 GB, so CI runs six at once and nothing else may run beside it (design note 8).
 
-| bench | simulated | one run |
+| bench | simulated | one run (tt / ss / ff) |
 |---|---|---|
-| burst_fast | 170 ns, then the butterfly (a dc sweep of 400 points that re-solves the whole macro) | about 36 min (tt) |
-| burst_ln | 560 ns | about 12.5 min |
-| march | 480 ns, with Icarus in d_cosim | about 20 min |
-| startup | 1.075 us (1 us ramp) | about 6 min (tt) |
+| burst_fast | 170 ns, then the butterfly (a dc sweep of 51 points that re-solves the whole macro) | 10 / 26 / 22 min (sf 28) |
+| burst_ln | 560 ns | 10 / 8 / 11 min |
+| ln_switch | 520 ns (tt, ss, ff) | 9 / 7 / 11 min |
+| march | 480 ns, with Icarus in d_cosim | 18 / 15 / 22 min |
+| startup | 1.075 us (1 us ramp) | 1-2 min |
 | bl_diff | 100 ns, 20 samples a corner | about 20 s a sample |
 | sa_offset | 14 transients of 3 ns, 50 samples | about 4 s a sample |
-| butterfly | dc sweep | seconds |
+| butterfly, crossing | dc sweep; 2 x 32 ns of the interface | seconds; about 3 min |
 
-The whole-corner run W took 49.5 minutes of wall time with six simulations at once, with some
-simulations ended early (above); a complete run is estimated at 60 to 75 minutes, over the
-30-minute aim. The butterfly's sweep is most of burst_fast's time and is the first to shorten
-(a sweep of the half cells alone, apart from the macro).
+Run S took 58.6 minutes of wall time. burst_fast at the slow and fast corners is the longest
+single run; its butterfly sweep was cut from 101 to 51 points for it (steps of about 35 mV,
+interpolated by snm.py, against an SNM near 300 mV), after 101 points held burst_fast at ss
+for over 40 minutes. The plan's aim of 30 minutes is not met (design review DR-11).
 
 ## Documents
 

@@ -81,28 +81,100 @@ the pin LN: the buffer (holding the register's start value 0) fought the pin's d
 winner depended on the corner. Fix: the inner nets are lnd and lnbd; every spice/ file was
 scanned for an inner net that differs from a port only by case (none left).
 
-## 11. The return bounces when the registers launch new data (open)
+## 11. The return bounces when the registers launch new data (partly fixed, open)
 Seen: burst_ln in the whole-corner run (schematic; at tt still in the fast speed, note 10):
 the burst's bounce sits within 1 ns after each enabled CLK rise, when the registers launch:
 80-90 mV on the checkerboard writes (all 16 D bits flip), 22 mV on reads (A and WE move), none
-in the idle cycle. Cause, from the waveforms and the netlist: VSS reaches the board only through
-its package inductor, and the crossing wires (about 20 fF each, over the substrate) couple it to
-the controller's domain; each pair's senders start from the register's Q and Q_N, which are one
-inverter apart inside the kit cell (about 50-80 ps), so every change of a bit injects a net
-charge into VSS instead of cancelling, and VSS rings with its inductor against about 1.5 pF.
-Fix: open. The senders must launch T and C from matched points (for example both through one
-inverter stage from a true and a complement taken at the same node, or a dual-rail register),
-and the imbalance must be checked with the idle bounce and a pair-skew figure. Rows bounce_ln
-and bounce_fast stay pending with their measured figures.
+in the idle cycle. At ff in LN (55.6 mV) each launch's bounce is a ring of about 8 GHz that
+starts 0.44 ns after CLK, long before the 1 ns LN edges of the crossing wires have moved much.
+Cause: VSS and VDDL form an island that reaches the board only through the packages, so any
+net charge that the crossing wires (about 20 fF each, over the substrate, and their receivers)
+put into it rings against the packages' inductors. Each pair's senders started from the
+register's Q and Q_N, one inverter apart inside the kit cell: the pairs left 73 ps (D) and
+90 ps (CK) apart, so the charges of a pair's two wires did not cancel, and above all the
+register's fast edge kicks each sender's output through its input devices' gate-drain overlap
+(about 70 mV on the wire, in LN too), and the two kicks of a pair came apart in time.
+Fix: every pair now leaves one node through two matched stages: the true side through an
+inverter (Q_N's own, for the registers; a kit clkinv for the clock) and an lndrv, the
+complement through spice/tgdly.spice, an always-on transmission gate, and an lndrv. The skew
+is now 4 ps (D) and 23 ps (CK). benches/crossing.sp (new; the interface into 20 fF wires and
+matched receivers on an ideal core domain; net charge and current into the core domain, tt,
+schematic): net current peak to peak 2282 -> 643 uA fast and 2444 -> 752 uA LN, net charge
+in a launch 92 -> 55 fC fast and 43 -> 26 fC LN (the first figures from the same deck on the
+previous interface). Open: 26-55 fC is still above the plan's 20 fC an access; what is left is
+each pair's rising wire against its falling one (a pfet edge against an nfet edge) and the
+remaining kick. The whole-macro bounce after this fix is in the README's results.
+Tried on the same deck and dropped: (a) two registers per input, one taking the pin and one
+its complement, each side launched from a register's Q (identical paths): worse, 91 fC and
+3060 uA fast at tt, 179 fC at ff, since a register's rising and falling Q differ more than Q
+and Q_N's one inverter; (b) the lndrv strong pfet 4x the nfet instead of 3x: 151 -> 68 fC fast
+at ff but 55 -> 91 fC at tt, with the peak current unchanged at ff (2.6-2.7 mA). At ff the
+deck shows 151 fC and 2.6 mA fast with the fix: the falling wire of a pair leads its rising
+one by about 50 ps there, and each pair's register kick still rings. Both are open.
 
-## 12. Accesses lost at ss, and a wrong LN read at fs (open)
+## 12. Accesses lost at ss and at start-up, and a wrong LN read at fs
 Seen: march at ss (schematic, rerun after note 10): rows 0-3 pulsed 5 to 8 times for 10
 accesses each, and a read miscompared; the March passes at tt, fs and sf. startup at tt and ss:
-the read that follows the first write after the ramp never starts (act stays low at that edge
-though RBL has recovered to 1.75 V). burst_ln at fs (LN):
-word 5, written AAAA, reads back with its odd bits 0. Cause: not yet found. Both are at a slow
-end of a speed: at ss a 10 ns fast cycle holds the one-shot, the replica restore through its
-weak precharge (RBL took about 5 ns to recover at tt in the start-up run) and the next clock's
-matched delay, so an edge can arrive while WL_END still holds ctrl in reset; at fs in LN the
-write pulse ends with WL_END, which may come before a slow-pfet cell has flipped. Fix: open; the
-next step is to probe act, WL_END and RBL around the lost edges, and the cell nodes of word 5.
+the read that follows the first write after the ramp never starts. burst_ln at fs (LN): word 5,
+written AAAA, reads back with its odd bits 0.
+Cause 1 (start-up, from probes of act, s, ckd and WL_END at tt): ctrl set its latch with a
+pulse a few gate delays wide, just long enough to flip it: the same deck, run twice with other
+saved vectors, lost the read once and took it once, so the outcome sat on numerical noise.
+Fix 1: the set is a handshake: s = ckd and not(used), where used = ckd and (act or used) holds
+from the moment act has set until the clock falls. s stays high until act has truly set, an
+access starts once per clock-high phase, and an edge that comes while WL_END still holds the
+latch waits for it instead of being lost. startup at tt then passed (signoff sim, tt).
+Cause 2 (march at ss, from the wordline pulse times): with the handshake the March still failed
+at ss: every wordline rose 4.4 ns after its CLK edge at best, and the restore of RBL through the
+replica's weak precharge alone let WL_END fall only late, so each access started 0.1 to 0.9 ns
+later than the one before until an edge's request met a falling clock and was dropped.
+Fix 2: the replica column takes the strong precharge (PCB) in the fast speed as a real column
+does, and ctrl's matched delay is one replica crossing instead of two (the clock's own path
+after it is some eight gate delays longer than the address's predecode). The LN read at fs is
+rerun in the whole-corner run after these fixes (README's results).
+
+## 13. Enables at the output of lndrv made the crossings worse (tried and reverted)
+Tried, for note 11: lndrv with the strong finger's enables at the output and the input
+devices at the rails (so that in LN the off enables part the input's edge from OUT), and the
+weak finger's long device at the output. On the crossing deck (tt, schematic) the net current
+rose from 643 to 1373 uA peak to peak fast, and in LN the pairs put a net 190 fC into the core
+domain: the reordered stacks changed each pair's rising edge against its falling one (the
+cause was not analysed further). Reverted; lndrv stays as drawn in its file.
+
+## 14. WLEN was too weak for its load in the fast speed
+Seen: burst_fast at sf (whole-corner run after notes 11 and 12, schematic): the fast access was
+6.95 ns against 6, and WLEN took 1.22 ns from act at half swing (a linear ramp, limited by
+current). Cause: WLEN carries 17 nand3_m gates and its wire, about 110 fF, on two lndrv, each
+sized for one 25 fF crossing wire. Fix: two more strong fingers on WLEN, enabled in the fast
+speed only. Tried first: four lndrv with their speed input tied to the fast side, so WLEN was
+strong in LN too (burst_ln at ss had spent 4.7 ns of its 26.0 ns LN access from act to WLEN).
+ln_switch at tt then failed its LN write (16 errors: the 1 bits of word 9 stayed 0): with
+WLEN fast the wordline opened while WEP and the precharge's weak finger were still on their
+slow LN ramps, and the replica ended the write before the cells flipped. In LN WLEN stays on
+the weak fingers; the LN access at ss stays open.
+
+## 15. An LN write at fs does not flip the cell (open)
+Seen: burst_ln at fs (whole-corner runs, schematic): word 5, written AAAA over 0000, reads back
+with its odd bits 0, and every later check fails from there (136 errors). A probe of the write
+(word 5, bit 1; fs, LN; a copy of the bench's deck with more saved vectors): the write driver
+has BLB at 0 V by 108.5 ns; the wordline crosses half the rail at 110.5 ns on its slow LN ramp;
+the replica trips sae_drv at 111 ns and act falls at 111.5 ns; the cell's high node falls only
+to 0.98 V and recovers. The other bitline, BL, falls too: 1.42 V at 110.5 ns, 0.03 V at 112 ns.
+Cause: the write driver only pulls one side low and leaves the other floating at its precharge.
+Once the wordline opens, the cell reads its old 0 onto that floating side, and at fs (fast
+nfets, 105 C) over the slow LN wordline ramp it discharges it fully; with both bitlines low the
+cell's low node is held at 0 V through its access device and cannot rise, so it never flips.
+Tried: ending LN writes later (two replica cells instead of four on LN writes, replica_col's
+rdl): no change at fs, since the floating side is already at 0 V; it stays in the circuit and
+lengthens LN writes only. Fix: open. The write driver must hold the other side high during the
+write (a pfet stack from VDDL gated by an active-low write enable and the data, as a full
+write driver does), which needs WEP's complement from ctrl and VDDL at the write driver.
+
+## 16. The March fails at ss again after WLEN's fast fingers (open)
+Seen: march at ss (whole-corner run S, schematic): a read miscompares (FAIL high at the end).
+Every wordline pulse matches its enabled edge, at a steady 3.6-3.9 ns after it and 2.0-2.1 ns
+wide; in the run before the change of note 14 the March passed at ss with wordlines 4.4 ns after
+the edge and 2.4 ns wide, so the accesses now start earlier and end sooner. Cause: not yet
+found; the March's record holds the wordlines, done and fail but not the cells or Q, so which
+read failed, and whether its write before it was short, is not known. Fix: open; the next step
+is a probe of the March at ss with the cells' nodes and the bitlines of the failing word.
