@@ -109,7 +109,7 @@ its complement, each side launched from a register's Q (identical paths): worse,
 3060 uA fast at tt, 179 fC at ff, since a register's rising and falling Q differ more than Q
 and Q_N's one inverter; (b) the lndrv strong pfet 4x the nfet instead of 3x: 151 -> 68 fC fast
 at ff but 55 -> 91 fC at tt, with the peak current unchanged at ff (2.6-2.7 mA). At ff the
-deck shows 151 fC and 2.6 mA fast with the fix: the falling wire of a pair leads its rising
+deck shows 151 fC and 2.6 mA fast with the fix: the falling wire of a pair comes before its rising
 one by about 50 ps there, and each pair's register kick still rings. Both are open.
 
 ## 12. Accesses lost at ss and at start-up, and a wrong LN read at fs
