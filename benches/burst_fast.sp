@@ -34,14 +34,19 @@ set wr_vecnames
 linearize
 wrdata burst.txt v(vss) v(vdig) v(xdut.vddl) i(vbvdd) v(clk) v(xdut.wlen) v(xdut.rbl) v(xdut.xctl.act) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xdut.wl0) v(xdut.wl1) v(xdut.wl2) v(xdut.wl3) v(xdut.wl4) v(xdut.wl5) v(xdut.wl6) v(xdut.wl7) v(xdut.wl8) v(xdut.wl9) v(xdut.wl10) v(xdut.wl11) v(xdut.wl12) v(xdut.wl13) v(xdut.wl14) v(xdut.wl15) v(xdut.xdl0.ql) v(xdut.xdl1.ql) v(xdut.xdl2.ql) v(xdut.xdl3.ql) v(xdut.xdl4.ql) v(xdut.xdl5.ql) v(xdut.xdl6.ql) v(xdut.xdl7.ql) v(xdut.xdl8.ql) v(xdut.xdl9.ql) v(xdut.xdl10.ql) v(xdut.xdl11.ql) v(xdut.xdl12.ql) v(xdut.xdl13.ql) v(xdut.xdl14.ql) v(xdut.xdl15.ql)
 * read SNM at the rail's minimum over the checkerboard writes (edges 8 to 11); 50 points: each
-* point re-solves the whole macro (about 3 to 10 s), and 100 points held burst_fast at ss and ff
-* for 30-40 minutes, the longest single run of CI (steps of about 35 mV; snm.py interpolates
-* between the points, and the SNM sits near 300 mV against 120)
+* point re-solves the whole macro, and 100 points held burst_fast at ss and ff for 30-40 minutes,
+* the longest single run of CI (steps of about 35 mV; snm.py interpolates between the points,
+* and the SNM sits near 300 mV against 120). The butterfly's cells sit on their own sources and
+* ground and share no node with the macro, so the macro's supplies are set to 0 for the sweep:
+* its nodes then solve near 0 V at each point. The whole run at ss took 9 min so (2.3 min of it
+* the sweep), against 26 min with the macro powered in run S.
 meas tran bf_vmin min v(xdut.vddl) from=85.0n to=125.0n
-let bf_step = bf_vmin/50
+let bf_step = 0.9999*bf_vmin/50
 set bf_v = "$&bf_vmin"
 set bf_dv = "$&bf_step"
 alter vbf dc = $bf_v
+alter vbvdd dc = 0
+alter vbvdig dc = 0
 dc vbf_in 0 $bf_v $bf_dv
 wrdata butterfly.txt v(bf_q) v(bf_qb) v(bf_vdd)
 echo "snm_vdd = $bf_v"

@@ -19,7 +19,7 @@ vrail rail 0 pwl(0 {vdd} 1n {vdd} 2n {vdd-rail_drop} 3n {vdd})
 set num_threads=1
 run
 meas tran bf_vmin min v(rail)
-let bf_step = bf_vmin/400
+let bf_step = 0.9999*bf_vmin/400
 set bf_v = "$&bf_vmin"
 set bf_dv = "$&bf_step"
 alter vbf dc = $bf_v

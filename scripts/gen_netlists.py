@@ -85,13 +85,22 @@ def interface():
            "* Nfets sit in a deep n-well: bodies on VSSD, with the kit's p-well/deep-n-well and",
            "* deep-n-well/substrate diodes (DR-3); kit cells' VNB on VSSD, VPB on VDDD.",
            ".subckt interface " + " ".join(interface_ports())]
+    out.append("* Hold: every input pin reaches its register (or the clock gate's latch) through a kit")
+    out.append("* delay cell, dlygate4sd3_1 (about 1.0 ns at ss, 0.5 at tt, 0.35 at ff: the kit's liberty,")
+    out.append("* light load), about twice the clock's own insertion to the registers (dlclkp_1 and")
+    out.append("* clkbuf_4, about 0.45, 0.22 and 0.15 ns), so an input may change at CLK rising: the hold")
+    out.append("* about CLK is negative at every corner. Without it a launch a few tenths of a ns after")
+    out.append("* CLK met the gated clock's rise at ss and WE was taken from the next access (march at")
+    out.append("* ss; design notes, note 16). The cost is setup: about 1 ns at ss, against a 10 ns cycle.")
+    for pin in ["EN", "WE", "LN"] + [f"A{b}" for b in range(ABITS)] + [f"D{c}" for c in range(COLS)]:
+        out.append(f"Xh{pin} {pin} {kit} {pin.lower()}h sky130_fd_sc_hd__dlygate4sd3_1")
     out.append("* clock gate and clock buffer (21 register clocks, ~70 fF)")
-    out.append(f"Xicg CLK EN {kit} gclk0 sky130_fd_sc_hd__dlclkp_1")
+    out.append(f"Xicg CLK enh {kit} gclk0 sky130_fd_sc_hd__dlclkp_1")
     out.append(f"Xgbuf gclk0 {kit} gclk sky130_fd_sc_hd__clkbuf_4")
     out.append("* LN register on the ungated clock; its outputs, buffered (lnd, lnbd: SPICE names are case-blind,")
     out.append("* so no inner net may be called ln), enable every lndrv here")
     out.append(f"Xcbuf CLK {kit} clkb sky130_fd_sc_hd__clkbuf_1")
-    out.append(f"Xrln clkb LN {kit} lnq lnqn sky130_fd_sc_hd__dfxbp_1")
+    out.append(f"Xrln clkb lnh {kit} lnq lnqn sky130_fd_sc_hd__dfxbp_1")
     out.append(f"Xlnb1 lnq {kit} lnd sky130_fd_sc_hd__buf_2")
     out.append(f"Xlnb2 lnqn {kit} lnbd sky130_fd_sc_hd__buf_2")
     out.append("* Every pair leaves one node through two matched stages: the true side through an inverter")
@@ -112,7 +121,7 @@ def interface():
     out.append("* input registers and their crossing pairs (T = registered value, C = its complement)")
     for pin, name in regs:
         t, c = (f"{name}_T", f"{name}_C") if name == "WE" else (f"{name}T", f"{name}C")
-        out.append(f"Xr{name} gclk {pin} {kit} q{name} qn{name} sky130_fd_sc_hd__dfxbp_1")
+        out.append(f"Xr{name} gclk {pin.lower()}h {kit} q{name} qn{name} sky130_fd_sc_hd__dfxbp_1")
         out.append(f"Xt{name} qn{name} {t} lnd lnbd VDDD VSSD lndrv")
         out.append(f"Xg{name} q{name} qd{name} VDDD VSSD tgdly")
         out.append(f"Xc{name} qd{name} {c} lnd lnbd VDDD VSSD lndrv")

@@ -17,10 +17,11 @@
 * write burst):
 *
 *   meas tran bf_vmin min v(xdut.vddl) from=100n to=180n
-*   let bf_step = bf_vmin/400
+*   let bf_step = 0.9999*bf_vmin/400
 *   set bf_v = "$&bf_vmin"
 *   set bf_dv = "$&bf_step"
 *   alter vbf dc = $bf_v
+*   alter vbvdd dc = 0          (a deck with the macro: each of its supply sources to 0)
 *   dc vbf_in 0 $bf_v $bf_dv
 *   set wr_singlescale
 *   set wr_vecnames
@@ -32,9 +33,12 @@
 *   dc sweep makes a new plot; `set bf_v = "$&bf_vmin"` copies its value into a variable,
 *   which every later line reads as $bf_v. (`alter vbf dc = bf_vmin` also takes the vector,
 *   but the dc line's limits must be numbers, hence the variable.)
-* - The step is the supply over 400, so the sweep ends on the supply itself (burst_fast takes
-*   100 points: there each point re-solves the whole macro; on the real tt butterfly 100 points
-*   gave 393.63 mV against 393.72 from 400).
+* - The step is a hair under the supply over 400, so the sweep's last point falls 0.01 % short
+*   of the supply and is never dropped: $bf_v and $bf_dv hold six digits, and where the step
+*   rounded up, its last multiple passed the stop and ngspice left that point out (burst_fast's
+*   50 steps at tt ended 2 % short, and snm.py refused the sweep). burst_fast takes 50 points:
+*   there each point re-solves the whole macro (on the real tt butterfly 100 points gave
+*   393.63 mV against 393.72 from 400).
 * - wrdata writes butterfly.txt in the run's own folder, with a first line of vector names
 *   (wr_vecnames) and one sweep column (wr_singlescale): v-sweep v(bf_q) v(bf_qb) v(bf_vdd).
 *   The last column is the supply of the sweep; benches/snm.py reads it and checks that the
@@ -44,8 +48,12 @@
 *   lines use, and a window outside the run gives 0, which makes the dc line an error (a sweep
 *   from 0 to 0; checked in ngspice-45).
 * - The dc sweep solves the whole deck at each point: the macro's own nodes take their DC
-*   operating point at the sources' values at time 0, so that point must converge.
-* Checked in ngspice-45 with benches/butterfly.sp, which runs these very lines.
+*   operating point at the sources' values at time 0, so that point must converge. These two
+*   halves share no node with the macro, so a deck with the macro sets the macro's supplies to 0
+*   before the sweep: its nodes then solve near 0 V. burst_fast at ss took 9 min so (2.3 of them
+*   the sweep), against 26 min with the macro powered in run S.
+* Checked in ngspice-45 with benches/butterfly.sp, which runs these lines (it has no macro, so
+* not the alter of its supplies), and with burst_fast, which runs them all.
 
 vbf bf_vdd 0 {vdd}
 vbf_in bf_in 0 0

@@ -41,7 +41,7 @@ command. Nothing is drawn yet; figures are schematic. What is not met or not bui
 | VDD, VSS | supply | the macro's own rail and return; VSS is the local ground, the substrate and Cd's bottom plate |
 | VDDD, VSSD | supply | the controller's domain: feeds only the interface |
 | CLK | in | a rising edge with EN = 1 starts one access; EN is held by a latch clock gate while CLK is low |
-| EN, WE, A[3:0], D[15:0] | in | registered on VDDD at CLK rising |
+| EN, WE, A[3:0], D[15:0] | in | registered on VDDD at CLK rising, each through a kit delay cell: hold about CLK negative at every corner (an input may change at CLK rising), setup about 1 ns at ss (kit liberty figures; design note 16) |
 | LN | in | 1 = low-noise speed, 0 = fast; registered on the ungated CLK; change it only with EN = 0 for one cycle before use |
 | Q[15:0] | out | read data, held until the next read (writes leave it unchanged) |
 
@@ -52,7 +52,7 @@ command. Nothing is drawn yet; figures are schematic. What is not met or not bui
 | rsb_rail | VDD VDDL VSS | Md pfet 16 x 5 um, Rd res_high_po 5.73 x 0.6 um, Cd cap_mim_m3_1 17 x 30 x 30 um = 30.6 pF |
 | bitcell | BL BLB WL VDDL VSS | 6T of two bitcell_half: PD 0.84/0.15, PA 0.42/0.15, PU 0.42/0.20 |
 | array | BL[15:0] BLB[15:0] WL[15:0] VDDL VSS | 256 bit-cell instances and estimated wire loads (generated) |
-| precharge | BL BLB PCB PCB_W VDDL | strong finger (fast only) and weak finger (both speeds) |
+| precharge | BL BLB PCB PCB_W VDDL | strong finger (fast only), weak finger (both speeds) and a cross-coupled keeper |
 | write_driver | BL BLB D_T D_C WEP VSS | nfet stacks; the crossed data pair gates them directly |
 | sense_amp | BL BLB SAE LN SO SOB VDDL VSS | StrongARM latch, input pair 5 x 0.5 um; LN leaves only the weak reset finger |
 | dout_latch | SO SOB LN LNB Q_T Q_C VDDL VSS | NAND latch and two lndrv crossing senders |

@@ -153,7 +153,7 @@ WLEN fast the wordline opened while WEP and the precharge's weak finger were sti
 slow LN ramps, and the replica ended the write before the cells flipped. In LN WLEN stays on
 the weak fingers; the LN access at ss stays open.
 
-## 15. An LN write at fs does not flip the cell (open)
+## 15. An LN write at fs does not flip the cell
 Seen: burst_ln at fs (whole-corner runs, schematic): word 5, written AAAA over 0000, reads back
 with its odd bits 0, and every later check fails from there (136 errors). A probe of the write
 (word 5, bit 1; fs, LN; a copy of the bench's deck with more saved vectors): the write driver
@@ -166,15 +166,30 @@ nfets, 105 C) over the slow LN wordline ramp it discharges it fully; with both b
 cell's low node is held at 0 V through its access device and cannot rise, so it never flips.
 Tried: ending LN writes later (two replica cells instead of four on LN writes, replica_col's
 rdl): no change at fs, since the floating side is already at 0 V; it stays in the circuit and
-lengthens LN writes only. Fix: open. The write driver must hold the other side high during the
-write (a pfet stack from VDDL gated by an active-low write enable and the data, as a full
-write driver does), which needs WEP's complement from ctrl and VDDL at the write driver.
+lengthens LN writes only. Fix: a cross-coupled pfet keeper on each column's bitlines
+(spice/precharge.spice, W = 1 um, L = 0.15 um), each side's pull-up gated by the other
+bitline. Once the write driver pulls one side low, the keeper holds the other side at VDDL, so
+the cell can no longer discharge it; it is off while both sides sit at the rail, so it takes no
+charge of its own, and it never fights the write driver or a read's falling side. Sized by a
+dc run of the two paths at fs, 105 C, 1.62 V: 172 uA from a side at 0 V against the cell's
+82 uA read current, balancing with the held side near 1.3 V, above the cell's trip. A pfet
+stack in the write driver would do the same, but needs WEP's complement from ctrl and VDDL at
+the write driver. burst_ln at fs with the keeper: burst_ln_errors 0 (signoff sim, schematic).
 
-## 16. The March fails at ss again after WLEN's fast fingers (open)
-Seen: march at ss (whole-corner run S, schematic): a read miscompares (FAIL high at the end).
-Every wordline pulse matches its enabled edge, at a steady 3.6-3.9 ns after it and 2.0-2.1 ns
-wide; in the run before the change of note 14 the March passed at ss with wordlines 4.4 ns after
-the edge and 2.4 ns wide, so the accesses now start earlier and end sooner. Cause: not yet
-found; the March's record holds the wordlines, done and fail but not the cells or Q, so which
-read failed, and whether its write before it was short, is not known. Fix: open; the next step
-is a probe of the March at ss with the cells' nodes and the bitlines of the failing word.
+## 16. The March fails at ss: WE taken from the next access (a hold race at the pins)
+Seen: march at ss (whole-corner run S, schematic, and again with the keeper of note 15): FAIL
+rises at 365 ns, though every wordline pulse matches its enabled edge. The March's record held
+the wordlines, done and fail only, so the first guess was the shorter wordline of note 14.
+A probe (a copy of the run's deck with signoff's start-up file, more vectors saved, to 480 ns):
+the access registered at 355 ns, a read of word 3 (r1), ran as a write: WEP rose with act, SAE
+never fired, and Q kept the word read before, so the compare at 365 ns failed. The WE pin
+falls just after 345 ns for that read and rises again 0.3-0.4 ns after CLK at 355 ns for the
+next access (w0), the moment the gated clock reaches the registers: the WE register took the
+new 1. The same deck without signoff's start-up file (ngbehavior=hsa) passed that edge, so the
+two paths were level to within numerical noise. Cause: the clock reaches the input registers
+through dlclkp_1 and clkbuf_4 (about 0.35 ns after the CLK pin at ss), while the pins were
+wired straight to the registers' D: the macro needed a positive hold of about that, and the
+bench launches its inputs 0.2 ns after CLK plus a kit buffer, as a fast flop would. Fix: a kit
+dlygate4sd3_1 in front of every input register and the clock gate's enable (about 1.0 ns at
+ss, 0.5 at tt, 0.35 at ff: twice the clock's insertion), so the hold about CLK is negative at
+every corner and the setup grows by about 1 ns at ss (scripts/gen_netlists.py, interface).
