@@ -74,27 +74,28 @@ start state from `benches/gen_stim.py`. Edit the generators, then run `make netl
 
 ## Results
 
-Every figure is from the schematic (no block is drawn yet), from run **S**: the whole-corner
-`signoff run signoff/cowslip.toml -j 6` of this design (58.6 minutes of wall time, SIGNOFF OPEN),
-which CI repeats. The figures per corner are in build/signoff/cowslip/spec/table.md after a run.
+Every figure is from the schematic (no block is drawn yet), from run **T**: the whole-corner
+`signoff run signoff/cowslip.toml -j 6` of this design (42 minutes of wall time; its last line
+SIGNOFF FAIL, with the unmet rows below in signoff/pending), which CI repeats. The figures per
+corner are in build/signoff/cowslip/spec/table.md after a run.
 
 | row | limit | tt | worst (corner) and the others | state |
 |---|---|---|---|---|
-| bounce_ln, return bounce, LN | <= 2 mV | 28.9 mV | 72.9 mV (ff); ss 54.0, sf 35.7; fs no value (burst_ln_errors) | unmet: design notes 11, 15 |
-| bounce_fast, return bounce, fast | <= 6 mV | 19.9 mV | 66.7 mV (ff); sf 25.8, ss 14.9, fs 10.5 | unmet: design note 11 |
-| access_fast, CLK to Q, fast | <= 6 ns | 4.24 ns | 7.22 ns (ss); sf 6.54, fs 5.24, ff 2.89 | unmet at ss and sf |
-| access_ln, CLK to Q, LN | <= 18 ns | 14.7 ns | 26.2 ns (ss); sf 24.6, ff 9.38; fs no value | unmet at ss and sf |
-| bitline_split, split at SAE, fast, 20 samples a corner | >= 90 mV | 1791 mV (nominal) | 1555 mV (fs, sample 5) | met (the whole swing: design note 2) |
+| bounce_ln, return bounce, LN | <= 2 mV | 31.5 mV | 73.1 mV (ff); sf 40.3, fs 27.2, ss 19.9 | unmet: design note 11 |
+| bounce_fast, return bounce, fast | <= 6 mV | 19.6 mV | 67.1 mV (ff); sf 25.9, ss 19.0, fs 10.4 | unmet: design note 11 |
+| access_fast, CLK to Q, fast | <= 6 ns | 4.22 ns | 7.32 ns (ss); sf 6.55, fs 5.26, ff 2.87 | unmet at ss and sf |
+| access_ln, CLK to Q, LN | <= 18 ns | 14.8 ns | 26.3 ns (ss); sf 24.8, fs 18.4, ff 9.39 | unmet at ss, sf and fs |
+| bitline_split, split at SAE, fast, 20 samples a corner | >= 90 mV | 1708-1728 mV (samples) | 1476 mV (fs, sample 15) | met (the whole swing: design note 2) |
 | sa_offset, SA offset sigma, 50 samples | <= 12 mV | 6.75 mV | tt only | met |
-| read_snm, read SNM at the rail's minimum | >= 120 mV | 396 mV | 309 mV (sf) | met |
-| supply_current, mean VDD current, fast | <= 350 uA | 342.3 uA | tt only | met, 2 % margin |
+| read_snm, read SNM at the rail's minimum | >= 120 mV | 396 mV | 310 mV (sf); ss 393, fs 401, ff 412 | met |
+| supply_current, mean VDD current, fast | <= 350 uA | 346.9 uA | tt only | met, 1 % margin (342.3 uA in run S, before the keeper and the input delays) |
 | march_tt, March C- over 4 words in d_cosim | = 1 | 1 | tt only | met |
-| march, the same at every corner | = 1 | 1 | 0 at ss (1 at ff, fs, sf) | unmet at ss: design note 16 |
+| march, the same at every corner | = 1 | 1 | 1 at every corner | met (design note 16) |
 | startup, ramp, idle start, write and read | = 1 | 1 | 1 at every corner | met (design note 12) |
 | burst_fast_errors (project) | <= 0 | 0 | 0 at every corner | met |
-| burst_ln_errors (project) | <= 0 | 0 | 136 at fs (0 at tt, ss, ff, sf) | unmet at fs: design note 15 |
+| burst_ln_errors (project) | <= 0 | 0 | 0 at every corner | met (design note 15) |
 | ln_switch_errors, fast to LN and back (project; tt, ss, ff) | <= 0 | 0 | 0 at ss and ff | met |
-| bitline_split_ln, split at SAE, LN (project) | >= 90 mV | 1729 mV | 1484 mV (sf) | met |
+| bitline_split_ln, split at SAE, LN (project) | >= 90 mV | 1660 mV | 1410 mV (sf) | met |
 | bl_diff_reads (project) | <= 0 | 0 | 0 at every corner | met |
 | snm_cell, cell SNM on the rail less 80 mV (project) | >= 120 mV | 394 mV | 305 mV (sf) | met |
 
@@ -105,7 +106,7 @@ peak to peak (design note 11).
 
 ![burst_ln at tt](docs/burst_ln_tt.png)
 
-burst_ln at tt (run S, schematic; scripts/plot_burst.py): the chip-side return, the local rail,
+burst_ln at tt (run T, schematic; scripts/plot_burst.py): the chip-side return, the local rail,
 CLK and Q0; the grey band is the checkerboard burst over which bounce_mv is read. Each spike
 on VSS sits at a register launch, 0.4-0.5 ns after CLK rises.
 
@@ -135,25 +136,29 @@ then it prints signoff/pending.
 
 ## Run time
 
-Wall time of one simulation in run S, six at once on this 8-core, 24 GB machine (each ngspice
-runs on one thread, so about its single-thread time). One whole-macro ngspice holds about
-3.3 GB, so CI runs six at once and nothing else may run beside it (design note 8).
+Wall time of one simulation in run T, six at once on this 8-core, 24 GB machine (each ngspice
+runs on one thread, so about its single-thread time; from the run folders' file times). One
+whole-macro ngspice holds about 3.3 GB, so CI runs six at once and nothing else may run beside
+it (design note 8).
 
-| bench | simulated | one run (tt / ss / ff) |
+| bench | simulated | one run (tt / ss / ff / fs / sf) |
 |---|---|---|
-| burst_fast | 170 ns, then the butterfly (a dc sweep of 51 points that re-solves the whole macro) | 10 / 26 / 22 min (sf 28) |
-| burst_ln | 560 ns | 10 / 8 / 11 min |
-| ln_switch | 520 ns (tt, ss, ff) | 9 / 7 / 11 min |
-| march | 480 ns, with Icarus in d_cosim | 18 / 15 / 22 min |
+| burst_fast | 170 ns, then the butterfly (a dc sweep of 51 points, the macro's supplies at 0) | 6 / 7 / 10 / 6 / 7 min |
+| burst_ln | 560 ns | 7 / 7 / 9 / 7 / 8 min |
+| ln_switch | 520 ns (tt, ss, ff) | 6 / 7 / 8 min |
+| march | 480 ns, with Icarus in d_cosim | 15 / 15 / 19 / 13 / 16 min |
 | startup | 1.075 us (1 us ramp) | 1-2 min |
 | bl_diff | 100 ns, 20 samples a corner | about 20 s a sample |
 | sa_offset | 14 transients of 3 ns, 50 samples | about 4 s a sample |
 | butterfly, crossing | dc sweep; 2 x 32 ns of the interface | seconds; about 3 min |
 
-Run S took 58.6 minutes of wall time. burst_fast at the slow and fast corners is the longest
-single run; its butterfly sweep was cut from 101 to 51 points for it (steps of about 35 mV,
-interpolated by snm.py, against an SNM near 300 mV), after 101 points held burst_fast at ss
-for over 40 minutes. The plan's aim of 30 minutes is not met (design review DR-11).
+Run T took 42 minutes of wall time (run S, before the change below, 58.6). The butterfly's
+cells share no node with the macro, so burst_fast sets the macro's supplies to 0 before the
+sweep; each of its 51 points then solves the macro near 0 V instead of at its operating point,
+and burst_fast at ss fell from 26 to 7 minutes (benches/inc/butterfly.inc). The sweep had been
+cut from 101 to 51 points before (steps of about 35 mV, interpolated by snm.py, against an SNM
+near 300 mV). The plan's aim of 30 minutes is not met (design review DR-11): the March, 480 ns
+of the whole macro with Icarus, is the longest single run.
 
 ## Documents
 

@@ -174,7 +174,8 @@ charge of its own, and it never fights the write driver or a read's falling side
 dc run of the two paths at fs, 105 C, 1.62 V: 172 uA from a side at 0 V against the cell's
 82 uA read current, balancing with the held side near 1.3 V, above the cell's trip. A pfet
 stack in the write driver would do the same, but needs WEP's complement from ctrl and VDDL at
-the write driver. burst_ln at fs with the keeper: burst_ln_errors 0 (signoff sim, schematic).
+the write driver. burst_ln with the keeper: burst_ln_errors 0 at fs (signoff sim) and at every
+corner in run T (schematic).
 
 ## 16. The March fails at ss: WE taken from the next access (a hold race at the pins)
 Seen: march at ss (whole-corner run S, schematic, and again with the keeper of note 15): FAIL
@@ -193,3 +194,14 @@ bench launches its inputs 0.2 ns after CLK plus a kit buffer, as a fast flop wou
 dlygate4sd3_1 in front of every input register and the clock gate's enable (about 1.0 ns at
 ss, 0.5 at tt, 0.35 at ff: twice the clock's insertion), so the hold about CLK is negative at
 every corner and the setup grows by about 1 ns at ss (scripts/gen_netlists.py, interface).
+march with the delays: pass = 1 at ss (signoff sim) and at every corner in run T (schematic).
+
+## 17. burst_fast's butterfly lost its last point at tt (a bench fault)
+Seen: burst_fast at tt (signoff sim, schematic, with the keeper of note 15): snm.py refused the
+sweep, which ran 0 to 1.7046 V against the rail's minimum of 1.7394 V, and so every row of the
+bench had no value. Cause: the sweep's stop and step pass through ngspice variables of six
+digits (1.73936 and 0.0347873); the step rounded up, its 50th multiple passed the stop, and
+ngspice left that point out. Run S had not hit it: its minima rounded the other way. Fix: the
+step is 0.9999 of the supply over the count, so the last point falls 0.01 % short of the
+supply (benches/burst_fast.sp, benches/butterfly.sp, benches/inc/butterfly.inc); snm.py's check
+of the sweep's ends is unchanged.
