@@ -152,7 +152,9 @@ it (design note 8).
 | sa_offset | 14 transients of 3 ns, 50 samples | about 4 s a sample |
 | butterfly, crossing | dc sweep; 2 x 32 ns of the interface | seconds; about 3 min |
 
-Run T took 42 minutes of wall time (run S, before the change below, 58.6). The butterfly's
+Run T took 42 minutes of wall time (run S, before the change below, 58.6). CI on a clean
+clone of this design took 48 minutes in all (`.ci/run`: set-up and tests 1.3 minutes, `signoff
+run` 47), within the 60 minutes it is allowed, and printed the figures of run T. The butterfly's
 cells share no node with the macro, so burst_fast sets the macro's supplies to 0 before the
 sweep; each of its 51 points then solves the macro near 0 V instead of at its operating point,
 and burst_fast at ss fell from 26 to 7 minutes (benches/inc/butterfly.inc). The sweep had been
