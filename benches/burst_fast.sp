@@ -36,10 +36,8 @@ wrdata burst.txt v(vss) v(vdig) v(xdut.vddl) i(vbvdd) v(clk) v(xdut.wlen) v(xdut
 * read SNM at the rail's minimum over the checkerboard writes (edges 8 to 11); 50 points: each
 * point re-solves the whole macro, and 100 points held burst_fast at ss and ff for 30-40 minutes,
 * the longest single run of CI (steps of about 35 mV; snm.py interpolates between the points,
-* and the SNM sits near 300 mV against 120). The butterfly's cells sit on their own sources and
-* ground and share no node with the macro, so the macro's supplies are set to 0 for the sweep:
-* its nodes then solve near 0 V at each point. The whole run at ss took 9 min so (2.3 min of it
-* the sweep), against 26 min with the macro powered in run S.
+* and the SNM sits near 300 mV against 120). The macro's supplies go to 0 for the sweep, as
+* benches/inc/butterfly.inc says why.
 meas tran bf_vmin min v(xdut.vddl) from=85.0n to=125.0n
 let bf_step = 0.9999*bf_vmin/50
 set bf_v = "$&bf_vmin"

@@ -88,8 +88,9 @@ def interface():
     out.append("* Hold: every input pin reaches its register (or the clock gate's latch) through a kit")
     out.append("* delay cell, dlygate4sd3_1 (about 1.0 ns at ss, 0.5 at tt, 0.35 at ff: the kit's liberty,")
     out.append("* light load), about twice the clock's own insertion to the registers (dlclkp_1 and")
-    out.append("* clkbuf_4, about 0.45, 0.22 and 0.15 ns), so an input may change at CLK rising: the hold")
-    out.append("* about CLK is negative at every corner. Without it a launch a few tenths of a ns after")
+    out.append("* clkbuf_4, about 0.45, 0.22 and 0.15 ns by the same liberty; 0.35 ns seen at ss in a probe")
+    out.append("* of the March), so by these figures an input may change at CLK rising: the hold about CLK is")
+    out.append("* negative at every corner. Without it a launch a few tenths of a ns after")
     out.append("* CLK met the gated clock's rise at ss and WE was taken from the next access (march at")
     out.append("* ss; design notes, note 16). The cost is setup: about 1 ns at ss, against a 10 ns cycle.")
     for pin in ["EN", "WE", "LN"] + [f"A{b}" for b in range(ABITS)] + [f"D{c}" for c in range(COLS)]:

@@ -50,8 +50,8 @@
 * - The dc sweep solves the whole deck at each point: the macro's own nodes take their DC
 *   operating point at the sources' values at time 0, so that point must converge. These two
 *   halves share no node with the macro, so a deck with the macro sets the macro's supplies to 0
-*   before the sweep: its nodes then solve near 0 V. burst_fast at ss took 9 min so (2.3 of them
-*   the sweep), against 26 min with the macro powered in run S.
+*   before the sweep: its nodes then solve near 0 V. burst_fast at ss took 7 min so in run T,
+*   against 26 min with the macro powered in run S (schematic, six simulations at once).
 * Checked in ngspice-45 with benches/butterfly.sp, which runs these lines (it has no macro, so
 * not the alter of its supplies), and with burst_fast, which runs them all.
 
