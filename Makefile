@@ -4,7 +4,7 @@ IVERILOG ?= iverilog
 VVP      ?= vvp
 BUILD    := build
 
-.PHONY: netlists stim all setup rtl test-rtl test tt clean
+.PHONY: netlists stim all setup setup-venv rtl layout test-rtl test tt ranges clean
 
 all: rtl
 
@@ -27,14 +27,21 @@ $(BUILD)/rtl/tb_march.vvp: rtl/tb_march.sv rtl/march_cosim.sv $(RTL_SRC)
 test-rtl: $(BUILD)/rtl/tb_march.vvp
 	$(VVP) -n $<
 
+# ---- The drawn core: build/layout/BLOCK.gds ----------------------------------------------
+
+layout: setup-venv
+	$(VENV_BIN)/python3 layout/core.py
+
 # ---- Set-up: build/venv (scripts/setup.sh), then the logic -------------------------------
 # scripts/setup.sh makes build/venv from requirements.txt (again only when either changed).
 
 VENV_BIN := $(CURDIR)/$(BUILD)/venv/bin
 
-setup:
+setup-venv:
 	bash scripts/setup.sh
-	$(MAKE) --no-print-directory rtl
+
+setup: setup-venv
+	$(MAKE) --no-print-directory rtl layout
 
 # ---- The tests: tests/*.py --------------------------------------------------------------
 # With build/venv's python3, first on PATH for any python3 a test starts.
@@ -46,14 +53,32 @@ test: setup
 	  -o cache_dir=$(CURDIR)/$(BUILD)/pytest-cache tests
 
 # ---- The whole macro at the typical corner ----------------------------------------------
-# Every bench of signoff/cowslip.toml once at tt, each figure printed; the mismatch rows'
-# samples are left out (bl_diff and sa_offset still run once, without mismatch). Over an hour.
+# Every bench of signoff/cowslip.toml once at tt, side by side (as many at once as memory
+# holds, as in CI), each figure printed; the mismatch rows' samples are left out (bl_diff and
+# sa_offset still run once, without mismatch). About one whole-macro run, the March's.
 # Needs PDK_ROOT, ngspice and signoff. Logs and figures in build/tt.
 
-TT_BENCHES := march burst_fast burst_ln ln_switch bl_diff sa_offset startup butterfly crossing
+TT_BENCHES := march burst_fast burst_ln ln_switch bl_diff sa_offset startup butterfly crossing crossing_ln
 
 tt: setup
-	PATH=$(VENV_BIN):$$PATH signoff sim signoff/cowslip.toml $(TT_BENCHES) --corner tt --samples 0 --out $(BUILD)/tt
+	PATH=$(VENV_BIN):$$PATH signoff sim signoff/cowslip.toml $(TT_BENCHES) --corner tt --samples 0 \
+	  -j $$(bash scripts/jobs.sh) --out $(BUILD)/tt
+
+# ---- The crossings of the ranges (outside CI) ---------------------------------------------
+# Each block's shortest bench at slow and cold (the locked ss), fast and hot at 1.62 V, and the
+# passives against the transistors (res and cap high with ff, low with ss). Prints signoff's
+# table of each configuration; the results are recorded in doc/design-notes.md.
+
+RANGE_CORNERS := ss,ff_hot_low,ff_rc_high,ss_rc_low
+RANGE_BENCHES := crossing crossing_ln bl_diff sa_offset butterfly
+
+ranges: setup
+	PATH=$(VENV_BIN):$$PATH signoff sim benches/ranges/ranges.toml $(RANGE_BENCHES) --corner $(RANGE_CORNERS) \
+	  --samples 0 -j $$(bash scripts/jobs.sh) --out $(BUILD)/ranges/cowslip; cat $(BUILD)/ranges/cowslip/spec/table.md
+	for pair in rsb_rail:rsb_rail_tau replica_col:fall sae_drv:delay; do \
+	  block=$${pair%%:*}; bench=$${pair#*:}; \
+	  signoff sim benches/ranges/$$block.toml $$bench --corner $(RANGE_CORNERS) --out $(BUILD)/ranges/$$block \
+	    || exit 1; cat $(BUILD)/ranges/$$block/spec/table.md; done
 
 clean:
 	rm -rf $(BUILD)/rtl $(BUILD)/pycache $(BUILD)/pytest-cache

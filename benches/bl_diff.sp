@@ -4,8 +4,8 @@
 * precharge, write driver, sense amplifier and data latch), replica_col and sae_drv. Every
 * other wordline is decoded and held low. Row 0's cell holds 0 (BL discharges); the 15 other
 * cells of the column hold 1, so their leakage pulls BLB down: the weak case.
-* ctrl's crossed inputs come from lndrv senders on the digital supply into 20 fF wires, as in
-* the macro's interface. The address is 0 (A_T low, A_C high), held.
+* ctrl's crossed inputs come from lndrv senders on the digital supply through the boundary's
+* receivers, as in the macro. The address is 0 (A_T low, A_C high), held.
 * Prints dv_mv (fast read) and dv_ln_mv (LN read): BLB - BL when SAE crosses half the rail, and
 * read_errors (the latch must read 0 both times).
 .include ../spice/array.spice
@@ -23,36 +23,64 @@ Vz sz 0 0
 Vo so1 0 {vdig}
 * sender fingers: the interface's LN register drives them; here the stimulus LN
 XiL sln lnbd vdig 0 inv_m
-XsCT sckb CK_T sln lnbd vdig 0 lndrv
-XsCC sck CK_C sln lnbd vdig 0 lndrv
+XsCT sckb CK_Td sln lnbd vdig 0 lndrv
+XRCK_T CK_Td CK_T 0 sky130_fd_pr__res_high_po w=0.35 l=10
+XsCC sck CK_Cd sln lnbd vdig 0 lndrv
+XRCK_C CK_Cd CK_C 0 sky130_fd_pr__res_high_po w=0.35 l=10
 XiC sck sckb vdig 0 inv_m
-XsWT so1 WE_T sln lnbd vdig 0 lndrv
-XsWC sz WE_C sln lnbd vdig 0 lndrv
-XsLT slnb LN_T sln lnbd vdig 0 lndrv
-XsLC sln LN_C sln lnbd vdig 0 lndrv
+XsWT so1 WE_Td sln lnbd vdig 0 lndrv
+XRWE_T WE_Td WE_T 0 sky130_fd_pr__res_high_po w=0.35 l=10
+XsWC sz WE_Cd sln lnbd vdig 0 lndrv
+XRWE_C WE_Cd WE_C 0 sky130_fd_pr__res_high_po w=0.35 l=10
+XsLT slnb LN_Td sln lnbd vdig 0 lndrv
+XRLN_T LN_Td LN_T 0 sky130_fd_pr__res_high_po w=0.35 l=10
+XsLC sln LN_Cd sln lnbd vdig 0 lndrv
+XRLN_C LN_Cd LN_C 0 sky130_fd_pr__res_high_po w=0.35 l=10
 XiN sln slnb vdig 0 inv_m
-XsA0 so1 AT sln lnbd vdig 0 lndrv
-XsA1 sz AC sln lnbd vdig 0 lndrv
-Cx1 CK_T VSS 20f
-Cx2 CK_C VSS 20f
-Cx3 WE_T VSS 20f
-Cx4 WE_C VSS 20f
-Cx5 LN_T VSS 20f
-Cx6 LN_C VSS 20f
-Cx7 AT VSS 80f
-Cx8 AC VSS 80f
-Xctl CK_T CK_C WE_T WE_C LN_T LN_C WL_END RWL WLEN PCB PCB_W WEP RD LNL LNBL VDDL VSS ctrl
-Xdec AT AC AT AC AT AC AT AC WLEN LNL LNBL WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 RWL VDDL VSS row_decoder
+XsA0 so1 ATd sln lnbd vdig 0 lndrv
+XRAT ATd AT 0 sky130_fd_pr__res_high_po w=0.35 l=10
+XsA1 sz ACd sln lnbd vdig 0 lndrv
+XRAC ACd AC 0 sky130_fd_pr__res_high_po w=0.35 l=10
+* the senders' edge-setting MIMs (the resistors are beside each sender) and the stubs
+XM1 CK_T 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
+XM2 CK_C 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
+XM3 WE_T 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
+XM4 WE_C 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
+XM5 LN_T 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
+XM6 LN_C 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
+XM7 AT 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
+XM8 AC 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
+Cx1 CK_T VSS 0.5f
+Cx2 CK_C VSS 0.5f
+Cx3 WE_T VSS 0.5f
+Cx4 WE_C VSS 0.5f
+Cx5 LN_T VSS 0.5f
+Cx6 LN_C VSS 0.5f
+Cx7 AT VSS 0.5f
+Cx8 AC VSS 0.5f
+XrCK CK_T CK_C CKL_T CKL_C VSS VDDL VDDL VSS xrcv
+XrWE WE_T WE_C WEL_T WEL_C VSS VDDL VDDL VSS xrcv
+XrLN LN_T LN_C LNL_T LNL_C VSS VDDL VDDL VSS xrcv
+XrA AT AC ALT ALC VSS VDDL VDDL VSS xrcv
+Cw6 CKL_T VSS 10f
+Cw7 CKL_C VSS 10f
+Cw8 WEL_T VSS 10f
+Cw9 WEL_C VSS 10f
+Cw10 LNL_T VSS 10f
+Cw11 LNL_C VSS 10f
+Cw12 ALT VSS 40f
+Cw13 ALC VSS 40f
+Xctl CKL_T CKL_C WEL_T WEL_C LNL_T LNL_C WL_END RWL WLEN PCB PCB_W WEP RD LNL LNBL VDDL VSS ctrl
+Xdec ALT ALC ALT ALC ALT ALC ALT ALC WLEN LNL LNBL WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 RWL VDDL VSS row_decoder
 Xrep RWL LNBL RD PCB PCB_W RBL VDDL VSS replica_col
-Xsae RBL RD LNL LNBL SAE WL_END VDDL VSS sae_drv
+Xsae RBL RD SAE WL_END VDDL VSS sae_drv
 Xpc BL BLB PCB PCB_W VDDL precharge
 Xwd BL BLB DT DC WEP VSS write_driver
 Xdt sz DT VDDL VSS inv_m
 Xdc so1 DC VDDL VSS inv_m
 Xsa BL BLB SAE LNL SO SOB VDDL VSS sense_amp
-Xdl SO SOB LNL LNBL QT QC VDDL VSS dout_latch
-Cqt QT VSS 20f
-Cqc QC VSS 20f
+Xdl SO SOB LNL LNBL QW VDDL VSS dout_latch
+Cqw QW VSS 10f
 Cw1 WLEN VSS 40f
 Cw2 PCB VSS 40f
 Cw3 PCB_W VSS 40f
@@ -94,6 +122,7 @@ Xr15 VDDL VDDL WL0 VDDL VSS bitcell
 .ic v(xc0.q)=0 v(xc0.qb)={vdd}
 .ic v(xc1.q)={vdd} v(xc1.qb)=0 v(xc2.q)={vdd} v(xc2.qb)=0 v(xc3.q)={vdd} v(xc3.qb)=0 v(xc4.q)={vdd} v(xc4.qb)=0 v(xc5.q)={vdd} v(xc5.qb)=0 v(xc6.q)={vdd} v(xc6.qb)=0 v(xc7.q)={vdd} v(xc7.qb)=0 v(xc8.q)={vdd} v(xc8.qb)=0 v(xc9.q)={vdd} v(xc9.qb)=0 v(xc10.q)={vdd} v(xc10.qb)=0 v(xc11.q)={vdd} v(xc11.qb)=0 v(xc12.q)={vdd} v(xc12.qb)=0 v(xc13.q)={vdd} v(xc13.qb)=0 v(xc14.q)={vdd} v(xc14.qb)=0 v(xc15.q)={vdd} v(xc15.qb)=0
 .ic v(xr1.q)=0 v(xr1.qb)={vdd} v(xr2.q)=0 v(xr2.qb)={vdd} v(xr3.q)=0 v(xr3.qb)={vdd} v(xr4.q)=0 v(xr4.qb)={vdd} v(xr5.q)=0 v(xr5.qb)={vdd} v(xr6.q)=0 v(xr6.qb)={vdd} v(xr7.q)=0 v(xr7.qb)={vdd} v(xr8.q)=0 v(xr8.qb)={vdd} v(xr9.q)=0 v(xr9.qb)={vdd} v(xr10.q)=0 v(xr10.qb)={vdd} v(xr11.q)=0 v(xr11.qb)={vdd} v(xr12.q)=0 v(xr12.qb)={vdd} v(xr13.q)=0 v(xr13.qb)={vdd} v(xr14.q)=0 v(xr14.qb)={vdd} v(xr15.q)=0 v(xr15.qb)={vdd}
+.ic v(xrck.o)=0 v(xrck.ob)={vdd} v(xrwe.o)=0 v(xrwe.ob)={vdd} v(xrln.o)=0 v(xrln.ob)={vdd} v(xra.o)=0 v(xra.ob)={vdd}
 .ic v(xctl.act)=0 v(xctl.actb)={vdd} v(xctl.ck)=0 v(xctl.ckb)={vdd}
 .ic v(xdl.ql)={vdd} v(xdl.qlb)=0
 .tran 10p 100n 0 50p

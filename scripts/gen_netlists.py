@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Writes Cowslip's repetitive netlists: spice/array.spice, spice/row_decoder.spice,
-spice/interface.spice and spice/cowslip.spice. Sizes live in the leaf cells and in the
+spice/interface.spice, spice/boundary.spice and spice/cowslip.spice. Sizes live in the leaf cells and in the
 comments written here; edit this script, not its output, and run `make netlists`."""
 
 import sys
@@ -110,26 +110,37 @@ def interface():
     out.append("* cancel within the edge (note 11).")
     out.append("* clock crossing: CK_T follows the gated clock")
     out.append(f"Xgi gclk {kit} gclkn sky130_fd_sc_hd__clkinv_1")
-    out.append("XckT gclkn CK_T lnd lnbd VDDD VSSD lndrv")
+    out.append("XckT gclkn CK_Td lnd lnbd VDDD VSSD lndrv")
     out.append("Xgd gclk gclkd VDDD VSSD tgdly")
-    out.append("XckC gclkd CK_C lnd lnbd VDDD VSSD lndrv")
+    out.append("XckC gclkd CK_Cd lnd lnbd VDDD VSSD lndrv")
     out.append("* LN crossing (a register's Q_N is one inverter after its Q: Q_N is the true side's")
     out.append("* inverter, Q through tgdly the complement's stage)")
-    out.append("XlnT lnqn LN_T lnd lnbd VDDD VSSD lndrv")
+    out.append("XlnT lnqn LN_Td lnd lnbd VDDD VSSD lndrv")
     out.append("Xgln lnq lnqd VDDD VSSD tgdly")
-    out.append("XlnC lnqd LN_C lnd lnbd VDDD VSSD lndrv")
+    out.append("XlnC lnqd LN_Cd lnd lnbd VDDD VSSD lndrv")
     regs = [("WE", "WE")] + [(f"A{b}", f"A{b}") for b in range(ABITS)] + [(f"D{c}", f"D{c}") for c in range(COLS)]
     out.append("* input registers and their crossing pairs (T = registered value, C = its complement)")
     for pin, name in regs:
         t, c = (f"{name}_T", f"{name}_C") if name == "WE" else (f"{name}T", f"{name}C")
         out.append(f"Xr{name} gclk {pin.lower()}h {kit} q{name} qn{name} sky130_fd_sc_hd__dfxbp_1")
-        out.append(f"Xt{name} qn{name} {t} lnd lnbd VDDD VSSD lndrv")
+        out.append(f"Xt{name} qn{name} {t}d lnd lnbd VDDD VSSD lndrv")
         out.append(f"Xg{name} q{name} qd{name} VDDD VSSD tgdly")
-        out.append(f"Xc{name} qd{name} {c} lnd lnbd VDDD VSSD lndrv")
-    out.append("* Q receivers (cross-coupled nand2_m: each wire sees one ~2 fF input) and pin drivers")
+        out.append(f"Xc{name} qd{name} {c}d lnd lnbd VDDD VSSD lndrv")
+    out.append("* edge setting: a poly resistor into a MIM, both in this domain, for every wire")
+    out.append("* Both wires of a pair then share one RC shape whatever the corner, and the island sees")
+    out.append("* only the stub across the edge and one rxinv gate.")
+    for t, c in [("CK_T", "CK_C"), ("LN_T", "LN_C")] + [(f"{n}_T", f"{n}_C") if n == "WE" else (f"{n}T", f"{n}C") for n, _ in regs]:
+        for wire in (t, c):
+            out.append(f"XR{wire} {wire}d {wire} VSSD sky130_fd_pr__res_high_po w=0.35 l=10")
+            out.append(f"XM{wire} {wire} VSSD sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2")
+    out.append("* Q receivers: rxinv on each wire, a latch, the pin driver; the wires' stubs over this domain")
     for c in range(COLS):
-        out.append(f"Xqa{c} Q{c}C qyb{c} qy{c} VDDD VSSD nand2_m")
-        out.append(f"Xqb{c} Q{c}T qy{c} qyb{c} VDDD VSSD nand2_m")
+        out.append(f"XqiT{c} Q{c}T qiT{c} VDDD VSSD rxinv")
+        out.append(f"XqiC{c} Q{c}C qiC{c} VDDD VSSD rxinv")
+        out.append(f"Xqa{c} qiT{c} qyb{c} qy{c} VDDD VSSD nand2_m")
+        out.append(f"Xqb{c} qiC{c} qy{c} qyb{c} VDDD VSSD nand2_m")
+        out.append(f"Cx_Q{c}T Q{c}T VSSD 0.5f")
+        out.append(f"Cx_Q{c}C Q{c}C VSSD 0.5f")
         out.append(f"Xqd{c} qy{c} {kit} Q{c} sky130_fd_sc_hd__buf_2")
     out.append("* deep n-well (on VDDD) under the domain, ~60 um x 40 um: p-well to deep n-well, and")
     out.append("* substrate (VSS) to deep n-well; the second couples VDDD to the macro's return")
@@ -139,34 +150,68 @@ def interface():
     return "\n".join(out) + "\n"
 
 
+def island(net):
+    """The island-side name of an input pair's wire: CK_T -> CKL_T, A0T -> A0LT."""
+    return net[:-2] + "L_" + net[-1] if "_" in net else net[:-1] + "L" + net[-1]
+
+
+def input_pairs():
+    return [("CK_T", "CK_C"), ("WE_T", "WE_C"), ("LN_T", "LN_C")] + \
+           [(f"A{b}T", f"A{b}C") for b in range(ABITS)] + [(f"D{c}T", f"D{c}C") for c in range(COLS)]
+
+
+def boundary_ports():
+    cross = [n for pair in input_pairs() for n in pair] + [f"Q{c}{s}" for c in range(COLS) for s in "TC"]
+    inner = [island(n) for pair in input_pairs() for n in pair] + [f"QW{c}" for c in range(COLS)]
+    return cross + inner + ["LN", "LNB", "VDDL", "VSS"]
+
+
+def boundary():
+    out = [HEAD, "* boundary: the island's side of every crossing, placed at the domain edge",
+           ".subckt boundary " + " ".join(boundary_ports())]
+    out.append("* input receivers; data drivers slow in LN, the rest fast in both speeds")
+    for t, c in input_pairs():
+        speed = "LN LNB" if t.startswith("D") else "VSS VDDL"
+        out.append(f"Xr{t[:-1].rstrip('_')} {t} {c} {island(t)} {island(c)} {speed} VDDL VSS xrcv")
+    out.append("* read data senders")
+    for c in range(COLS):
+        out.append(f"Xq{c} QW{c} LN LNB Q{c}T Q{c}C VDDL VSS qsend")
+    out.append("* input wires' stubs over the island, sender to receiver across the edge (estimated)")
+    for net in boundary_ports()[:2 * len(input_pairs())]:
+        out.append(f"Cx_{net} {net} VSS 0.5f")
+    out.append(".ends boundary")
+    return "\n".join(out) + "\n"
+
+
 def top():
     pins = ["VDD", "VSS", "VDDD", "VSSD", "CLK", "EN", "WE", "LN"] + [f"A{b}" for b in range(ABITS)] + \
            [f"D{c}" for c in range(COLS)] + [f"Q{c}" for c in range(COLS)]
-    cross = interface_ports()[3 + 4 + ABITS + 2 * COLS:]
     bl = " ".join(f"BL{c}" for c in range(COLS))
     blb = " ".join(f"BLB{c}" for c in range(COLS))
     wl = " ".join(f"WL{r}" for r in range(ROWS))
-    addr = " ".join(f"A{b}T A{b}C" for b in range(ABITS))
-    out = [HEAD, "* cowslip: the whole macro. VDD/VSS are its own rail and return (VSS is the local ground,",
-           "* the substrate and Cd's bottom plate); VDDD/VSSD feed only the interface.",
-           "* Estimated wire loads between blocks until drawn: each crossing wire ~20 fF (the lndrv",
-           "* senders are sized for it); the control lines WLEN, WEP, PCB, PCB_W and SAE run along",
-           "* 16 columns or 17 rows (~40 fF each); LN and LNB ~40 fF; RD ~10 fF.",
+    addr = " ".join(f"{island(f'A{b}T')} {island(f'A{b}C')}" for b in range(ABITS))
+    bports = boundary_ports()
+    bports[-4:-2] = ["LN_L", "LNB_L"]
+    out = [HEAD, "* cowslip: the whole macro",
+           "* Wire loads are estimated until drawn.",
            ".subckt cowslip " + " ".join(pins),
            "Xrail VDD VDDL VSS rsb_rail",
            "Xif " + " ".join(interface_ports()) + " interface",
-           "Xctl CK_T CK_C WE_T WE_C LN_T LN_C WL_END RWL WLEN PCB PCB_W WEP RD LN_L LNB_L VDDL VSS ctrl",
+           "Xbd " + " ".join(bports) + " boundary",
+           "Xctl CKL_T CKL_C WEL_T WEL_C LNL_T LNL_C WL_END RWL WLEN PCB PCB_W WEP RD LN_L LNB_L VDDL VSS ctrl",
            f"Xdec {addr} WLEN LN_L LNB_L {wl} RWL VDDL VSS row_decoder",
            f"Xarr {bl} {blb} {wl} VDDL VSS array",
            "Xrep RWL LNB_L RD PCB PCB_W RBL VDDL VSS replica_col",
-           "Xsae RBL RD LN_L LNB_L SAE WL_END VDDL VSS sae_drv"]
+           "Xsae RBL RD SAE WL_END VDDL VSS sae_drv"]
     for c in range(COLS):
         out += [f"Xpc{c} BL{c} BLB{c} PCB PCB_W VDDL precharge",
-                f"Xwd{c} BL{c} BLB{c} D{c}T D{c}C WEP VSS write_driver",
+                f"Xwd{c} BL{c} BLB{c} D{c}LT D{c}LC WEP VSS write_driver",
                 f"Xsa{c} BL{c} BLB{c} SAE LN_L SO{c} SOB{c} VDDL VSS sense_amp",
-                f"Xdl{c} SO{c} SOB{c} LN_L LNB_L Q{c}T Q{c}C VDDL VSS dout_latch"]
-    for net in cross:
-        out.append(f"Cx_{net} {net} VSS 20f")
+                f"Xdl{c} SO{c} SOB{c} LN_L LNB_L QW{c} VDDL VSS dout_latch"]
+    out.append("* island distribution from the boundary: about 40 um of metal 2 and the gates")
+    for net in bports[2 * len(input_pairs()) + 2 * COLS:-4]:
+        out.append(f"Cw_{net} {net} VSS 10f")
+    out.append("* control lines along 16 columns or 17 rows")
     for net in ("WLEN", "WEP", "PCB", "PCB_W", "SAE", "LN_L", "LNB_L"):
         out.append(f"Cw_{net} {net} VSS 40f")
     out.append("Cw_RD RD VSS 10f")
@@ -176,7 +221,8 @@ def top():
 
 def main(folder):
     folder = Path(folder)
-    for name, text in (("array", array()), ("row_decoder", row_decoder()), ("interface", interface()), ("cowslip", top())):
+    for name, text in (("array", array()), ("row_decoder", row_decoder()), ("interface", interface()),
+                       ("boundary", boundary()), ("cowslip", top())):
         (folder / f"{name}.spice").write_text(text)
 
 

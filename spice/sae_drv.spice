@@ -1,18 +1,30 @@
-* sae_drv: turns the replica bitline's fall into the sense enable (reads only) and the
-* wordline end (reads and writes).
-* trip: skewed inverter (pfet 3x) whose switching point sits near 1.0 V, so it trips after
-* RBL has fallen about 0.8 V from the rail; the replica's k cells set how far the real
-* bitlines have split by then.
-.subckt sae_drv RBL RD LN LNB SAE WL_END VDDL VSS
-XPt trip RBL VDDL VDDL sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XNt trip RBL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* WL_END: two minimum stages to ctrl's reset input (one inv_m load)
-XE1 trip teb VDDL VSS inv_m
-XE2 teb WL_END VDDL VSS inv_m
-* SAE = trip and RD; its line carries 16 sense-amplifier tails and ~40 fF of wire (~80 fF),
-* driven by three lndrv in parallel: edges set by the speed, peak <= ~0.6 mA fast
-XS0 trip RD sb VDDL VSS nand2_m
-XS1 sb SAE LN LNB VDDL VSS lndrv
-XS2 sb SAE LN LNB VDDL VSS lndrv
-XS3 sb SAE LN LNB VDDL VSS lndrv
+* sae_drv: replica bitline to sense enable (reads only) and wordline end
+.subckt sae_drv RBL RD SAE WL_END VDDL VSS
+* trip stage
+* A low-threshold pfet over two stacked nfets sets the switching point near 1.0 V at the cold
+* corners (ss, sf) and about 1.3 V at the hot and fast ones; with a standard pfet it stayed
+* near 0.8 V at ss whatever the ratio, as both devices are close to their thresholds there.
+* Two fingers of 2.1 um share the drain.
+XPt trip RBL VDDL VDDL sky130_fd_pr__pfet_01v8_lvt w=4.2 l=0.35 ad=0.588 as=1.218 pd=4.76 ps=9.56
+XNt trip RBL nt VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1176 pd=1.42 ps=1.4
+XNt2 nt RBL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1176 as=0.1218 pd=1.4 ps=1.42
+
+* wordline end
+XPe1 teb trip VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNe1 teb trip VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPe2 WL_END teb VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNe2 WL_END teb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* sense enable nand
+* The pfets share their drain and the nfets their middle node, so each device carries half
+* of the shared diffusion.
+XPa sb trip VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0588 as=0.1218 pd=0.7 ps=1.42
+XPb sb RD VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0588 as=0.1218 pd=0.7 ps=1.42
+XNa sb trip n1 VSS sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.294 pd=4.78 ps=2.38
+XNb n1 RD VSS VSS sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.294 as=0.609 pd=2.38 ps=4.78
+
+* sense enable driver
+* Four pfet fingers of 2.1 um: SAE carries 16 sense amplifiers and its line.
+XPs SAE sb VDDL VDDL sky130_fd_pr__pfet_01v8 w=8.4 l=0.15 ad=1.176 as=1.806 pd=9.52 ps=14.6
+XNs SAE sb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends sae_drv

@@ -1,0 +1,68 @@
+* sae_drv_delay: replica trip to SAE and to WL_END, SAE on its 16 sense amplifiers
+* The loads and the RBL driver are kit devices written here, because signoff simulates a
+* bench only on drawn cells. The block has its own VDDL source (Vblock) so that sae_peak_ua
+* is its current alone.
+.param vdd=1.8
+Vddl VDDL 0 {vdd}
+Vblock VDDL VDDL_B 0
+Vss VSS 0 0
+Vrd RD 0 {vdd}
+
+* replica bitline edge
+* An nfet of 0.42 um on 22 fF pulls RBL from VDDL to 0 in about 0.3 ns at tt, as
+* replica_col's six pull-down cells do.
+Vrwl RWL 0 pwl(0 0 0.5n 0 0.55n {vdd})
+XPr RBL RWL VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNr RBL RWL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCr RBL VSS sky130_fd_pr__cap_mim_m3_1 w=3.17 l=3.17
+
+Xdut RBL RD SAE WL_END VDDL_B VSS sae_drv
+
+* wordline end load: one minimum inverter
+XPw wlb WL_END VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNw wlb WL_END VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* SAE line: 40 fF of wire
+XCs SAE VSS sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
+
+* 16 sense amplifiers, their SAE-gated devices at rest
+* Tail: its drain TL sits at VDDL less a threshold, held there by the input pair with BL,
+* BLB and DP, DN at VDDL, so the pair is kept to set TL and its Miller charge.
+XMt TL SAE VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=16
+XMin VDDL VDDL TL VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=32
+* reset switches to SO, SOB (short) and to DP, DN (1 um), every terminal at VDDL
+XMs VDDL SAE VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=32
+XMd VDDL SAE VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=32
+
+* trip point: a second block on a slow dc sweep of its RBL
+Vdc RBL_DC 0 {vdd}
+Xtrip RBL_DC RD sae_dc wl_dc VDDL VSS sae_drv
+
+.tran 2p 2.5n
+.csparam vhalf = {0.5*vdd}
+.csparam v90 = {0.9*vdd}
+.csparam v10 = {0.1*vdd}
+.csparam vtop = {vdd}
+.control
+set num_threads=1
+save v(RBL) v(SAE) v(WL_END) i(Vblock) v(xtrip.trip)
+run
+meas tran t_rbl when v(RBL)=1.0 fall=1
+meas tran t_rbl_90 when v(RBL)=$&v90 fall=1
+meas tran t_rbl_10 when v(RBL)=$&v10 fall=1
+meas tran t_sae when v(SAE)=$&vhalf rise=1
+meas tran t_sae_90 when v(SAE)=$&v90 rise=1
+meas tran t_wl_end when v(WL_END)=$&vhalf rise=1
+let t_end = t_sae_90 + 0.2e-9
+meas tran i_peak max i(Vblock) from=$&t_rbl_90 to=$&t_end
+let sae_delay_ns = (t_sae - t_rbl) * 1e9
+let wl_end_delay_ns = (t_wl_end - t_rbl) * 1e9
+let rbl_fall_ns = (t_rbl_10 - t_rbl_90) * 1e9
+let sae_peak_ua = i_peak * 1e6
+print sae_delay_ns wl_end_delay_ns rbl_fall_ns sae_peak_ua
+
+dc Vdc 0 $&vtop 1m
+meas dc trip_v when v(xtrip.trip)=$&vhalf
+print trip_v
+.endc
+.end
