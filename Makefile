@@ -4,7 +4,7 @@ IVERILOG ?= iverilog
 VVP      ?= vvp
 BUILD    := build
 
-.PHONY: netlists stim all setup setup-venv rtl layout test-rtl test tt ranges clean
+.PHONY: netlists stim all setup setup-venv rtl layout test-rtl test tt ranges finestep clean
 
 all: rtl
 
@@ -79,6 +79,16 @@ ranges: setup
 	  block=$${pair%%:*}; bench=$${pair#*:}; \
 	  signoff sim benches/ranges/$$block.toml $$bench --corner $(RANGE_CORNERS) --out $(BUILD)/ranges/$$block \
 	    || exit 1; cat $(BUILD)/ranges/$$block/spec/table.md; done
+
+# ---- CI's integration settings against a fine step (outside CI) ------------------------------
+# burst_ln at one corner with reltol 1e-3 and a 5 ps step over the burst, against CI's gear
+# with reltol 3e-3 and a 100 ps cap; the two figures are recorded in doc/design-notes.md.
+
+FINE_CORNER ?= tt
+
+finestep: setup
+	PATH=$(VENV_BIN):$$PATH signoff sim benches/fine/fine.toml burst_ln_fine burst_ln --corner $(FINE_CORNER) \
+	  -j 2 --out $(BUILD)/finestep
 
 clean:
 	rm -rf $(BUILD)/rtl $(BUILD)/pycache $(BUILD)/pytest-cache

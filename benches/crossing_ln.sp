@@ -2,8 +2,10 @@
 * The interface and the boundary as in the macro, the island (rsb_rail, the package on VDD
 * and VSS) and its distribution loads; every input pair and all 16 Q pairs move each cycle,
 * all the same way. The figure is VSS peak to peak over two whole cycles.
+* LN edges on a 16 ns clock, to keep the run short: the events of a cycle (launch, Q flip,
+* clock fall) are still further apart than their ring.
 .include inc/package.inc
-.param vdd=1.8 vdig=1.8 per=40n lnv=1
+.param vdd=1.8 vdig=1.8 per=16n lnv=1
 Vbvdd bvdd 0 {vdd}
 Vbvdig VDIG 0 {vdig}
 Xpv bvdd VDD package
@@ -24,13 +26,13 @@ Xbd CK_T CK_C WE_T WE_C LN_T LN_C A0T A0C A1T A1C A2T A2C A3T A3C D0T D0C D1T D1
 + D14LC D15LT D15LC QW0 QW1 QW2 QW3 QW4 QW5 QW6 QW7 QW8 QW9 QW10 QW11 QW12 QW13 QW14 QW15 LNL_T
 + LNL_C VDDL VSS boundary
 .include inc/crossing.inc
-.tran 5p 140n 0 5p
+.tran 5p 56n 0 5p
 .control
 set num_threads=1
 save v(vss)
 run
-meas tran vmax max v(vss) from=59.9n to=139.9n
-meas tran vmin min v(vss) from=59.9n to=139.9n
+meas tran vmax max v(vss) from=23.9n to=55.9n
+meas tran vmin min v(vss) from=23.9n to=55.9n
 let bounce_ln_mv = (vmax - vmin) * 1e3
 print bounce_ln_mv
 .endc

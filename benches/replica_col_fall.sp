@@ -31,10 +31,11 @@ XQp q RWL VP VP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.2
 XQn q RWL VN VN sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends rwl_load
 
-* sae_drv's trip inverter
+* sae_drv's trip stage
 .subckt rbl_load RBL VP VN
-XPt trip RBL VP VP sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XNt trip RBL VN VN sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPt trip RBL VP VP sky130_fd_pr__pfet_01v8_lvt w=4.2 l=0.35 ad=0.588 as=1.218 pd=4.76 ps=9.56
+XNt trip RBL nt VN sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1176 pd=1.42 ps=1.4
+XNt2 nt RBL VN VN sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1176 as=0.1218 pd=1.4 ps=1.42
 .ends rbl_load
 
 * fast read: LNB = 1, RD = 1

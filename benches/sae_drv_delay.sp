@@ -8,13 +8,48 @@ Vblock VDDL VDDL_B 0
 Vss VSS 0 0
 Vrd RD 0 {vdd}
 
-* replica bitline edge
-* An nfet of 0.42 um on 22 fF pulls RBL from VDDL to 0 in about 0.3 ns at tt, as
-* replica_col's six pull-down cells do.
-Vrwl RWL 0 pwl(0 0 0.5n 0 0.55n {vdd})
-XPr RBL RWL VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XNr RBL RWL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCr RBL VSS sky130_fd_pr__cap_mim_m3_1 w=3.17 l=3.17
+* replica bitline, fast read
+* RBL is pulled down as in replica_col's fast read, written here in kit devices: the dummy
+* row's driver and loads on RWL as in benches/replica_col_fall.sp, six pull-down cells and ten
+* load cells on RBL, the precharge off, its MIM, and its extracted wire as two small MIMs (4.4 fF
+* to RWL, 5 fF to VSS).
+* The column is copied rather than stood in for by one nfet on a capacitor, because RBL's slope
+* under the trip stage's gate must follow the replica's.
+Vhi HI 0 {vdd}
+Vlo LO 0 0
+Vpc PCB 0 pwl(0 0 0.3n 0 0.35n {vdd})
+Vin WLB 0 pwl(0 {vdd} 0.5n {vdd} 0.6n 0)
+
+.subckt rwl_driver IN OUT LN LNB VP VN
+XPs OUT IN ps VP sky130_fd_pr__pfet_01v8 w=1.26 l=0.25 ad=0.3654 as=0.1701 pd=3.1 ps=1.53
+XPe ps LN VP VP sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.1701 as=0.3654 pd=1.53 ps=3.1
+XNs OUT IN ns VN sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.0567 pd=1.42 ps=0.69
+XNe ns LNB VN VN sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0567 as=0.1218 pd=0.69 ps=1.42
+XPw OUT IN pw VP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0567 pd=1.42 ps=0.69
+XPl pw VN VP VP sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.0567 as=0.1218 pd=0.69 ps=1.42
+XNw OUT IN nw VN sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0567 pd=1.42 ps=0.69
+XNl nw VP VN VN sky130_fd_pr__nfet_01v8 w=0.42 l=3 ad=0.0567 as=0.1218 pd=0.69 ps=1.42
+.ends rwl_driver
+
+.subckt rwl_load RWL VP VN
+XL0 VN RWL VN VN sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.0609 pd=0.71 ps=0.71 m=16
+XQp q RWL VP VP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XQn q RWL VN VN sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends rwl_load
+
+Xdrv WLB RWL LO HI VDDL VSS rwl_driver
+Xrwl RWL VDDL VSS rwl_load
+XPpw RBL PCB VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPps RBL PCB VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XAp RBL RWL cp VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.0609 pd=0.71 ps=0.71 m=6
+XDp cp VDDL VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=6
+XUp cp VDDL VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=0.20 ad=0.0609 as=0.0609 pd=0.71 ps=0.71 m=6
+XAl RBL RWL cl VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.0609 pd=0.71 ps=0.71 m=10
+XDl cl VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=10
+XUl cl VDDL VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=0.20 ad=0.0609 as=0.0609 pd=0.71 ps=0.71 m=10
+XCp RBL VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCw RBL VSS sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43
+XCc RBL RWL sky130_fd_pr__cap_mim_m3_1 w=1.33 l=1.33
 
 Xdut RBL RD SAE WL_END VDDL_B VSS sae_drv
 
@@ -38,7 +73,7 @@ XMd VDDL SAE VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd
 Vdc RBL_DC 0 {vdd}
 Xtrip RBL_DC RD sae_dc wl_dc VDDL VSS sae_drv
 
-.tran 2p 2.5n
+.tran 2p 3n
 .csparam vhalf = {0.5*vdd}
 .csparam v90 = {0.9*vdd}
 .csparam v10 = {0.1*vdd}

@@ -1,22 +1,161 @@
-Cowslip: cases from the second review of the plan
-=================================================
+Cowslip design review
+=====================
 
-Cases found by reading the plan and the specification, entered here where they held for the
-plan, each with its fix and the run that shows it. The first review's findings (DR-1 to DR-13)
-and this list's state are tabled in ``docs/review.md``.
+One row per finding of the plan's review (DR-1 to DR-13), of the second review of the plan
+(R2-1) and of the review of the first cut (R3-1 to R3-8). Severity is the finding's effect if
+left: **binding** (a locked row fails), **function** (wrong data or a lost access),
+**budget** (a plan figure that could not hold) or **method** (a figure that could not be
+trusted). State: **fixed** (the named run shows it), **built** (the fix is in the circuit or
+bench, with its last result), **open** (listed in ``signoff/pending``). Runs are named in
+``doc/design-notes.md``; figures are schematic unless said to be extracted.
 
-R2-1: the LN register was not clocked in the idle cycle meant to settle it
----------------------------------------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 26 22 16
 
-:Held for the plan: yes. The plan registered LN "like A", on the gated clock, which does not
-   run while EN = 0. A user who set LN in an idle cycle, as told, left the register at the old
-   speed; at the next access LN crossed with A and D, the senders slowed while ctrl's matched
-   delay could still be the fast one, and a write could open a wordline while the address was
-   still moving.
-:Fix: ``spice/interface.spice`` (from ``scripts/gen_netlists.py``) clocks the LN register from
-   the ungated CLK, so a change of LN crosses and settles in the idle cycle before the first
-   access of the new speed.
-:Run: ``benches/ln_switch.sp`` (row ``ln_switch_errors`` at tt, ss and ff): whole macro, fast
-   to LN and back in idle cycles, with a write and reads after each switch;
-   ``benches/burst_post.py --errors-only`` counts wrong reads, Q moved by a write and wordline
-   pulses that do not match the enabled edges.
+   * - ID
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - state
+   * - DR-1
+     - the replica wordline skipped the decoder, so SAE fired early (fast read at tt; LN at fs
+       and ss)
+     - binding
+     - RWL from a dummy decode row 17 with the same gate, driver and load
+     - ``benches/bl_diff.sp``, rows ``bitline_split`` and ``bitline_split_ln``
+     - fixed (run T); the split is the whole swing, see R3-7
+   * - DR-2
+     - crossing gates driven by fast VDDD edges put 4-5 fC a bit into the return
+     - binding
+     - complementary pairs from one node; replaced by the crossing budget of R3-1
+     - ``benches/crossing.sp``, ``benches/crossing_ln.sp``
+     - see R3-1
+   * - DR-3
+     - interface nfet bodies on VSSD hid their junctions from VSS
+     - method
+     - deep n-well: bodies on VSSD with the kit's pw2dn and ps2dn diodes
+     - ``spice/interface.spice``
+     - built
+   * - DR-4
+     - a plain clock gate made stray and runt accesses when EN moved after CLK
+     - function
+     - latch clock gate; every input through a kit delay cell (note 16)
+     - ``burst_post.py`` and ``march_post.py`` count one wordline pulse per enabled edge
+     - fixed (run T)
+   * - DR-5
+     - in LN the crossed clock raced the crossed data at ss
+     - function
+     - inputs registered on VDDD, levels cross; ctrl waits a matched delay
+     - ``burst_ln``, ``ln_switch`` at every corner they run
+     - fixed (run T); the delay is fast in both speeds since note 18
+   * - DR-6
+     - burst figures printed on wrong data; SAE on writes overwrote Q
+     - function
+     - figures only when errors = 0; Q preset to the inverse; SAE on reads only
+     - ``tests/test_burst_post.py``, rows ``burst_fast_errors``, ``burst_ln_errors``
+     - fixed
+   * - DR-7
+     - the offset search could drift or stick to an end
+     - method
+     - binary search with ``alter`` on one source; both ends and a repeat checked
+     - ``tests/test_sa_offset.py`` with planted offsets of +10 and -10 mV
+     - fixed
+   * - DR-8
+     - no defined start state: RBL at 0 V held SAE and WL_END high
+     - function
+     - WL_END is a dominant level reset; set by a handshake (note 12)
+     - ``benches/startup.sp``, row ``startup``
+     - fixed (run T)
+   * - DR-9
+     - the bounce budget counted charge, not peak current (LN at ff)
+     - binding
+     - LN weak fingers on every charge mover; see R3-1 for the crossings
+     - ``burst_ln`` at ff, row ``bounce_ln``
+     - open: see signoff/pending
+   * - DR-10
+     - the fast budget was a typical figure (ff, with the VDD node's ring)
+     - binding
+     - budget at ff; crossings as R3-1
+     - ``burst_fast`` at ff, row ``bounce_fast``
+     - open: see signoff/pending
+   * - DR-11
+     - the run time missed the 30-minute aim
+     - budget
+     - one butterfly in burst_fast; 1 us start-up ramp; run times in the README
+     - CI's wall time and CPU minutes (README)
+     - open: the README gives the measured figures
+   * - DR-12
+     - delays and edges had no corner (fast access 5.3-6.9 ns at ss)
+     - binding
+     - edges sized at ff, delays at ss; LN slows only the charge movers (R3-6)
+     - rows ``access_fast``, ``access_ln``
+     - see R3-6
+   * - DR-13
+     - the estimator left out crossings and peak currents
+     - method
+     - the estimator injects crossing currents at the return node
+     - the model bench (not built)
+     - open: the model and estimator
+   * - R2-1
+     - the LN register was not clocked in the idle cycle meant to settle it
+     - function
+     - the LN register takes the ungated CLK
+     - ``benches/ln_switch.sp``, row ``ln_switch_errors``
+     - fixed (run T)
+   * - R3-1
+     - the crossing budget ignored the island's ring: a net charge shows as about 2 mV per
+       fC; run T rang 20-73 mV
+     - binding
+     - receivers and read data senders at the domain edge (``spice/boundary.spice``); each
+       wire's edge set by a poly resistor into a MIM in the sending domain, so both wires of
+       a pair share one RC shape; ``rxinv`` receivers with equal nfet and pfet gates
+       (note 18)
+     - ``benches/crossing.sp`` and ``benches/crossing_ln.sp`` (rows ``crossing_fast`` at most
+       1 mV and ``crossing_ln`` at most 0.5 mV), ``benches/crossing_pair.sp``
+     - open: see signoff/pending
+   * - R3-2
+     - fast crossing edges in LN would break ``bounce_ln``
+     - binding
+     - LN keeps its slow senders; the LN access is won inside the island
+     - row ``crossing_ln``
+     - open: see signoff/pending
+   * - R3-3
+     - the Q pairs started one NAND delay apart and were not measured
+     - binding
+     - Q pairs launched from one node (``spice/qsend.spice``); the crossing benches move all
+       16 both ways
+     - ``benches/crossing.sp``, ``benches/crossing_ln.sp``
+     - built
+   * - R3-4
+     - a pfet edge matched against an nfet edge holds at one corner only
+     - binding
+     - the edge shape is set by a linear resistor and MIM, the same for both wires
+     - the crossing benches at every corner
+     - built; the rows are open
+   * - R3-5
+     - gear with a 100 ps step cap damps the GHz ring
+     - method
+     - a fine-step repeat of burst_ln (``make finestep``); CI's settings compared (note 19)
+     - note 19
+     - see note 19
+   * - R3-6
+     - LN made every stage weak: access_ln 26.3 ns at ss
+     - binding
+     - ctrl's matched delay, WLEN, WEP and SAE fast in both speeds; the crossings sharpened by
+       the boundary's receivers
+     - row ``access_ln``
+     - see signoff/pending
+   * - R3-7
+     - full-swing reads left the supply current 1% under its limit
+     - binding
+     - open: the wordline cannot end at 150 mV of split with this loop (note 2)
+     - rows ``supply_current``, ``bitline_split``
+     - open: see signoff/pending
+   * - R3-8
+     - ctrl's matched delay was a bare capacitor
+     - method
+     - the delay's load is a kit MIM (``XCd1``, 3.2 um x 3.2 um)
+     - the netlist; the March at every corner
+     - built

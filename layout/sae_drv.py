@@ -25,30 +25,33 @@ TRIP_N_WIDTH = 0.42
 E1 = (0.42, 0.42)     # nfet, pfet
 E2 = (0.42, 0.84)
 NAND_N_WIDTH = 2.1
-NAND_P_WIDTH = 0.42
+NAND_P_WIDTH = 0.84
 SAE_P_FINGERS = 4
 SAE_P_WIDTH = 2.1
 SAE_N_FINGERS = 1
-SAE_N_WIDTH = 0.84
+SAE_N_WIDTH = 1.26
 
 # rows
 VSS_TAP = (0.035, 0.445)
 NMOS_TOP = 0.76 + NAND_N_WIDTH
-PAD_Y = NMOS_TOP + 0.23        # poly contacts, the trip track and the SAE strap
-UPPER_Y = PAD_Y + 0.42         # RD, WL_END and sb on first metal
+PAD_Y = NMOS_TOP + 0.23        # poly contacts, trip, RD and the SAE strap
+UPPER_Y = PAD_Y + 0.42         # RBL, WL_END and sb on first metal
 JOG_Y = NMOS_TOP - 0.19        # the nand's output under its trip contact
 WELL_Y = NMOS_TOP + 0.60
-PMOS_BOTTOM = NMOS_TOP + 0.92
+PMOS_BOTTOM = NMOS_TOP + 0.96
 PMOS_TOP = PMOS_BOTTOM + max(TRIP_P_WIDTH, SAE_P_WIDTH)
 VDDL_TAP = (PMOS_TOP + 0.30, PMOS_TOP + 0.71)
 
-# gates: the trip pfet's fingers, E1, E2, the nand (RD, trip) and the SAE inverter's fingers
-G_TRIP = 0.80
-G_E1 = 2.80
-G_E2 = G_E1 + 1.05
-G_RD = G_E2 + 1.15
-G_NAND_TRIP = G_RD + PITCH
-G_SAE = G_NAND_TRIP + 1.05
+# gates, left to right: E2, E1, the trip pfet's fingers, the nand (trip, RD) and the SAE
+# inverter's fingers
+# E1 and the nand sit either side of the trip stage because wiring on trip slows the stage
+# most at ss, where its pfet is barely on.
+G_E2 = 0.70
+G_E1 = G_E2 + 1.05
+G_TRIP = G_E1 + 1.10
+G_NAND_TRIP = G_TRIP + 1.95   # lvtn stays 0.235 um off the nand's pfet diffusion
+G_RD = G_NAND_TRIP + PITCH
+G_SAE = G_RD + 1.05
 WIDTH = G_SAE + (SAE_P_FINGERS - 1) * PITCH + GATE + END + 0.34
 
 
@@ -145,11 +148,11 @@ def trip_stage(d):
 
 
 def inverter(d, g, wn, wp):
-    """One inverter: diffusions, gate, supplies and the output strap; returns the output's x."""
+    """One inverter, its sources on the right: diffusions, gate, supplies and the output strap."""
     d.box("diff", g - END, NMOS_TOP - wn, g + GATE + END, NMOS_TOP)
     d.box("diff", g - END, PMOS_BOTTOM, g + GATE + END, PMOS_BOTTOM + wp)
     d.gate(g, NMOS_TOP - wn, PMOS_BOTTOM + wp)
-    source, drain = contact_x([g])
+    drain, source = contact_x([g])
     n_bottom, n_top = d.licons(source, NMOS_TOP - wn, wn)
     d.strap(source, VSS_TAP[0], n_top + 0.08)
     p_bottom, p_top = d.licons(source, PMOS_BOTTOM, wp)
@@ -183,25 +186,25 @@ def rails(d):
 
 def nand(d):
     """The nand: pfets share the output between their gates, the nfets' stack ends on it."""
-    gates = [G_RD, G_NAND_TRIP]
+    gates = [G_NAND_TRIP, G_RD]
     n_bottom = NMOS_TOP - NAND_N_WIDTH
-    d.box("diff", G_RD - END, n_bottom, G_NAND_TRIP + GATE + END, NMOS_TOP)
-    d.box("diff", G_RD - END, PMOS_BOTTOM, G_NAND_TRIP + GATE + END, PMOS_BOTTOM + NAND_P_WIDTH)
+    d.box("diff", G_NAND_TRIP - END, n_bottom, G_RD + GATE + END, NMOS_TOP)
+    d.box("diff", G_NAND_TRIP - END, PMOS_BOTTOM, G_RD + GATE + END, PMOS_BOTTOM + NAND_P_WIDTH)
     for g in gates:
         d.gate(g, n_bottom, PMOS_BOTTOM + NAND_P_WIDTH)
     left, middle, right = contact_x(gates)
 
     # supplies
-    bottom, top = d.licons(left, n_bottom, NAND_N_WIDTH)
-    d.strap(left, VSS_TAP[0], top + 0.08)
+    bottom, top = d.licons(right, n_bottom, NAND_N_WIDTH)
+    d.strap(right, VSS_TAP[0], top + 0.08)
     for x in (left, right):
         p_bottom, p_top = d.licons(x, PMOS_BOTTOM, NAND_P_WIDTH)
         d.strap(x, p_bottom - 0.08, VDDL_TAP[1])
 
     # output sb
-    bottom, top = d.licons(right, n_bottom, NAND_N_WIDTH)
-    d.strap(right, bottom - 0.08, JOG_Y + CUT)
-    d.box("li", middle, JOG_Y, right + CUT, JOG_Y + CUT)
+    bottom, top = d.licons(left, n_bottom, NAND_N_WIDTH)
+    d.strap(left, bottom - 0.08, JOG_Y + CUT)
+    d.box("li", left, JOG_Y, middle + CUT, JOG_Y + CUT)
     p_bottom, p_top = d.licons(middle, PMOS_BOTTOM, NAND_P_WIDTH)
     d.strap(middle, JOG_Y, p_top + 0.08)
     return middle
@@ -260,18 +263,18 @@ def draw():
     sae = sae_inverter(d)
 
     # gate contacts
-    rbl = d.poly_contact(G_TRIP, -1)
-    trip_e1 = d.poly_contact(G_E1, -1)
-    teb_e2 = d.poly_contact(G_E2, -1)
-    rd = d.poly_contact(G_RD, -1, UPPER_Y + CUT)
-    trip_nand = d.poly_contact(G_NAND_TRIP, +1)
+    rbl = d.poly_contact(G_TRIP, -1, UPPER_Y + CUT)
+    trip_e1 = d.poly_contact(G_E1, +1)
+    teb_e2 = d.poly_contact(G_E2, +1)
+    trip_nand = d.poly_contact(G_NAND_TRIP, -1)
+    rd = d.poly_contact(G_RD, +1)
     sb_sae = d.poly_contact(G_SAE, -1, UPPER_Y + CUT)
 
-    # trip on first metal, teb on li
-    for x in (trip, trip_e1, trip_nand):
+    # trip on first metal under the RBL contact, teb on li
+    for x in (trip_e1, trip, trip_nand):
         d.mcon(x, PAD_Y)
-    d.box("met1", trip - 0.06, PAD_Y - 0.03, trip_nand + CUT + 0.06, PAD_Y + CUT + 0.03)
-    d.box("li", teb, PAD_Y, teb_e2 + CUT, PAD_Y + CUT)
+    d.box("met1", trip_e1 - 0.06, PAD_Y - 0.03, trip_nand + CUT + 0.06, PAD_Y + CUT + 0.03)
+    d.box("li", teb_e2, PAD_Y, teb + CUT, PAD_Y + CUT)
 
     # sb to the SAE inverter on first metal
     d.mcon(sb, UPPER_Y)
@@ -279,13 +282,13 @@ def draw():
     d.box("met1", sb - 0.06, UPPER_Y - 0.03, sb_sae + CUT + 0.06, UPPER_Y + CUT + 0.03)
 
     # ports
-    d.mcon(rbl, PAD_Y, (0.15, 0.03))
-    d.mcon(rd, UPPER_Y, (0.15, 0.03))
-    d.mcon(wl_end, UPPER_Y, (0.03, 0.13))
+    d.mcon(rbl, UPPER_Y, (0.15, 0.03))
+    d.mcon(rd, PAD_Y, (0.03, 0.13))
+    d.mcon(wl_end, UPPER_Y, (0.13, 0.03))
     d.mcon(sae, PAD_Y, (0.03, 0.13))
-    label(d, "RBL", rbl - 0.15, PAD_Y - 0.06, rbl + CUT + 0.03, PAD_Y + CUT + 0.06)
-    label(d, "RD", rd - 0.15, UPPER_Y - 0.06, rd + CUT + 0.03, UPPER_Y + CUT + 0.06)
-    label(d, "WL_END", wl_end - 0.03, UPPER_Y - 0.06, wl_end + CUT + 0.13, UPPER_Y + CUT + 0.06)
+    label(d, "RBL", rbl - 0.15, UPPER_Y - 0.06, rbl + CUT + 0.03, UPPER_Y + CUT + 0.06)
+    label(d, "RD", rd - 0.03, PAD_Y - 0.06, rd + CUT + 0.13, PAD_Y + CUT + 0.06)
+    label(d, "WL_END", wl_end - 0.13, UPPER_Y - 0.06, wl_end + CUT + 0.03, UPPER_Y + CUT + 0.06)
     label(d, "SAE", sae - 0.03, PAD_Y - 0.06, sae + CUT + 0.13, PAD_Y + CUT + 0.06)
     label(d, "VSS", 0.0, VSS_TAP[0] - 0.035, WIDTH, VSS_TAP[1] + 0.035)
     label(d, "VDDL", 0.0, VDDL_TAP[0] - 0.035, WIDTH, VDDL_TAP[1] + 0.035)

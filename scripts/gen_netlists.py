@@ -74,52 +74,35 @@ def interface_ports():
 
 def interface():
     kit = "VSSD VSSD VDDD VDDD"  # VGND VNB VPB VPWR of a kit cell: nfets in the deep n-well on VSSD
-    out = [HEAD, "* interface: the controller's domain (VDDD, VSSD) in a deep n-well.",
-           "* A latch clock gate (EN held while CLK is low) makes idle cycles cross nothing and stops",
-           "* stray or runt accesses (DR-4). A, D and WE are registered at the gated clock's rise; LN",
-           "* on the ungated CLK, so it settles in the idle cycle before a change of speed. Each",
-           "* registered level crosses to the core as a complementary pair launched by two lndrv",
-           "* (edges set here, on the sending side: >= 0.3 ns fast, >= 1 ns LN at ff; DR-2), and so",
-           "* does the gated clock. Q comes back as pairs into matched nand2_m receivers (a latch",
-           "* that moves only when both wires have crossed) and leaves through kit buffers.",
-           "* Nfets sit in a deep n-well: bodies on VSSD, with the kit's p-well/deep-n-well and",
-           "* deep-n-well/substrate diodes (DR-3); kit cells' VNB on VSSD, VPB on VDDD.",
+    out = [HEAD, "* interface: the controller's domain, in a deep n-well",
+           "* Kit cells' VNB on VSSD and VPB on VDDD; the well's diodes to VSS are at the end.",
            ".subckt interface " + " ".join(interface_ports())]
-    out.append("* Hold: every input pin reaches its register (or the clock gate's latch) through a kit")
-    out.append("* delay cell, dlygate4sd3_1 (about 1.0 ns at ss, 0.5 at tt, 0.35 at ff: the kit's liberty,")
-    out.append("* light load), about twice the clock's own insertion to the registers (dlclkp_1 and")
-    out.append("* clkbuf_4, about 0.45, 0.22 and 0.15 ns by the same liberty; 0.35 ns seen at ss in a probe")
-    out.append("* of the March), so by these figures an input may change at CLK rising: the hold about CLK is")
-    out.append("* negative at every corner. Without it a launch a few tenths of a ns after")
-    out.append("* CLK met the gated clock's rise at ss and WE was taken from the next access (march at")
-    out.append("* ss; design notes, note 16). The cost is setup: about 1 ns at ss, against a 10 ns cycle.")
+    out.append("* hold delays: every input reaches its register through a kit delay cell")
+    out.append("* The pins were wired straight to registers that the gated clock reaches about 0.35 ns")
+    out.append("* late at ss, and WE was taken from the next access (design note 16).")
     for pin in ["EN", "WE", "LN"] + [f"A{b}" for b in range(ABITS)] + [f"D{c}" for c in range(COLS)]:
         out.append(f"Xh{pin} {pin} {kit} {pin.lower()}h sky130_fd_sc_hd__dlygate4sd3_1")
-    out.append("* clock gate and clock buffer (21 register clocks, ~70 fF)")
+    out.append("* latch clock gate and clock buffer")
     out.append(f"Xicg CLK enh {kit} gclk0 sky130_fd_sc_hd__dlclkp_1")
     out.append(f"Xgbuf gclk0 {kit} gclk sky130_fd_sc_hd__clkbuf_4")
-    out.append("* LN register on the ungated clock; its outputs, buffered (lnd, lnbd: SPICE names are case-blind,")
-    out.append("* so no inner net may be called ln), enable every lndrv here")
+    out.append("* LN register, on the ungated clock so that it settles in an idle cycle")
+    out.append("* SPICE names are case-blind: no inner net may be called ln (design note 10).")
     out.append(f"Xcbuf CLK {kit} clkb sky130_fd_sc_hd__clkbuf_1")
     out.append(f"Xrln clkb lnh {kit} lnq lnqn sky130_fd_sc_hd__dfxbp_1")
     out.append(f"Xlnb1 lnq {kit} lnd sky130_fd_sc_hd__buf_2")
     out.append(f"Xlnb2 lnqn {kit} lnbd sky130_fd_sc_hd__buf_2")
-    out.append("* Every pair leaves one node through two matched stages: the true side through an inverter")
-    out.append("* (a register's own Q_N, one inverter after its Q) and an lndrv, the complement through")
-    out.append("* tgdly (an always-on transmission gate) and an lndrv, so the two wires' charges into VSS")
-    out.append("* cancel within the edge (note 11).")
-    out.append("* clock crossing: CK_T follows the gated clock")
+    out.append("* crossing senders: both wires of a pair leave one node through two matched stages")
+    out.append("* clock")
     out.append(f"Xgi gclk {kit} gclkn sky130_fd_sc_hd__clkinv_1")
     out.append("XckT gclkn CK_Td lnd lnbd VDDD VSSD lndrv")
     out.append("Xgd gclk gclkd VDDD VSSD tgdly")
     out.append("XckC gclkd CK_Cd lnd lnbd VDDD VSSD lndrv")
-    out.append("* LN crossing (a register's Q_N is one inverter after its Q: Q_N is the true side's")
-    out.append("* inverter, Q through tgdly the complement's stage)")
+    out.append("* speed (a register's Q_N is one inverter after its Q)")
     out.append("XlnT lnqn LN_Td lnd lnbd VDDD VSSD lndrv")
     out.append("Xgln lnq lnqd VDDD VSSD tgdly")
     out.append("XlnC lnqd LN_Cd lnd lnbd VDDD VSSD lndrv")
     regs = [("WE", "WE")] + [(f"A{b}", f"A{b}") for b in range(ABITS)] + [(f"D{c}", f"D{c}") for c in range(COLS)]
-    out.append("* input registers and their crossing pairs (T = registered value, C = its complement)")
+    out.append("* input registers and their pairs")
     for pin, name in regs:
         t, c = (f"{name}_T", f"{name}_C") if name == "WE" else (f"{name}T", f"{name}C")
         out.append(f"Xr{name} gclk {pin.lower()}h {kit} q{name} qn{name} sky130_fd_sc_hd__dfxbp_1")

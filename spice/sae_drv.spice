@@ -1,10 +1,10 @@
 * sae_drv: replica bitline to sense enable (reads only) and wordline end
 .subckt sae_drv RBL RD SAE WL_END VDDL VSS
 * trip stage
-* A low-threshold pfet over two stacked nfets sets the switching point near 1.0 V at the cold
-* corners (ss, sf) and about 1.3 V at the hot and fast ones; with a standard pfet it stayed
-* near 0.8 V at ss whatever the ratio, as both devices are close to their thresholds there.
-* Two fingers of 2.1 um share the drain.
+* A low-threshold pfet over two stacked nfets puts the switching point at 0.9 to 1.0 V at ss
+* and sf (-40 C) and 1.2 to 1.3 V at the other corners. A standard pfet left it near 0.8 V at
+* ss whatever the ratio, because both devices sit near their thresholds there. Two fingers of
+* 2.1 um share the drain.
 XPt trip RBL VDDL VDDL sky130_fd_pr__pfet_01v8_lvt w=4.2 l=0.35 ad=0.588 as=1.218 pd=4.76 ps=9.56
 XNt trip RBL nt VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1176 pd=1.42 ps=1.4
 XNt2 nt RBL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1176 as=0.1218 pd=1.4 ps=1.42
@@ -18,13 +18,14 @@ XNe2 WL_END teb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 * sense enable nand
 * The pfets share their drain and the nfets their middle node, so each device carries half
 * of the shared diffusion.
-XPa sb trip VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0588 as=0.1218 pd=0.7 ps=1.42
-XPb sb RD VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0588 as=0.1218 pd=0.7 ps=1.42
+XPa sb trip VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.1176 as=0.2436 pd=1.12 ps=2.26
+XPb sb RD VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.1176 as=0.2436 pd=1.12 ps=2.26
 XNa sb trip n1 VSS sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.294 pd=4.78 ps=2.38
 XNb n1 RD VSS VSS sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.294 as=0.609 pd=2.38 ps=4.78
 
 * sense enable driver
-* Four pfet fingers of 2.1 um: SAE carries 16 sense amplifiers and its line.
+* Four pfet fingers of 2.1 um for 16 sense amplifiers and the line, no wider than the ss delay
+* needs, because SAE's rise draws its charge from VDDL.
 XPs SAE sb VDDL VDDL sky130_fd_pr__pfet_01v8 w=8.4 l=0.15 ad=1.176 as=1.806 pd=9.52 ps=14.6
-XNs SAE sb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNs SAE sb VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 .ends sae_drv

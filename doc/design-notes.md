@@ -205,3 +205,43 @@ ngspice left that point out. Run S had not hit it: its minima rounded the other 
 step is 0.9999 of the supply over the count, so the last point falls 0.01 % short of the
 supply (benches/burst_fast.sp, benches/butterfly.sp, benches/inc/butterfly.inc); snm.py's check
 of the sweep's ends is unchanged.
+
+## 18. The crossings rang the island: three attempts
+Seen: run T's bounce (73.1 mV at ff in LN against 2 mV) came from the domain crossings (note 11,
+design review R3-1). The island (VSS, VDDL, Cd) reaches the board at high frequency only through
+the VSS package, so a net charge put into it within a few tens of ps rings it at 4-6 GHz.
+To design the crossings on a short deck, benches/crossing.sp and benches/crossing_ln.sp hold the
+interface, the crossing wires, the boundary's receivers and senders, rsb_rail and both packages,
+and move every input pair and all 16 Q pairs each cycle, all the same way (the hardest pattern);
+each prints VSS peak to peak over two cycles. benches/crossing_pair.sp holds one data pair into a
+lumped island (VDDL on VSS, 0.5 pF to the board, the return's package), which runs in seconds.
+All figures in this note are schematic, from `signoff sim` at tt unless a corner is named.
+
+Attempt 1 (receivers at the domain edge): the cross-coupled NAND receivers moved from ctrl, the
+decoder and the write drivers into spice/boundary.spice (xrcv), so that a crossing wire is a
+2 fF stub and the island distribution is driven on VDDL; the Q pairs leave one node in qsend.
+crossing: 110 mV fast and 84 mV LN. The lndrv senders, sized for a 25 fF wire, now drove a few
+fF: their edges were about 0.1 ns, and a register edge kicked each wire through the sender's
+gate-drain overlap. In copies of the one-pair deck: a 2 fF stub with ideal complementary ramps
+injects nothing, the NAND receiver's gates alone 2.2 mV per pair at 0.3 ns ramps, and the real
+senders 6-9 mV per pair: the pair cancelled only where both wires were linear and in step.
+
+Attempt 2 (the load in the sending domain, an even receiver): each sender drives a kit MIM of
+3.2 um x 3.2 um in its own domain (VSSD for the inputs, VSS for the Q pairs), which sets its edge
+as the 20 fF wire had; the island sees only a 0.5 fF stub and one rxinv (equal 0.42/0.15 nfet
+and pfet gates, whose gate charges of a rising and a falling wire nearly cancel), with the latch
+behind it. crossing: 10.6 mV fast and 10.7 mV LN.
+
+Attempt 3 (edges set by R and C): a res_high_po of 0.35 um x 10 um (about 10 kOhm) between
+each sender and its MIM, so that both wires of a pair follow one RC shape whatever the corner
+and the pfet against nfet mismatch of the senders only enters through their on-resistance. The
+Q pairs' MIMs are 1.6 um x 1.6 um behind 40 um resistors, since every read charges them from
+VDDL. crossing_pair: 0.42 mV fast and 0.24 mV LN a pair (0.60 and 0.40 at sf, the worst);
+crossing: 5.56 mV fast (10.2 at ff).
+
+What is left: the residual of a pair is the receiver's gate charge, which is not the same
+function of voltage for the nfet and the pfet, and a few ps of skew between the register's Q and
+Q_N paths; 21 input pairs and 16 Q pairs moving the same way add it up. The rows crossing_fast
+(at most 1 mV) and crossing_ln (at most 0.5 mV) stay open in signoff/pending. The next step is a
+drawn crossing strip with a shield tied to the sending domain under the stubs and a
+reduced-swing pair into a sense-type receiver.
