@@ -73,7 +73,7 @@ Cw13 ALC VSS 40f
 Xctl CKL_T CKL_C WEL_T WEL_C LNL_T LNL_C WL_END RWL WLEN PCB PCB_W WEP RD LNL LNBL VDDL VSS ctrl
 Xdec ALT ALC ALT ALC ALT ALC ALT ALC WLEN LNL LNBL WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 RWL VDDL VSS row_decoder
 Xrep RWL LNBL RD PCB PCB_W RBL VDDL VSS replica_col
-Xsae RBL RD SAE WL_END VDDL VSS sae_drv
+Xsae RBL RD LNL LNBL SAE WL_END VDDL VSS sae_drv
 Xpc BL BLB PCB PCB_W VDDL precharge
 Xwd BL BLB DT DC WEP VSS write_driver
 Xdt sz DT VDDL VSS inv_m

@@ -2,11 +2,13 @@
 * The loads and the RBL driver are kit devices written here, because signoff simulates a
 * bench only on drawn cells. The block has its own VDDL source (Vblock) so that sae_peak_ua
 * is its current alone.
-.param vdd=1.8
 Vddl VDDL 0 {vdd}
 Vblock VDDL VDDL_B 0
 Vss VSS 0 0
 Vrd RD 0 {vdd}
+* fast speed; the low-noise run below swaps LN and LNB
+Vln LN 0 0
+Vlnb LNB 0 {vdd}
 
 * replica bitline, fast read
 * RBL is pulled down as in replica_col's fast read, written here in kit devices: the dummy
@@ -51,7 +53,7 @@ XCp RBL VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XCw RBL VSS sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43
 XCc RBL RWL sky130_fd_pr__cap_mim_m3_1 w=1.33 l=1.33
 
-Xdut RBL RD SAE WL_END VDDL_B VSS sae_drv
+Xdut RBL RD LN LNB SAE WL_END VDDL_B VSS sae_drv
 
 * wordline end load: one minimum inverter
 XPw wlb WL_END VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -71,7 +73,7 @@ XMd VDDL SAE VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd
 
 * trip point: a second block on a slow dc sweep of its RBL
 Vdc RBL_DC 0 {vdd}
-Xtrip RBL_DC RD sae_dc wl_dc VDDL VSS sae_drv
+Xtrip RBL_DC RD LN LNB sae_dc wl_dc VDDL VSS sae_drv
 
 .tran 2p 3n
 .csparam vhalf = {0.5*vdd}
@@ -95,6 +97,29 @@ let wl_end_delay_ns = (t_wl_end - t_rbl) * 1e9
 let rbl_fall_ns = (t_rbl_10 - t_rbl_90) * 1e9
 let sae_peak_ua = i_peak * 1e6
 print sae_delay_ns wl_end_delay_ns rbl_fall_ns sae_peak_ua
+
+* low-noise speed
+* sae_peak_ln_ua is taken from SAE's 10 % to its 90 % crossing. event_peak_ln_ua spans the
+* fast run's window, so it also holds the trip stage, the nand and WL_END switching.
+alter @vln[dc] = vtop
+alter @vlnb[dc] = 0
+tran 2p 8n
+meas tran t_rbl_ln when v(RBL)=1.0 fall=1
+meas tran t_rbl_90_ln when v(RBL)=$&v90 fall=1
+meas tran t_sae_ln when v(SAE)=$&vhalf rise=1
+meas tran t_sae_10_ln when v(SAE)=$&v10 rise=1
+meas tran t_sae_90_ln when v(SAE)=$&v90 rise=1
+let t_end_ln = t_sae_90_ln + 0.2e-9
+meas tran i_rise_ln max i(Vblock) from=$&t_sae_10_ln to=$&t_sae_90_ln
+meas tran i_event_ln max i(Vblock) from=$&t_rbl_90_ln to=$&t_end_ln
+let sae_ln_ns = (t_sae_ln - t_rbl_ln) * 1e9
+let sae_rise_ln_ns = (t_sae_90_ln - t_sae_10_ln) * 1e9
+let sae_peak_ln_ua = i_rise_ln * 1e6
+let event_peak_ln_ua = i_event_ln * 1e6
+print sae_ln_ns sae_rise_ln_ns sae_peak_ln_ua event_peak_ln_ua
+
+alter @vln[dc] = 0
+alter @vlnb[dc] = vtop
 
 dc Vdc 0 $&vtop 1m
 meas dc trip_v when v(xtrip.trip)=$&vhalf

@@ -26,10 +26,11 @@ E1 = (0.42, 0.42)     # nfet, pfet
 E2 = (0.42, 0.84)
 NAND_N_WIDTH = 2.1
 NAND_P_WIDTH = 0.84
-SAE_P_FINGERS = 4
-SAE_P_WIDTH = 2.1
-SAE_N_FINGERS = 1
+SAE_P_STACKS = 6
+SAE_P_WIDTH = 4.2
 SAE_N_WIDTH = 1.26
+WEAK = (0.42, 1.26)   # nfet, pfet
+STACK_GAP = 0.21      # poly spacing over an uncontacted series node
 
 # rows
 VSS_TAP = (0.035, 0.445)
@@ -40,10 +41,11 @@ JOG_Y = NMOS_TOP - 0.19        # the nand's output under its trip contact
 WELL_Y = NMOS_TOP + 0.60
 PMOS_BOTTOM = NMOS_TOP + 0.96
 PMOS_TOP = PMOS_BOTTOM + max(TRIP_P_WIDTH, SAE_P_WIDTH)
-VDDL_TAP = (PMOS_TOP + 0.30, PMOS_TOP + 0.71)
+LN_Y = PMOS_TOP + 0.39          # the LN contact over the strong pfets
+VDDL_TAP = (PMOS_TOP + 0.82, PMOS_TOP + 1.23)
 
-# gates, left to right: E2, E1, the trip pfet's fingers, the nand (trip, RD) and the SAE
-# inverter's fingers
+# gates, left to right: E2, E1, the trip pfet's fingers, the nand (trip, RD), the strong SAE
+# stacks and the weak SAE inverter
 # E1 and the nand sit either side of the trip stage because wiring on trip slows the stage
 # most at ss, where its pfet is barely on.
 G_E2 = 0.70
@@ -52,7 +54,9 @@ G_TRIP = G_E1 + 1.10
 G_NAND_TRIP = G_TRIP + 1.95   # lvtn stays 0.235 um off the nand's pfet diffusion
 G_RD = G_NAND_TRIP + PITCH
 G_SAE = G_RD + 1.05
-WIDTH = G_SAE + (SAE_P_FINGERS - 1) * PITCH + GATE + END + 0.34
+G_LAST = G_SAE + (SAE_P_STACKS - 1) * (GATE + STACK_GAP + PITCH) + GATE + STACK_GAP
+G_WEAK = G_LAST + 1.0
+WIDTH = G_WEAK + GATE + END + 0.34
 
 
 def snap(value):
@@ -210,35 +214,66 @@ def nand(d):
     return middle
 
 
-def sae_inverter(d):
-    """The SAE inverter: pfet fingers over a poly bar, the first nfet fingers under it."""
-    gates = [G_SAE + k * PITCH for k in range(SAE_P_FINGERS)]
-    columns = contact_x(gates)
-    n_gates = gates[:SAE_N_FINGERS]
-    n_right = n_gates[-1] + GATE + END
-    d.box("diff", gates[0] - END, NMOS_TOP - SAE_N_WIDTH, n_right, NMOS_TOP)
-    d.box("diff", gates[0] - END, PMOS_BOTTOM, gates[-1] + GATE + END, PMOS_BOTTOM + SAE_P_WIDTH)
-    for g in n_gates:
-        d.gate(g, NMOS_TOP - SAE_N_WIDTH, PMOS_BOTTOM + SAE_P_WIDTH)
-    for g in gates[SAE_N_FINGERS:]:
-        d.box("poly", g, PAD_Y - 0.05, g + GATE, PMOS_BOTTOM + SAE_P_WIDTH + 0.13)
-    d.box("poly", gates[0], PAD_Y - 0.05, gates[-1] + GATE, PAD_Y + CUT + 0.05)
+def strong_finger(d):
+    """The strong SAE finger: pfet stacks LN | sb | SAE | sb | LN, one nfet stack LNB | sb under the first."""
+    gates = []
+    g = G_SAE
+    for k in range(SAE_P_STACKS):
+        pair = [g, g + GATE + STACK_GAP]
+        gates += pair if k % 2 == 0 else pair[::-1]
+        g += GATE + STACK_GAP + PITCH
+    gates.sort()
+    enables = [x for k, x in enumerate(gates) if k % 4 in (0, 3)]
+    switches = [x for k, x in enumerate(gates) if k % 4 in (1, 2)]
+    p_top = PMOS_BOTTOM + SAE_P_WIDTH
+    d.box("diff", gates[0] - END, PMOS_BOTTOM, gates[-1] + GATE + END, p_top)
 
-    # sources on the rails, drains on a strap at PAD_Y
-    for k, x in enumerate(columns):
-        p_bottom, p_top = d.licons(x, PMOS_BOTTOM, SAE_P_WIDTH)
-        if k % 2 == 0:
-            d.strap(x, p_bottom - 0.08, VDDL_TAP[1])
-        else:
-            d.strap(x, PAD_Y, p_top + 0.08)
-        if k <= SAE_N_FINGERS:
-            n_bottom, n_top = d.licons(x, NMOS_TOP - SAE_N_WIDTH, SAE_N_WIDTH)
-            if k % 2 == 0:
-                d.strap(x, VSS_TAP[0], n_top + 0.08)
-            else:
-                d.strap(x, n_bottom - 0.08, PAD_Y + CUT)
-    d.box("li", columns[1], PAD_Y, columns[-2] + CUT, PAD_Y + CUT)
-    return columns[-2]
+    # enables: gates up to a poly bar over the diffusion, sources on VDDL
+    for x in enables:
+        d.box("poly", x, PMOS_BOTTOM - 0.13, x + GATE, LN_Y + CUT + 0.05)
+    d.box("poly", enables[0], LN_Y - 0.05, enables[-1] + GATE, LN_Y + CUT + 0.05)
+    sources = [enables[0] - 0.055 - CUT] + [x + GATE + 0.055 for x in enables[1::2]]
+    for x in sources:
+        bottom, top = d.licons(x, PMOS_BOTTOM, SAE_P_WIDTH)
+        d.strap(x, bottom - 0.08, VDDL_TAP[1])
+
+    # switches: gates down to the sb bar at PAD_Y, drains on SAE
+    for x in switches:
+        d.box("poly", x, PAD_Y - 0.05, x + GATE, p_top + 0.13)
+    drains = [x + GATE + 0.055 for x in switches[0::2]]
+    for x in drains:
+        bottom, top = d.licons(x, PMOS_BOTTOM, SAE_P_WIDTH)
+        d.strap(x, PAD_Y, top + 0.08)
+
+    # nfet stack: LNB on VSS, the first switch gate on SAE
+    n_bottom = NMOS_TOP - SAE_N_WIDTH
+    d.box("diff", enables[0] - END, n_bottom, switches[0] + GATE + END, NMOS_TOP)
+    d.box("poly", switches[0], n_bottom - 0.13, switches[0] + GATE, PAD_Y)
+    lnb = enables[0]
+    d.box("poly", lnb, n_bottom - 0.61, lnb + GATE, NMOS_TOP + 0.13)
+    d.box("poly", lnb, n_bottom - 0.61, lnb + GATE + 0.33, n_bottom - 0.34)
+    source = lnb - 0.055 - CUT
+    bottom, top = d.licons(source, n_bottom, SAE_N_WIDTH)
+    d.strap(source, VSS_TAP[0], top + 0.08)
+    bottom, top = d.licons(drains[0], n_bottom, SAE_N_WIDTH)
+    d.strap(drains[0], bottom - 0.08, PAD_Y)
+    lnb_x = lnb + GATE + 0.08
+    lnb_y = n_bottom - 0.56
+    d.box("licon", lnb_x, lnb_y, lnb_x + CUT, lnb_y + CUT)
+    d.box("li", lnb_x - 0.03, lnb_y - 0.08, lnb_x + CUT + 0.03, lnb_y + CUT + 0.08)
+    d.box("npc", lnb_x - 0.10, lnb_y - 0.10, lnb_x + CUT + 0.10, lnb_y + CUT + 0.10)
+
+    # LN contact over the first SAE drain
+    ln_x = drains[0]
+    d.box("licon", ln_x, LN_Y, ln_x + CUT, LN_Y + CUT)
+    d.box("li", ln_x - 0.03, LN_Y - 0.08, ln_x + CUT + 0.03, LN_Y + CUT + 0.08)
+    d.box("npc", ln_x - 0.10, LN_Y - 0.10, ln_x + CUT + 0.10, LN_Y + CUT + 0.10)
+
+    # sb contact on the bar under the middle VDDL source
+    sb_x = sources[1]
+    d.box("licon", sb_x, PAD_Y, sb_x + CUT, PAD_Y + CUT)
+    d.box("li", sb_x - 0.03, PAD_Y - 0.08, sb_x + CUT + 0.03, UPPER_Y + CUT)
+    return drains, sb_x, ln_x, (lnb_x, lnb_y)
 
 
 def label(d, text, x0, y0, x1, y1):
@@ -260,7 +295,9 @@ def draw():
     teb = inverter(d, G_E1, *E1)
     wl_end = inverter(d, G_E2, *E2)
     sb = nand(d)
-    sae = sae_inverter(d)
+    sae_drains, sb_sae, ln, lnb = strong_finger(d)
+    weak = inverter(d, G_WEAK, *WEAK)
+    d.box("poly", G_SAE + GATE + STACK_GAP, PAD_Y - 0.05, G_WEAK + GATE, PAD_Y + CUT + 0.05)
 
     # gate contacts
     rbl = d.poly_contact(G_TRIP, -1, UPPER_Y + CUT)
@@ -268,7 +305,6 @@ def draw():
     teb_e2 = d.poly_contact(G_E2, +1)
     trip_nand = d.poly_contact(G_NAND_TRIP, -1)
     rd = d.poly_contact(G_RD, +1)
-    sb_sae = d.poly_contact(G_SAE, -1, UPPER_Y + CUT)
 
     # trip on first metal under the RBL contact, teb on li
     for x in (trip_e1, trip, trip_nand):
@@ -285,11 +321,17 @@ def draw():
     d.mcon(rbl, UPPER_Y, (0.15, 0.03))
     d.mcon(rd, PAD_Y, (0.03, 0.13))
     d.mcon(wl_end, UPPER_Y, (0.13, 0.03))
-    d.mcon(sae, PAD_Y, (0.03, 0.13))
+    for x in sae_drains + [weak]:
+        d.mcon(x, PAD_Y)
+    d.box("met1", sae_drains[0] - 0.06, PAD_Y - 0.03, weak + CUT + 0.06, PAD_Y + CUT + 0.03)
+    d.mcon(ln, LN_Y, (0.13, 0.13))
+    d.mcon(lnb[0], lnb[1], (0.13, 0.13))
     label(d, "RBL", rbl - 0.15, UPPER_Y - 0.06, rbl + CUT + 0.03, UPPER_Y + CUT + 0.06)
     label(d, "RD", rd - 0.03, PAD_Y - 0.06, rd + CUT + 0.13, PAD_Y + CUT + 0.06)
     label(d, "WL_END", wl_end - 0.13, UPPER_Y - 0.06, wl_end + CUT + 0.03, UPPER_Y + CUT + 0.06)
-    label(d, "SAE", sae - 0.03, PAD_Y - 0.06, sae + CUT + 0.13, PAD_Y + CUT + 0.06)
+    label(d, "LN", ln - 0.13, LN_Y - 0.06, ln + CUT + 0.13, LN_Y + CUT + 0.06)
+    label(d, "LNB", lnb[0] - 0.13, lnb[1] - 0.06, lnb[0] + CUT + 0.13, lnb[1] + CUT + 0.06)
+    label(d, "SAE", weak - 0.06, PAD_Y - 0.03, weak + CUT + 0.06, PAD_Y + CUT + 0.03)
     label(d, "VSS", 0.0, VSS_TAP[0] - 0.035, WIDTH, VSS_TAP[1] + 0.035)
     label(d, "VDDL", 0.0, VDDL_TAP[0] - 0.035, WIDTH, VDDL_TAP[1] + 0.035)
     return library

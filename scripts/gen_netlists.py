@@ -185,7 +185,7 @@ def top():
            f"Xdec {addr} WLEN LN_L LNB_L {wl} RWL VDDL VSS row_decoder",
            f"Xarr {bl} {blb} {wl} VDDL VSS array",
            "Xrep RWL LNB_L RD PCB PCB_W RBL VDDL VSS replica_col",
-           "Xsae RBL RD SAE WL_END VDDL VSS sae_drv"]
+           "Xsae RBL RD LN_L LNB_L SAE WL_END VDDL VSS sae_drv"]
     for c in range(COLS):
         out += [f"Xpc{c} BL{c} BLB{c} PCB PCB_W VDDL precharge",
                 f"Xwd{c} BL{c} BLB{c} D{c}LT D{c}LC WEP VSS write_driver",

@@ -1,5 +1,5 @@
 * sae_drv: replica bitline to sense enable (reads only) and wordline end
-.subckt sae_drv RBL RD SAE WL_END VDDL VSS
+.subckt sae_drv RBL RD LN LNB SAE WL_END VDDL VSS
 * trip stage
 * A low-threshold pfet over two stacked nfets puts the switching point at 0.9 to 1.0 V at ss
 * and sf (-40 C) and 1.2 to 1.3 V at the other corners. A standard pfet left it near 0.8 V at
@@ -23,9 +23,30 @@ XPb sb RD VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.1176 as=0.2436 pd
 XNa sb trip n1 VSS sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.294 pd=4.78 ps=2.38
 XNb n1 RD VSS VSS sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.294 as=0.609 pd=2.38 ps=4.78
 
-* sense enable driver
-* Four pfet fingers of 2.1 um for 16 sense amplifiers and the line, no wider than the ss delay
-* needs, because SAE's rise draws its charge from VDDL.
-XPs SAE sb VDDL VDDL sky130_fd_pr__pfet_01v8 w=8.4 l=0.15 ad=1.176 as=1.806 pd=9.52 ps=14.6
-XNs SAE sb VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+* sense enable driver, strong finger
+* It acts only in the fast speed (LN = 0, LNB = 1). Each pfet stack has its enable on VDDL and
+* its switch on SAE, so the node between them waits at VDDL. Six stacks of 4.2 um keep the ss
+* delay under 0.4 ns on the extracted netlist, where four gave 0.41 ns and 8.4 um of enable
+* and switch gave 0.48 ns on the schematic. Their middle nodes are uncontacted diffusion, so
+* each stack keeps its own.
+XPl1 ps1 LN VDDL VDDL sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=0.882 as=1.218 pd=0.42 ps=4.78
+XPs1 SAE sb ps1 VDDL sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=0.588 as=0 pd=0.28 ps=0
+XPl2 ps2 LN VDDL VDDL sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=0.882 as=0.588 pd=0.42 ps=0.28
+XPs2 SAE sb ps2 VDDL sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=0.588 as=0 pd=0.28 ps=0
+XPl3 ps3 LN VDDL VDDL sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=0.882 as=0.588 pd=0.42 ps=0.28
+XPs3 SAE sb ps3 VDDL sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=0.588 as=0 pd=0.28 ps=0
+XPl4 ps4 LN VDDL VDDL sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=0.882 as=0.588 pd=0.42 ps=0.28
+XPs4 SAE sb ps4 VDDL sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=0.588 as=0 pd=0.28 ps=0
+XPl5 ps5 LN VDDL VDDL sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=0.882 as=0.588 pd=0.42 ps=0.28
+XPs5 SAE sb ps5 VDDL sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=0.588 as=0 pd=0.28 ps=0
+XPl6 ps6 LN VDDL VDDL sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=0.882 as=1.218 pd=0.42 ps=4.78
+XPs6 SAE sb ps6 VDDL sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=0.588 as=0 pd=0.28 ps=0
+XNs SAE sb ns VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.2646 pd=3.1 ps=0.42
+XNl ns LNB VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.2646 as=0.3654 pd=0.42 ps=3.1
+
+* sense enable driver, weak finger
+* Always on, it alone sets SAE's rise in the low-noise speed, near 1 ns at ff into the
+* 16 sense amplifiers, and the fall there.
+XPw SAE sb VDDL VDDL sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XNw SAE sb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends sae_drv

@@ -1,4 +1,4 @@
-* burst_ln_fine: burst_ln with reltol 1e-3 and a 5 ps step over the burst, written every 5 ps
+* burst_ln_fine: burst_ln with reltol 1e-3 and a 5 ps step cap, written every 5 ps
 * After 80 ns of idle (the rail settles; benches/burst_post.py checks that ctrl is idle
 * and every data latch and Q pin sits near a rail): write word 5; an idle cycle in which A and D
 * move (idle_bounce_mv); read word 5, which presets Q to the inverse of word 0; four checkerboard
@@ -16,10 +16,8 @@ Vbvdig VDIG 0 {vdig}
 .include ../inc/stim_burst_ln.inc
 .param vdd=1.8 vdig=1.8
 .options reltol=1e-3
-* breakpoints every 5 ps from the burst's first edge (219.5 ns) to the end
-Vfine fine 0 PULSE(0 1 219.5n 2.5p 2.5p 0 5p)
-Rfine fine 0 1k
-.tran 5p 560n 0 100p
+* A global cap: breakpoints every 5 ps made ngspice step about 1 ps after each of them.
+.tran 5p 560n 0 5p
 .control
 set num_threads=1
 save v(vss) v(vdig) v(xdut.vddl) i(vbvdd) v(clk) v(xdut.wlen) v(xdut.rbl) v(xdut.xctl.act)

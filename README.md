@@ -7,29 +7,35 @@ that return: at most 2 mV peak to peak in its low-noise speed (LN, 25 MHz) and 6
 speed (100 MHz). It gets there with a reduced-supply-bounce local rail: a series device Md and
 a poly resistor Rd feed a 30 pF MIM reservoir Cd, whose bottom plate is the macro's local
 ground, so each access is fed from Cd on chip and the package carries only the smoothed
-recharge (tau = (Ron + Rd) * Cd, about 4.6 ns at tt).
+recharge (tau = (Ron + Rd) * Cd, about 4.9 ns at tt).
 
-This is the first cut: every block as hand-written transistors, working at the typical corner,
-with every bench of the specification in place and run at every corner by the sign-off
-command. Nothing is drawn yet; figures are schematic. What is not met or not built stands in
-[signoff/pending](signoff/pending).
+The local rail and the core form an island (VSS, VDDL, Cd) that reaches the board at high
+frequency only through the VSS package, so any charge that crosses between the controller's
+domain and the island within a few tens of ps rings it at 4-6 GHz. Every signal therefore
+crosses as a complementary pair whose two wires share one RC edge, set by a poly resistor and a
+MIM in the sending domain, into receivers and senders that sit at the domain edge
+(spice/boundary.spice): the island sees a short stub and one balanced receiver gate a wire.
+
+Every block is hand-written transistors. rsb_rail, replica_col and sae_drv are drawn
+(layout/core.py) and every bench simulates them extracted; the rest is schematic with estimated
+wire loads. What is not met or not built stands in [signoff/pending](signoff/pending).
 
 ## Block diagram
 
 ```
  board -1.2 ohm-1.5 nH- VDD --+                                   VDDD  VSSD (controller's domain)
  board -1.2 ohm-1.5 nH- VSS --+-----------+              +--------+-----+----------------------+
-                  rsb_rail    | Md-Rd-+- VDDL            | interface: latch clock gate,        |<- CLK EN WE LN
-                              |       Cd  |              | input registers, lndrv senders,     |<- A[3:0] D[15:0]
-                              | VSS --+---+              | Q receivers and kit buffers;        |-> Q[15:0]
-                              +-----------+ VDDL / VSS   | nfets in a deep n-well on VSSD      |
+                  rsb_rail    | Md-Rd-+- VDDL            | interface: latch clock gate, input  |<- CLK EN WE LN
+                  (drawn)     |       Cd  |              | registers, senders with RC edges,   |<- A[3:0] D[15:0]
+                              | VSS --+---+              | Q receivers, kit buffers; deep      |-> Q[15:0]
+                              +-----------+ VDDL / VSS   | n-well on VSSD                      |
                                           |              +--------+-------------^--------------+
                                           |       complementary   | CK WE LN A D | Q pairs
-  +---------------------------------------+-----------------------v-------------+--------------+
-  | ctrl: cross-coupled receivers, matched delay (a replica crossing), one-shot set by a       |
-  |       handshake; WL_END (RBL low) is a dominant level reset to idle                        |
+  +---------------------------------------+-------------- domain edge ----------+--------------+
+  | boundary: xrcv receivers (rxinv, latch, drivers) and qsend senders with RC edges           |
+  | ctrl: one-shot set by a handshake after a matched delay; WL_END is a dominant level reset  |
   | row_decoder: 2+2 predecode, 16 rows + dummy row 17 -> WL[15:0] -> array 16 x 16 -> BL/BLB  |
-  |       dummy row -> RWL -> replica_col -> RBL -> sae_drv -> SAE (reads only), WL_END        |
+  |       dummy row -> RWL -> replica_col (drawn) -> RBL -> sae_drv (drawn) -> SAE, WL_END     |
   | per column: precharge, write_driver, sense_amp, dout_latch (moves on reads only)           |
   +--------------------------------------------------------------------------------------------+
 ```
@@ -45,32 +51,33 @@ command. Nothing is drawn yet; figures are schematic. What is not met or not bui
 | LN | in | 1 = low-noise speed, 0 = fast; registered on the ungated CLK; change it only with EN = 0 for one cycle before use |
 | Q[15:0] | out | read data, held until the next read (writes leave it unchanged) |
 
-## Blocks (spice/, one block a file; sizes and their reasons beside the devices)
+## Blocks
+
+One block a file in spice/, sizes and their reasons beside the devices.
 
 | block | ports | what it is |
 |---|---|---|
-| rsb_rail | VDD VDDL VSS | Md pfet 16 x 5 um, Rd res_high_po 5.73 x 0.6 um, Cd cap_mim_m3_1 17 x 30 x 30 um = 30.6 pF |
+| rsb_rail (drawn) | VDD VDDL VSS | Md pfet 16 x 5 um, Rd res_high_po 5.73 x 0.6 um, Cd cap_mim_m3_1 17 x 30 x 30 um = 30.6 pF |
 | bitcell | BL BLB WL VDDL VSS | 6T of two bitcell_half: PD 0.84/0.15, PA 0.42/0.15, PU 0.42/0.20 |
 | array | BL[15:0] BLB[15:0] WL[15:0] VDDL VSS | 256 bit-cell instances and estimated wire loads (generated) |
 | precharge | BL BLB PCB PCB_W VDDL | strong finger (fast only), weak finger (both speeds) and a cross-coupled keeper |
-| write_driver | BL BLB D_T D_C WEP VSS | nfet stacks; the crossed data pair gates them directly |
-| sense_amp | BL BLB SAE LN SO SOB VDDL VSS | StrongARM latch, input pair 5 x 0.5 um; LN leaves only the weak reset finger |
-| dout_latch | SO SOB LN LNB Q_T Q_C VDDL VSS | NAND latch and two lndrv crossing senders |
-| replica_col | RWL LNB RD PCB PCB_W RBL VDDL VSS | 16 replica cells; 6 pull RBL down in the fast speed, 4 on LN reads, 2 on LN writes |
-| sae_drv | RBL RD LN LNB SAE WL_END VDDL VSS | skewed trip inverter, SAE on reads only, WL_END to ctrl |
+| write_driver | BL BLB D_T D_C WEP VSS | nfet stacks on the island's data pair |
+| sense_amp | BL BLB SAE LN SO SOB VDDL VSS | StrongARM latch, input pair 3 x 0.5 um; LN leaves only the weak reset fingers |
+| dout_latch | SO SOB LN LNB QW VDDL VSS | NAND latch, one lndrv onto the wire to qsend |
+| replica_col (drawn) | RWL LNB RD PCB PCB_W RBL VDDL VSS | 16 replica cells at the row pitch; 6 pull RBL down in the fast speed, 4 on LN reads, 2 on LN writes |
+| sae_drv (drawn) | RBL RD LN LNB SAE WL_END VDDL VSS | low-threshold trip stage; SAE on reads only, slow in LN; WL_END to ctrl |
 | row_decoder | A0T A0C ... A3C WLEN LN LNB WL[15:0] RWL VDDL VSS | predecode, 16 rows, dummy row 17 (generated) |
-| ctrl | CK_T CK_C WE_T WE_C LN_T LN_C WL_END RWL WLEN PCB PCB_W WEP RD LN LNB VDDL VSS | the self-timed one-shot: one access per clock-high phase, set by a handshake, reset by WL_END |
-| interface | VDDD VSSD VSS, the pins, the crossing pairs | kit dlclkp_1, dfxbp_1 registers, matched lndrv senders (true side through an inverter, complement through tgdly), nand2_m Q receivers, kit buf_2 (generated) |
-| lndrv, tgdly, inv_m, nand2_m, nand3_m, oai21_m | | the project's own gates: lndrv is the two-finger edge-setting driver; tgdly an always-on transmission gate that matches a crossing pair's two sides |
+| ctrl | CK_T ... LN_C WL_END RWL WLEN PCB PCB_W WEP RD LN LNB VDDL VSS | the self-timed one-shot; fast in both speeds but for its precharge lines |
+| interface | VDDD VSSD VSS, the pins, the crossing pairs | kit clock gate, delay cells and registers; each pair from one node through lndrv, res_high_po 0.35 x 10 um and a 3.2 x 3.2 um MIM (generated) |
+| boundary | the crossing pairs, the island's pairs, QW[15:0] LN LNB VDDL VSS | 21 xrcv and 16 qsend at the domain edge, and the wires' stubs (generated) |
+| xrcv, qsend, rxinv | | receiver (rxinv on each wire, NAND latch, lndrv drivers); read data sender with RC edges; the receiver's input inverter, equal nfet and pfet |
+| lndrv, tgdly, inv_m, nand2_m, nand3_m, oai21_m | | the project's own gates: lndrv is the two-finger edge-setting driver; tgdly an always-on transmission gate that matches a pair's two sides |
 | cowslip | all pins | the macro, with estimated wire loads between blocks (generated) |
 
-Ports changed from the plan: write_driver takes the crossed pair D_T/D_C and no VDDL; sense_amp
-takes LN; dout_latch takes LN/LNB and no RD (SAE fires on reads only); replica_col takes PCB
-and PCB_W (its own precharge, strong in the fast speed as a real column's) and LNB; sae_drv
-takes LN/LNB.
-
 The generated netlists come from `scripts/gen_netlists.py`; the benches' stimulus, schedules and
-start state from `benches/gen_stim.py`. Edit the generators, then run `make netlists`.
+start state from `benches/gen_stim.py`. Edit the generators, then run `make netlists` and
+`make stim`. The layouts come from `layout/core.py` (`make layout`, into build/layout); their
+pictures are doc/layout_rsb_rail.png, doc/layout_replica_col.png and doc/layout_sae_drv.png.
 
 ## Results
 
@@ -125,14 +132,17 @@ in signoff/pending.
 
 ## Commands
 
-Both do all set-up on a fresh machine (a Python venv in build/venv from requirements.txt, and
-the March controller compiled for d_cosim):
+Both do all set-up on a fresh machine (a Python venv in build/venv from requirements.txt, the
+March controller compiled for d_cosim, and the drawn blocks in build/layout):
 
-    make tt      # the whole macro and every bench at the typical corner; prints the figures
+    make tt      # every bench of the macro once at the typical corner, side by side; prints the figures
     make test    # the project's tests (pytest: measurement scripts, logic, offset search)
 
-CI runs `bash .ci/run`: set-up, `make test`, `signoff run` on every configuration in signoff/,
-then it prints signoff/pending.
+CI runs `bash .ci/run`: set-up, `make test`, `signoff run` on every configuration in signoff/
+(cowslip, rsb_rail, replica_col, sae_drv), then it prints signoff/pending and the run's wall
+time and CPU minutes. Two targets run outside CI, and their results are in doc/design-notes.md:
+`make ranges` (each block's shortest bench at the crossings of the specification's ranges) and
+`make finestep` (burst_ln with a 5 ps step over the burst, against CI's integration settings).
 
 ## Run time
 
@@ -164,5 +174,6 @@ of the whole macro with Icarus, is the longest single run.
 
 ## Documents
 
-- docs/design-notes.md: each design failure met while building, its cause and fix.
-- docs/review.md: each design-review finding and the test or run that shows it fixed.
+- doc/design-notes.md: each design failure met while building, its cause and fix, and the
+  recorded attempts at the rows that are not met.
+- doc/design_review.rst: the review table, one row per finding with its test or run.
