@@ -79,8 +79,9 @@ Xwd BL BLB DT DC WEP VSS write_driver
 Xdt sz DT VDDL VSS inv_m
 Xdc so1 DC VDDL VSS inv_m
 Xsa BL BLB SAE LNL SO SOB VDDL VSS sense_amp
-Xdl SO SOB LNL LNBL QW VDDL VSS dout_latch
-Cqw QW VSS 10f
+Xdl SO SOB QW VDDL VSS dout_latch
+Cso SO VSS 10f
+Csob SOB VSS 10f
 Cw1 WLEN VSS 40f
 Cw2 PCB VSS 40f
 Cw3 PCB_W VSS 40f

@@ -17,6 +17,9 @@ Vbvdig VDIG 0 {vdig}
 * the bit cell's read butterfly at the local rail's lowest point during the write burst
 .include inc/butterfly.inc
 .param vdd=1.8 vdig=1.8
+* reltol 1e-3: at the configuration's 3e-3 burst_ln read the bounce 14% low at tt (design
+* note 19)
+.options reltol=1e-3
 .tran 10p 170n 0 100p
 .control
 set num_threads=1

@@ -15,7 +15,10 @@ Vbvdd bvdd 0 {vdd}
 Vbvdig VDIG 0 {vdig}
 .include inc/stim_burst_ln.inc
 .param vdd=1.8 vdig=1.8
-.tran 20p 560n 0 100p
+* reltol 1e-3: at the configuration's 3e-3 burst_ln read the bounce 14% low at tt (design
+* note 19)
+.options reltol=1e-3
+.tran 10p 560n 0 100p
 .control
 set num_threads=1
 save v(vss) v(vdig) v(xdut.vddl) i(vbvdd) v(clk) v(xdut.wlen) v(xdut.rbl) v(xdut.xctl.act)

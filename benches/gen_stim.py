@@ -146,13 +146,11 @@ def crossing():
     lines.append("* read data onto QW from the island, as dout_latch drives it (source on VSS)")
     lines.append("VQ s_QW VSS PULSE({vdd} 0 {0.8*per-0.05n} 0.1n 0.1n {per-0.1n} {2*per})")
     for c in range(COLS):
-        lines.append(f"XdQ{c} s_QW QW{c} LNL_T LNL_C VDDL VSS lndrv")
+        lines.append(f"XdQ{c} s_QW QW{c} VDDL VSS inv_m")
     lines.append("* island distribution: wire and a gate")
     for net in netlists.boundary_ports()[2 * len(netlists.input_pairs()) + 2 * COLS:-4 - COLS]:
         lines.append(f"Cw_{net} {net} VSS 10f")
         lines.append(f"Xg_{net} {net} g_{net} VDDL VSS inv_m")
-    for c in range(COLS):
-        lines.append(f"Cw_QW{c} QW{c} VSS 10f")
     regs = ["WE"] + [f"A{b}" for b in range(ABITS)] + [f"D{c}" for c in range(COLS)]
     receivers = ["CK", "WE", "LN"] + [f"A{b}" for b in range(ABITS)] + [f"D{c}" for c in range(COLS)]
     lines.append("* start state")

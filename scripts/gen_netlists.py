@@ -190,10 +190,13 @@ def top():
         out += [f"Xpc{c} BL{c} BLB{c} PCB PCB_W VDDL precharge",
                 f"Xwd{c} BL{c} BLB{c} D{c}LT D{c}LC WEP VSS write_driver",
                 f"Xsa{c} BL{c} BLB{c} SAE LN_L SO{c} SOB{c} VDDL VSS sense_amp",
-                f"Xdl{c} SO{c} SOB{c} LN_L LNB_L QW{c} VDDL VSS dout_latch"]
-    out.append("* island distribution from the boundary: about 40 um of metal 2 and the gates")
-    for net in bports[2 * len(input_pairs()) + 2 * COLS:-4]:
+                f"Xdl{c} SO{c} SOB{c} QW{c} VDDL VSS dout_latch"]
+    out.append("* island distribution from the boundary, and the sense outputs to it: about 40 um of")
+    out.append("* metal 2 and the gates")
+    for net in bports[2 * len(input_pairs()) + 2 * COLS:-4 - COLS]:
         out.append(f"Cw_{net} {net} VSS 10f")
+    for c in range(COLS):
+        out += [f"Cw_SO{c} SO{c} VSS 10f", f"Cw_SOB{c} SOB{c} VSS 10f"]
     out.append("* control lines along 16 columns or 17 rows")
     for net in ("WLEN", "WEP", "PCB", "PCB_W", "SAE", "LN_L", "LNB_L"):
         out.append(f"Cw_{net} {net} VSS 40f")

@@ -63,7 +63,7 @@ One block a file in spice/, sizes and their reasons beside the devices.
 | precharge | BL BLB PCB PCB_W VDDL | strong finger (fast only), weak finger (both speeds) and a cross-coupled keeper |
 | write_driver | BL BLB D_T D_C WEP VSS | nfet stacks on the island's data pair |
 | sense_amp | BL BLB SAE LN SO SOB VDDL VSS | StrongARM latch, input pair 3 x 0.5 um; LN leaves only the weak reset fingers |
-| dout_latch | SO SOB LN LNB QW VDDL VSS | NAND latch, one lndrv onto the wire to qsend |
+| dout_latch | SO SOB QW VDDL VSS | NAND latch at the domain edge, beside qsend |
 | replica_col (drawn) | RWL LNB RD PCB PCB_W RBL VDDL VSS | 16 replica cells at the row pitch; 6 pull RBL down in the fast speed, 4 on LN reads, 2 on LN writes |
 | sae_drv (drawn) | RBL RD LN LNB SAE WL_END VDDL VSS | low-threshold trip stage; SAE on reads only, slow in LN; WL_END to ctrl |
 | row_decoder | A0T A0C ... A3C WLEN LN LNB WL[15:0] RWL VDDL VSS | predecode, 16 rows, dummy row 17 (generated) |

@@ -245,3 +245,20 @@ Q_N paths; 21 input pairs and 16 Q pairs moving the same way add it up. The rows
 (at most 1 mV) and crossing_ln (at most 0.5 mV) stay open in signoff/pending. The next step is a
 drawn crossing strip with a shield tied to the sending domain under the stubs and a
 reduced-swing pair into a sense-type receiver.
+
+## 19. CI's integration settings read the LN bounce low
+Seen (design review R3-5): the island rings at 4-6 GHz, and gear with a coarse step damps it.
+burst_ln at tt (schematic, the design of note 18's attempt 3): CI's settings (gear, reltol 3e-3,
+100 ps step cap, written at 20 ps) gave 1.52 mV; the same deck with reltol 1e-3 (same cap,
+written at 5 ps) gave 1.76 mV, +16 %. Of that, 3 % is the 20 ps writing step (the 1e-3 run
+read 1.71 mV at every fourth point), the rest the tolerance; reltol 1e-3 took 8 % more time
+points. On the crossing bench (fast, tt) a global 10 ps cap read 4.72 mV against 5.56 mV with a
+5 ps cap.
+Fix: burst_ln and burst_fast set reltol 1e-3 in their decks, and burst_ln writes every 10 ps.
+Not done: the repeat with a 5 ps cap over the whole of burst_ln (`make finestep`) was started and
+stopped unfinished: at 5 ps the deck needs about 110,000 time points, some 2.8 hours on this
+machine, and it could not run beside the whole-corner runs in memory. Breakpoints every 5 ps
+(a PULSE or PWL source) are no cheaper: ngspice steps about 1 ps after each breakpoint (a test
+deck of 10 ns took 8,958 points against 2,000 with a 5 ps cap). So the remaining error of the
+100 ps cap on the burst is not measured; the crossing bench's figure suggests that it reads
+lower still.
