@@ -262,3 +262,24 @@ machine, and it could not run beside the whole-corner runs in memory. Breakpoint
 deck of 10 ns took 8,958 points against 2,000 with a 5 ps cap). So the remaining error of the
 100 ps cap on the burst is not measured; the crossing bench's figure suggests that it reads
 lower still.
+
+## 20. The island now pays for the crossings' distribution
+Seen: burst_fast at tt after note 18's attempt 2 (schematic, drawn blocks extracted): i_vdd
+470.5 uA against 350 (346.9 in run T). Cause: the receivers at the domain edge drive the island's
+distribution of 21 pairs from VDDL, and the Q senders charge their edge-setting MIMs from VDDL;
+in run T the interface charged the long crossing wires from VDDD, which the row does not count.
+About 1.2 pC a cycle moved onto VDD.
+Attempts, each on burst_fast at tt:
+1. Distribution wires estimated again from the floor plan (about 40 um of metal 2 and the gates,
+   10 fF instead of 20) and the Q senders' MIMs 1.6 um x 1.6 um behind 40 um resistors (5 fF
+   instead of 20): with 2., 398.5 uA (run U: the whole-corner run of that design, stopped after
+   its bursts).
+2. The sense amplifier's input pair from 5 x 0.5 um to 3 x 0.5 um: its gate was about 22 fF of a
+   bitline's 40 fF, and every access swings one bitline of each column fully. sa_offset at tt
+   (50 samples): 8.54 mV (6.75 before; 10.49 with 2 x 0.5 um, rejected for its margin).
+3. dout_latch moved to the domain edge beside qsend, so that the sense outputs SO and SOB are the
+   long wires (their fall loops within the island, their rise is the sense amplifier's reset)
+   and the read path loses a driver onto a long wire, which was slow in LN.
+The row stays open in signoff/pending with the figure of the latest whole-corner run. What is
+left to win is the read charge (note 2, design review R3-7): the wordline cannot end at 150 mV
+of split with a replica loop of this length.
