@@ -126,7 +126,7 @@ Xr15 VDDL VDDL WL0 VDDL VSS bitcell
 .ic v(xrck.o)=0 v(xrck.ob)={vdd} v(xrwe.o)=0 v(xrwe.ob)={vdd} v(xrln.o)=0 v(xrln.ob)={vdd} v(xra.o)=0 v(xra.ob)={vdd}
 .ic v(xctl.act)=0 v(xctl.actb)={vdd} v(xctl.ck)=0 v(xctl.ckb)={vdd}
 .ic v(xdl.ql)={vdd} v(xdl.qlb)=0
-.tran 10p 100n 0 50p
+.tran 10p 80n 0 50p
 .csparam vhalf = {0.5*vdd}
 .control
 set num_threads=1
@@ -139,8 +139,8 @@ meas tran t_sae2 when v(SAE)=$&vhalf rise=2
 meas tran bl2 find v(BL) when v(SAE)=$&vhalf rise=2
 meas tran blb2 find v(BLB) when v(SAE)=$&vhalf rise=2
 meas tran q1 find v(xdl.ql) at=34n
-meas tran q2 find v(xdl.ql) at=99n
-meas tran vl find v(VDDL) at=99n
+meas tran q2 find v(xdl.ql) at=79n
+meas tran vl find v(VDDL) at=79n
 * the latch must read 0 after each read, and SAE must fire once in each window
 let read_errors = (q1 gt vl/2) + (q2 gt vl/2) + (t_sae1 gt 30n) + (t_sae2 lt 60n)
 let dv_mv = (blb1 - bl1) * 1000
