@@ -283,3 +283,30 @@ Attempts, each on burst_fast at tt:
 The row stays open in signoff/pending with the figure of the latest whole-corner run. What is
 left to win is the read charge (note 2, design review R3-7): the wordline cannot end at 150 mV
 of split with a replica loop of this length.
+
+## 21. The crossings of the ranges (make ranges)
+Each block's shortest bench at slow and cold (the locked ss: 1.62 V, -40 C, res and cap high),
+fast and hot at low supply (ff_hot_low: ff, 1.62 V, 105 C), and the passives against the
+transistors (ff_rc_high: ff, 1.98 V, -40 C, res and cap high; ss_rc_low: ss, 1.62 V, -40 C, res
+and cap low). One run, `make ranges` on the design of run W (benches/ranges/); the macro's
+benches are schematic, the three drawn blocks' own benches extracted, no mismatch.
+
+| bench, figure | ss | ff_hot_low | ff_rc_high | ss_rc_low | row |
+|---|---|---|---|---|---|
+| crossing, bounce_mv | 4.62 | 4.85 | 5.75 | 7.34 | at most 1: missed, listed |
+| crossing_ln, bounce_ln_mv | 4.08 | 3.04 | 4.27 | 6.02 | at most 0.5: missed, listed |
+| bl_diff, read_errors | 0 | 0 | 0 | 0 | met |
+| bl_diff, dv_mv / dv_ln_mv | 1552 / 1529 | 1529 / 1525 | 1880 / 1828 | 1546 / 1522 | met |
+| butterfly, snm_mv | 387 | 319 | 411 | 387 | met |
+| sa_offset, offset_mv | no decision | 0.06 | 0.06 | no decision | see below |
+| rsb_rail_tau, tau_ns | 6.27 | 4.98 | 5.61 | 4.18 | met |
+| replica_col fall, rbl_fall_ns | 0.328 | 0.139 | 0.100 | 0.310 | met |
+| sae_drv delay, sae_delay_ns | 0.381 | 0.238 | 0.153 | 0.355 | met |
+
+ss_rc_low is the worst corner of the crossings (low res and cap make the senders' RC edges
+faster). The sense amplifier's offset search did not resolve at ss and ss_rc_low: with its
+inputs a few mV apart at -40 C, the latch is still near balance at the bench's 3 ns end, so the
+search stops with an error. The macro's reads at these corners are right (bl_diff above;
+burst_ln and burst_fast at ss in run W), since every read swings the bitlines fully. The case
+is listed in signoff/pending (sa_offset_cold); its mend is a longer decision window in the
+bench or a stronger tail at low temperature, with the offset row kept at tt as locked.
