@@ -73,13 +73,13 @@ bench, with its last result), **open** (listed in ``signoff/pending``). Runs are
      - binding
      - LN weak fingers on every charge mover; see R3-1 for the crossings
      - ``burst_ln`` at ff, row ``bounce_ln``
-     - open: see signoff/pending
+     - open: 4.65 mV at ff, met at the other corners (run W)
    * - DR-10
      - the fast budget was a typical figure (ff, with the VDD node's ring)
      - binding
      - budget at ff; crossings as R3-1
      - ``burst_fast`` at ff, row ``bounce_fast``
-     - open: see signoff/pending
+     - fixed: 4.61 mV at ff, the worst corner (run W)
    * - DR-11
      - the run time missed the 30-minute aim
      - budget
@@ -91,7 +91,7 @@ bench, with its last result), **open** (listed in ``signoff/pending``). Runs are
      - binding
      - edges sized at ff, delays at ss; LN slows only the charge movers (R3-6)
      - rows ``access_fast``, ``access_ln``
-     - see R3-6
+     - open: access_fast 7.90 ns at ss (run W); access_ln see R3-6
    * - DR-13
      - the estimator left out crossings and peak currents
      - method
@@ -138,15 +138,15 @@ bench, with its last result), **open** (listed in ``signoff/pending``). Runs are
      - gear with a 100 ps step cap damps the GHz ring
      - method
      - a fine-step repeat of burst_ln (``make finestep``); CI's settings compared (note 19)
-     - note 19
-     - see note 19
+     - note 19; reltol 1e-3 in the burst decks
+     - open: the 5 ps repeat did not finish
    * - R3-6
      - LN made every stage weak: access_ln 26.3 ns at ss
      - binding
      - ctrl's matched delay, WLEN, WEP and SAE fast in both speeds; the crossings sharpened by
        the boundary's receivers
      - row ``access_ln``
-     - see signoff/pending
+     - fixed: 17.29 ns at ss, the worst corner (run W)
    * - R3-7
      - full-swing reads left the supply current 1% under its limit
      - binding

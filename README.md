@@ -81,45 +81,36 @@ pictures are doc/layout_rsb_rail.png, doc/layout_replica_col.png and doc/layout_
 
 ## Results
 
-Every figure is from the schematic (no block is drawn yet), from run **T**: the whole-corner
-`signoff run signoff/cowslip.toml -j 6` of this design (42 minutes of wall time; its last line
-SIGNOFF FAIL, with the unmet rows below in signoff/pending), which CI repeats. The figures per
-corner are in build/signoff/cowslip/spec/table.md after a run.
+The figures are from run **W**: `bash .ci/run` on a clean clone of this design (commit f910bd8),
+whose `signoff run` covers every configuration in signoff/. The macro's rows are schematic with
+rsb_rail, replica_col and sae_drv extracted (Magic, capacitance); the drawn blocks' own rows are
+extracted. The figures per corner are in build/signoff/cowslip/spec/table.md after a run. The
+later commits change only the step cap of the march and ln_switch decks and the documents.
 
-| row | limit | tt | worst (corner) and the others | state |
-|---|---|---|---|---|
-| bounce_ln, return bounce, LN | <= 2 mV | 31.5 mV | 73.1 mV (ff); sf 40.3, fs 27.2, ss 19.9 | unmet: design note 11 |
-| bounce_fast, return bounce, fast | <= 6 mV | 19.6 mV | 67.1 mV (ff); sf 25.9, ss 19.0, fs 10.4 | unmet: design note 11 |
-| access_fast, CLK to Q, fast | <= 6 ns | 4.22 ns | 7.32 ns (ss); sf 6.55, fs 5.26, ff 2.87 | unmet at ss and sf |
-| access_ln, CLK to Q, LN | <= 18 ns | 14.8 ns | 26.3 ns (ss); sf 24.8, fs 18.4, ff 9.39 | unmet at ss, sf and fs |
-| bitline_split, split at SAE, fast, 20 samples a corner | >= 90 mV | 1708-1728 mV (samples) | 1476 mV (fs, sample 15) | met (the whole swing: design note 2) |
-| sa_offset, SA offset sigma, 50 samples | <= 12 mV | 6.75 mV | tt only | met |
-| read_snm, read SNM at the rail's minimum | >= 120 mV | 396 mV | 310 mV (sf); ss 393, fs 401, ff 412 | met |
-| supply_current, mean VDD current, fast | <= 350 uA | 346.9 uA | tt only | met, 1 % margin (342.3 uA in run S, before the keeper and the input delays) |
-| march_tt, March C- over 4 words in d_cosim | = 1 | 1 | tt only | met |
-| march, the same at every corner | = 1 | 1 | 1 at every corner | met (design note 16) |
-| startup, ramp, idle start, write and read | = 1 | 1 | 1 at every corner | met (design note 12) |
-| burst_fast_errors (project) | <= 0 | 0 | 0 at every corner | met |
-| burst_ln_errors (project) | <= 0 | 0 | 0 at every corner | met (design note 15) |
-| ln_switch_errors, fast to LN and back (project; tt, ss, ff) | <= 0 | 0 | 0 at ss and ff | met |
-| bitline_split_ln, split at SAE, LN (project) | >= 90 mV | 1660 mV | 1410 mV (sf) | met |
-| bl_diff_reads (project) | <= 0 | 0 | 0 at every corner | met |
-| snm_cell, cell SNM on the rail less 80 mV (project) | >= 120 mV | 394 mV | 305 mV (sf) | met |
+| row | limit | tt | worst (corner) and the others | from | state |
+|---|---|---|---|---|---|
+| bounce_ln, return bounce, LN | <= 2 mV | 1.72 mV | 4.65 mV (ff); sf 1.83, fs 0.99, ss 0.78 | schematic, drawn blocks extracted | unmet at ff (73.1 in run T): design note 18 |
+| bounce_fast, return bounce, fast | <= 6 mV | 1.73 mV | 4.61 mV (ff); sf 1.72, fs 1.25, ss 0.94 | schematic, drawn blocks extracted | met (67.1 in run T) |
+| access_fast, CLK to Q, fast | <= 6 ns | 4.30 ns | 7.90 ns (ss); sf 6.31, fs 5.48, ff 2.84 | schematic, drawn blocks extracted | unmet at ss and sf |
+| access_ln, CLK to Q, LN | <= 18 ns | 8.90 ns | 17.29 ns (ss); sf 14.72, fs 10.75, ff 5.71 | schematic, drawn blocks extracted | met (26.3 at ss in run T) |
+| bitline_split, split at SAE, fast, 20 samples a corner | >= 90 mV | 1669-1730 mV (samples) | 1359 mV (fs); sf 1513, ss 1549, ff 1829 | schematic, drawn blocks extracted | met (the whole swing: design note 2) |
+| sa_offset, SA offset sigma, 50 samples | <= 12 mV | 8.54 mV | tt only | schematic | met (6.75 in run T, before the 3 x 0.5 um pair: design note 20) |
+| read_snm, read SNM at the rail's minimum | >= 120 mV | 394 mV | 306 mV (sf); ss 390, fs 399, ff 411 | schematic | met |
+| supply_current, mean VDD current, fast | <= 350 uA | 402 uA | tt only | schematic, drawn blocks extracted | unmet (346.9 in run T): design note 20 |
+OTHER_ROWS
 
-The crossing charge (benches/crossing.sp, no row; `signoff sim signoff/cowslip.toml crossing
---corner tt`): the net charge that a launch of the checkerboard puts into the core's domain is
-55 fC fast and 26 fC LN at tt (plan: 20 fC an access), with a net current of 643 and 752 uA
-peak to peak (design note 11).
+The crossing rows stand for the domain crossings alone, with every pair moving the same way
+(benches/crossing.sp and crossing_ln.sp); their figures at the crossings of the ranges are in
+design note 21. The burst benches move the data in a checkerboard, whose pairs partly cancel.
 
-![burst_ln at tt](docs/burst_ln_tt.png)
+![burst_ln at tt](doc/burst_ln_tt.png)
 
-burst_ln at tt (run T, schematic; scripts/plot_burst.py): the chip-side return, the local rail,
-CLK and Q0; the grey band is the checkerboard burst over which bounce_mv is read. Each spike
-on VSS sits at a register launch, 0.4-0.5 ns after CLK rises.
+burst_ln at tt (run T, the first cut, schematic; scripts/plot_burst.py): the chip-side return,
+the local rail, CLK and Q0; the grey band is the checkerboard burst over which bounce_mv is read.
 
 Not built yet (signoff/pending): the model and estimator (model_agreement, tone_25mhz), the
-model's bench, the reset bench and the flow (bist_*, march16_model, flow_*), the layout of
-rsb_rail, replica_col and sae_drv, and the four planted faults.
+model's bench, the reset bench and the flow (bist_*, march16_model, flow_*), the circuit fault
+that moves a model figure, the logic fault and the datasheet.
 
 ## Sign-off
 

@@ -239,6 +239,18 @@ Q pairs' MIMs are 1.6 um x 1.6 um behind 40 um resistors, since every read charg
 VDDL. crossing_pair: 0.42 mV fast and 0.24 mV LN a pair (0.60 and 0.40 at sf, the worst);
 crossing: 5.56 mV fast (10.2 at ff).
 
+After attempt 3 the sense enable got a weak finger that sets its rise in LN (sae_drv; peak
+current of the block in LN at ff 0.90 mA against about 2 mA before), and dout_latch moved to the
+domain edge (note 20).
+In the whole macro (run W: `.ci/run` on a clean clone, schematic with the drawn blocks
+extracted, reltol 1e-3 in the burst decks after note 19): bounce_fast is met at every corner
+(4.61 mV at ff, the worst), and bounce_ln is met at tt, ss, fs and sf (1.83 mV at sf, the worst
+of them) and missed at ff with 4.65 mV. At ff each access's launch rings the island about 3.5 mV
+and each read about 2.3 mV a little later (the sense enable, the sense amplifiers' evaluation and
+the Q senders), read from the run's waveforms. Run U, the same design with the configuration's
+reltol 3e-3, had read 2.89 mV at ff: the looser tolerance damps the ring (note 19). In run T the
+same rows were 73.1 and 67.1 mV at ff.
+
 What is left: the residual of a pair is the receiver's gate charge, which is not the same
 function of voltage for the nfet and the pfet, and a few ps of skew between the register's Q and
 Q_N paths; 21 input pairs and 16 Q pairs moving the same way add it up. The rows crossing_fast
