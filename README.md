@@ -84,8 +84,7 @@ pictures are doc/layout_rsb_rail.png, doc/layout_replica_col.png and doc/layout_
 The figures are from run **W**: `bash .ci/run` on a clean clone of this design (commit f910bd8),
 whose `signoff run` covers every configuration in signoff/. The macro's rows are schematic with
 rsb_rail, replica_col and sae_drv extracted (Magic, capacitance); the drawn blocks' own rows are
-extracted. The figures per corner are in build/signoff/cowslip/spec/table.md after a run. The
-later commits change only the step cap of the march and ln_switch decks and the documents.
+extracted. The figures per corner are in build/signoff/cowslip/spec/table.md after a run. The later commits change only the documents and signoff/pending.
 
 | row | limit | tt | worst (corner) and the others | from | state |
 |---|---|---|---|---|---|
