@@ -84,7 +84,8 @@ pictures are doc/layout_rsb_rail.png, doc/layout_replica_col.png and doc/layout_
 The figures are from run **W**: `bash .ci/run` on a clean clone of this design (commit f910bd8),
 whose `signoff run` covers every configuration in signoff/. The macro's rows are schematic with
 rsb_rail, replica_col and sae_drv extracted (Magic, capacitance); the drawn blocks' own rows are
-extracted. The figures per corner are in build/signoff/cowslip/spec/table.md after a run. The later commits change only the documents and signoff/pending.
+extracted. The figures per corner are in build/signoff/cowslip/spec/table.md after a run.
+The later commits change only the documents and signoff/pending.
 
 | row | limit | tt | worst (corner) and the others | from | state |
 |---|---|---|---|---|---|
@@ -96,7 +97,24 @@ extracted. The figures per corner are in build/signoff/cowslip/spec/table.md aft
 | sa_offset, SA offset sigma, 50 samples | <= 12 mV | 8.54 mV | tt only | schematic | met (6.75 in run T, before the 3 x 0.5 um pair: design note 20) |
 | read_snm, read SNM at the rail's minimum | >= 120 mV | 394 mV | 306 mV (sf); ss 390, fs 399, ff 411 | schematic | met |
 | supply_current, mean VDD current, fast | <= 350 uA | 402 uA | tt only | schematic, drawn blocks extracted | unmet (346.9 in run T): design note 20 |
-OTHER_ROWS
+| march_tt, March C- over 4 words in d_cosim | = 1 | 1 | tt only | schematic, drawn blocks extracted | met |
+| march, the same at every corner | = 1 | 1 | 1 at every corner | schematic, drawn blocks extracted | met |
+| startup, ramp, idle start, write and read | = 1 | 1 | 1 at every corner | schematic, drawn blocks extracted | met |
+| burst_fast_errors, burst_ln_errors (project) | <= 0 | 0 | 0 at every corner | schematic, drawn blocks extracted | met |
+| ln_switch_errors, fast to LN and back (project; tt, ss, ff) | <= 0 | 0 | 0 at ss and ff | schematic, drawn blocks extracted | met |
+| bitline_split_ln, split at SAE, LN (project) | >= 90 mV | 1816 mV | 1464 mV (sf) | schematic, drawn blocks extracted | met |
+| bl_diff_reads (project) | <= 0 | 0 | 0 at every corner | schematic, drawn blocks extracted | met |
+| crossing_fast, the crossings alone, fast (project) | <= 1 mV | 5.50 mV | 10.44 mV (ff); least 4.55 | schematic | unmet: design note 18 |
+| crossing_ln, the crossings alone, LN (project) | <= 0.5 mV | 4.07 mV | 7.77 mV (ff); least 2.77 | schematic | unmet: design note 18 |
+| snm_cell, cell SNM on the rail less 80 mV (project) | >= 120 mV | 394 mV | 305 mV (sf) | schematic | met |
+| tau, rsb_rail alone (signoff/rsb_rail.toml) | >= 3.5 ns | 4.86 ns | 3.65 ns (ff) | extracted | met |
+| rbl_fall, replica_col alone (signoff/replica_col.toml) | <= 0.6 ns | 0.151 ns | 0.328 ns (ss) | extracted | met |
+| sae_delay, sae_drv alone (signoff/sae_drv.toml) | <= 0.4 ns | 0.224 ns | 0.381 ns (ss) | extracted | met |
+
+The planted faults are caught in run W: the sense amplifier's input pair swapped
+(tests/faults/sa_inputs_swapped.patch, row bl_diff_reads) and the VSS strap of Cd's bottom
+plates left off (tests/faults/rsb_rail_strap_missing.patch, LVS of rsb_rail). The three drawn
+blocks pass DRC (KLayout and Magic) and LVS in run W.
 
 The crossing rows stand for the domain crossings alone, with every pair moving the same way
 (benches/crossing.sp and crossing_ln.sp); their figures at the crossings of the ranges are in
@@ -136,31 +154,27 @@ time and CPU minutes. Two targets run outside CI, and their results are in doc/d
 
 ## Run time
 
-Wall time of one simulation in run T, six at once on this 8-core, 24 GB machine (each ngspice
-runs on one thread, so about its single-thread time; from the run folders' file times). One
-whole-macro ngspice holds about 3.3 GB, so CI runs six at once and nothing else may run beside
-it (design note 8).
+Run W, `bash .ci/run` on a clean clone with an empty HOME on this 8-core, 24 GB machine: 95.5
+minutes of wall time (set-up and tests 1.6, `signoff run` of cowslip 92.3, of the three drawn
+blocks 1.6) and 446 CPU-minutes. One whole-macro ngspice holds about 4.2 GB, so CI runs five
+at once (scripts/jobs.sh), and on a 2-core machine it would take about 225 minutes: the aim of
+200 CPU-minutes and the 120-minute limit on 2 cores are not met (signoff/pending,
+ci_cpu_minutes). Wall time of one simulation in run W, five at once (from the run folders' file times):
 
 | bench | simulated | one run (tt / ss / ff / fs / sf) |
 |---|---|---|
-| burst_fast | 170 ns, then the butterfly (a dc sweep of 51 points, the macro's supplies at 0) | 6 / 7 / 10 / 6 / 7 min |
-| burst_ln | 560 ns | 7 / 7 / 9 / 7 / 8 min |
-| ln_switch | 520 ns (tt, ss, ff) | 6 / 7 / 8 min |
-| march | 480 ns, with Icarus in d_cosim | 15 / 15 / 19 / 13 / 16 min |
-| startup | 1.075 us (1 us ramp) | 1-2 min |
-| bl_diff | 100 ns, 20 samples a corner | about 20 s a sample |
-| sa_offset | 14 transients of 3 ns, 50 samples | about 4 s a sample |
-| butterfly, crossing | dc sweep; 2 x 32 ns of the interface | seconds; about 3 min |
+| march | 480 ns, with Icarus in d_cosim | 29 / 22 / 36 / 26 / 30 min |
+| burst_ln | 560 ns, reltol 1e-3 | 16 / 11 / 20 / 16 / 19 min |
+| burst_fast | 170 ns, reltol 1e-3, then the butterfly | 13 / 8 / 19 / 11 / 14 min |
+| ln_switch | 520 ns (tt, ss, ff) | 13 / 8 / 18 min |
+| startup | 1.075 us (1 us ramp) | 2.5 / 3.1 / 3.8 / 2.2 / 2.7 min |
+| crossing, crossing_ln | 35 and 56 ns of the interface and boundary at a 5 ps step | 3.6-4.2 and 5.7-6.2 min |
+| bl_diff | 80 ns, 20 samples a corner | about 20 s a sample |
+| sa_offset | 14 transients of 3 ns, 50 samples | about 3 s a sample |
 
-Run T took 42 minutes of wall time (run S, before the change below, 58.6). CI on a clean
-clone of this design took 48 minutes in all (`.ci/run`: set-up and tests 1.3 minutes, `signoff
-run` 47), within the 60 minutes it is allowed, and printed the figures of run T. The butterfly's
-cells share no node with the macro, so burst_fast sets the macro's supplies to 0 before the
-sweep; each of its 51 points then solves the macro near 0 V instead of at its operating point,
-and burst_fast at ss fell from 26 to 7 minutes (benches/inc/butterfly.inc). The sweep had been
-cut from 101 to 51 points before (steps of about 35 mV, interpolated by snm.py, against an SNM
-near 300 mV). The plan's aim of 30 minutes is not met (design review DR-11): the March, 480 ns
-of the whole macro with Icarus, is the longest single run.
+Against run T (first cut: 42 minutes, about 230 CPU-minutes) each whole-macro run takes about
+twice as long: the boundary, the senders' resistors and MIMs and the extracted blocks add
+devices, and each run spends about 4 minutes in its operating point (design note 8).
 
 ## Documents
 
