@@ -102,13 +102,13 @@ The later commits change only the documents and signoff/pending.
 | startup, ramp, idle start, write and read | = 1 | 1 | 1 at every corner | schematic, drawn blocks extracted | met |
 | burst_fast_errors, burst_ln_errors (project) | <= 0 | 0 | 0 at every corner | schematic, drawn blocks extracted | met |
 | ln_switch_errors, fast to LN and back (project; tt, ss, ff) | <= 0 | 0 | 0 at ss and ff | schematic, drawn blocks extracted | met |
-| bitline_split_ln, split at SAE, LN (project) | >= 90 mV | 1816 mV | 1464 mV (sf) | schematic, drawn blocks extracted | met |
+| bitline_split_ln, split at SAE, LN (project) | >= 90 mV | 1690 mV | 1464 mV (sf) | schematic, drawn blocks extracted | met |
 | bl_diff_reads (project) | <= 0 | 0 | 0 at every corner | schematic, drawn blocks extracted | met |
 | crossing_fast, the crossings alone, fast (project) | <= 1 mV | 5.50 mV | 10.44 mV (ff); least 4.55 | schematic | unmet: design note 18 |
-| crossing_ln, the crossings alone, LN (project) | <= 0.5 mV | 4.07 mV | 7.77 mV (ff); least 2.77 | schematic | unmet: design note 18 |
+| crossing_ln, the crossings alone, LN (project) | <= 0.5 mV | 4.03 mV | 7.77 mV (ff); least 2.77 | schematic | unmet: design note 18 |
 | snm_cell, cell SNM on the rail less 80 mV (project) | >= 120 mV | 394 mV | 305 mV (sf) | schematic | met |
 | tau, rsb_rail alone (signoff/rsb_rail.toml) | >= 3.5 ns | 4.86 ns | 3.65 ns (ff) | extracted | met |
-| rbl_fall, replica_col alone (signoff/replica_col.toml) | <= 0.6 ns | 0.151 ns | 0.328 ns (ss) | extracted | met |
+| rbl_fall, replica_col alone (signoff/replica_col.toml) | <= 0.6 ns | 0.164 ns | 0.328 ns (ss) | extracted | met |
 | sae_delay, sae_drv alone (signoff/sae_drv.toml) | <= 0.4 ns | 0.224 ns | 0.381 ns (ss) | extracted | met |
 
 The planted faults are caught in run W: the sense amplifier's input pair swapped
