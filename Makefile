@@ -81,8 +81,8 @@ ranges: setup
 	    || exit 1; cat $(BUILD)/ranges/$$block/spec/table.md; done
 
 # ---- CI's integration settings against a fine step (outside CI) ------------------------------
-# burst_ln at one corner with reltol 1e-3 and a 5 ps step cap, against CI's gear with reltol
-# 3e-3 and a 100 ps cap; the two figures are recorded in doc/design-notes.md. Hours long.
+# burst_ln at one corner with a 5 ps step cap, against CI's 100 ps cap (both reltol 1e-3); the
+# two figures are recorded in doc/design-notes.md. Hours long.
 
 FINE_CORNER ?= tt
 
