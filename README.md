@@ -85,7 +85,8 @@ The figures are from run **W**: `bash .ci/run` on a clean clone of this design (
 whose `signoff run` covers every configuration in signoff/. The macro's rows are schematic with
 rsb_rail, replica_col and sae_drv extracted (Magic, capacitance); the drawn blocks' own rows are
 extracted. The figures per corner are in build/signoff/cowslip/spec/table.md after a run.
-The later commits change only the documents and signoff/pending.
+The later commits change only the documents, signoff/pending and comments in signoff/cowslip.toml
+and the Makefile.
 
 | row | limit | tt | worst (corner) and the others | from | state |
 |---|---|---|---|---|---|
