@@ -86,7 +86,18 @@ ranges: setup
 
 FINE_CORNER ?= tt
 
-finestep: setup
+# The fine deck is burst_ln.sp itself with the .tran line and the include paths rewritten
+# (build/fine/burst_ln_fine.sp), so that the two cannot drift apart.
+FINE_TRAN = .tran 5p 560n 0 5p
+
+$(BUILD)/fine/burst_ln_fine.sp: benches/burst_ln.sp
+	mkdir -p $(@D)
+	sed -e '1s/^\* burst_ln:/* burst_ln_fine (generated from benches\/burst_ln.sp by make finestep): 5 ps step cap;/' \
+	    -e 's#^\.include \.\./#.include ../../#' -e 's#^\.include inc/#.include ../../benches/inc/#' \
+	    -e 's#^\.tran .*#$(FINE_TRAN)#' $< > $@
+	grep -qx '$(FINE_TRAN)' $@
+
+finestep: setup $(BUILD)/fine/burst_ln_fine.sp
 	PATH=$(VENV_BIN):$$PATH signoff sim benches/fine/fine.toml burst_ln_fine burst_ln --corner $(FINE_CORNER) \
 	  -j 2 --out $(BUILD)/finestep
 

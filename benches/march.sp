@@ -21,6 +21,9 @@ Xbist clkin rstn VDIG 0 CLK EN WE LN A0 A1 A2 A3
 .tran 10p 480n 0 100p
 .control
 set num_threads=1
+* d_cosim is an XSPICE 'A' device, for which ngspice drops trtol from 7 to 1 for the whole
+* circuit unless xtrtol is set; 7 is what every other bench runs with.
+set xtrtol=7
 save v(done) v(fail) v(vdig) v(xdut.vddl)
 save v(xdut.wl0) v(xdut.wl1) v(xdut.wl2) v(xdut.wl3) v(xdut.wl4) v(xdut.wl5) v(xdut.wl6) v(xdut.wl7)
 save v(xdut.wl8) v(xdut.wl9) v(xdut.wl10) v(xdut.wl11) v(xdut.wl12) v(xdut.wl13) v(xdut.wl14) v(xdut.wl15)

@@ -1,37 +1,0 @@
-* burst_ln_fine: burst_ln with reltol 1e-3 and a 5 ps step cap, written every 5 ps
-* After 80 ns of idle (the rail settles; benches/burst_post.py checks that ctrl is idle
-* and every data latch and Q pin sits near a rail): write word 5; an idle cycle in which A and D
-* move (idle_bounce_mv); read word 5, which presets Q to the inverse of word 0; four checkerboard
-* writes (words 0-3: 5555, AAAA, 5555, AAAA) and four reads, each flipping every Q bit.
-* burst_post.py checks every read, Q held across the writes and one wordline pulse per enabled
-* edge; it prints errors, and bounce_mv, t_access_ns, i_vdd_ua and idle_bounce_mv only when
-* errors = 0.
-* The schedule is benches/inc/stim_burst_ln.json (benches/gen_stim.py).
-.include ../../spice/array.spice
-.include ../../spice/cowslip.spice
-.include ../inc/harness.inc
-.include ../inc/preset.inc
-Vbvdd bvdd 0 {vdd}
-Vbvdig VDIG 0 {vdig}
-.include ../inc/stim_burst_ln.inc
-.param vdd=1.8 vdig=1.8
-.options reltol=1e-3
-* A global cap: breakpoints every 5 ps made ngspice step about 1 ps after each of them.
-.tran 5p 560n 0 5p
-.control
-set num_threads=1
-save v(vss) v(vdig) v(xdut.vddl) i(vbvdd) v(clk) v(xdut.wlen) v(xdut.rbl) v(xdut.xctl.act)
-save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
-save v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
-save v(xdut.wl0) v(xdut.wl1) v(xdut.wl2) v(xdut.wl3) v(xdut.wl4) v(xdut.wl5) v(xdut.wl6) v(xdut.wl7)
-save v(xdut.wl8) v(xdut.wl9) v(xdut.wl10) v(xdut.wl11) v(xdut.wl12) v(xdut.wl13) v(xdut.wl14) v(xdut.wl15)
-save v(xdut.xdl0.ql) v(xdut.xdl1.ql) v(xdut.xdl2.ql) v(xdut.xdl3.ql) v(xdut.xdl4.ql) v(xdut.xdl5.ql) v(xdut.xdl6.ql) v(xdut.xdl7.ql)
-save v(xdut.xdl8.ql) v(xdut.xdl9.ql) v(xdut.xdl10.ql) v(xdut.xdl11.ql) v(xdut.xdl12.ql) v(xdut.xdl13.ql) v(xdut.xdl14.ql) v(xdut.xdl15.ql)
-
-run
-set wr_singlescale
-set wr_vecnames
-linearize
-wrdata burst.txt v(vss) v(vdig) v(xdut.vddl) i(vbvdd) v(clk) v(xdut.wlen) v(xdut.rbl) v(xdut.xctl.act) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xdut.wl0) v(xdut.wl1) v(xdut.wl2) v(xdut.wl3) v(xdut.wl4) v(xdut.wl5) v(xdut.wl6) v(xdut.wl7) v(xdut.wl8) v(xdut.wl9) v(xdut.wl10) v(xdut.wl11) v(xdut.wl12) v(xdut.wl13) v(xdut.wl14) v(xdut.wl15) v(xdut.xdl0.ql) v(xdut.xdl1.ql) v(xdut.xdl2.ql) v(xdut.xdl3.ql) v(xdut.xdl4.ql) v(xdut.xdl5.ql) v(xdut.xdl6.ql) v(xdut.xdl7.ql) v(xdut.xdl8.ql) v(xdut.xdl9.ql) v(xdut.xdl10.ql) v(xdut.xdl11.ql) v(xdut.xdl12.ql) v(xdut.xdl13.ql) v(xdut.xdl14.ql) v(xdut.xdl15.ql)
-.endc
-.end
