@@ -15,6 +15,8 @@ from ports import ABITS, COLS, boundary_ports, input_pairs  # noqa: E402  (scrip
 
 EDGE = 0.15e-9          # source edge into the kit buffers
 LAUNCH = 0.3e-9         # inputs move this long after CLK rises (a flop's clock to output)
+COMB_STEP = 20e-12      # breakpoint spacing over the launch ring
+COMB_SPAN = (0.1e-9, 1.6e-9)   # before and after each CLK rise
 
 
 def pwl(times_levels, name):
@@ -35,10 +37,11 @@ def steps(values, period):
     return out
 
 
-def write(name, period, ln, cycles, notes, clock_from=0):
+def write(name, period, ln, cycles, notes, clock_from=0, comb=False):
     """cycles: one dict per CLK edge k: en, we, a, d (the values launched after edge k-1,
     so that edge k samples them), and ln where the speed changes (default: ln for every
-    cycle). The clock is held low before clock_from (an edge index)."""
+    cycle). The clock is held low before clock_from (an edge index). comb: breakpoints every
+    COMB_STEP over COMB_SPAN after each CLK rise, where the island rings on the launch."""
     pins = {"EN": [c["en"] for c in cycles], "WE": [c["we"] for c in cycles], "LN": [c.get("ln", ln) for c in cycles]}
     for b in range(ABITS):
         pins[f"A{b}"] = [(c["a"] >> b) & 1 for c in cycles]
@@ -56,6 +59,18 @@ def write(name, period, ln, cycles, notes, clock_from=0):
     lines.append("* Q loads: a kit cell's input on each Q pin")
     for b in range(COLS):
         lines.append(f"Xl{b} Q{b} 0 0 VDIG VDIG ql{b} sky130_fd_sc_hd__inv_1")
+    if comb:
+        lines.append("* breakpoints over the launch ring after each CLK rise (a PWL on its own node): gear with")
+        lines.append("* a 100 ps cap read this deck's bounce 11 % low against a 5 ps cap everywhere (design note 24)")
+        points, level = ["0 0"], 0
+        for k in range(len(cycles)):
+            t = (k + 0.5) * period - COMB_SPAN[0]
+            while t <= (k + 0.5) * period + COMB_SPAN[1] + 1e-15:
+                level ^= 1
+                points.append("%.4fn %g" % (t * 1e9, level * 1e-3))
+                t += COMB_STEP
+        lines.append("Vcomb s_comb 0 PWL(" + " ".join(points) + ")")
+        lines.append("Rcomb s_comb 0 1k")
     folder = Path(__file__).resolve().parent / "inc"
     (folder / f"stim_{name}.inc").write_text("\n".join(lines) + "\n")
     schedule = {"period": period, "ln": ln, "clock_from": clock_from, "launch": LAUNCH, "cycles": cycles, "notes": notes,
@@ -63,7 +78,7 @@ def write(name, period, ln, cycles, notes, clock_from=0):
     (folder / f"stim_{name}.json").write_text(json.dumps(schedule, indent=1) + "\n")
 
 
-def burst(name, period, ln):
+def burst(name, period, ln, comb=False):
     idle = {"en": 0, "we": 0, "a": 0, "d": 0}
     cb0, cb1 = 0x5555, 0xAAAA
     idle_first = max(2, -(-45e-9 // period))                                  # >= 40 ns of idle first
@@ -79,7 +94,7 @@ def burst(name, period, ln):
                        "q": cb0 if w % 2 == 0 else cb1})
     cycles.append(dict(idle, role="tail"))
     write(name, period, ln, cycles, f"idle {int(idle_first)} cycles; write word 5; idle with A and D toggling; read word 5 "
-          "(Q preset to the inverse of word 0); write words 0-3 checkerboard; read words 0-3")
+          "(Q preset to the inverse of word 0); write words 0-3 checkerboard; read words 0-3", comb=comb)
 
 
 def ln_switch():
@@ -187,5 +202,5 @@ if __name__ == "__main__":
     startup()
     preset()
     burst("burst_fast", 10e-9, 0)
-    burst("burst_ln", 40e-9, 1)
+    burst("burst_ln", 40e-9, 1, comb=True)
     ln_switch()

@@ -91,7 +91,7 @@ bench, with its last result), **open** (listed in ``signoff/pending``). Runs are
      - binding
      - edges sized at ff, delays at ss; LN slows only the charge movers (R3-6)
      - rows ``access_fast``, ``access_ln``
-     - open: access_fast 7.90 ns at ss (run W); access_ln see R3-6
+     - open: access_fast 7.90 ns at ss (run W), three attempts in note 23; access_ln see R3-6
    * - DR-13
      - the estimator left out crossings and peak currents
      - method
@@ -138,8 +138,9 @@ bench, with its last result), **open** (listed in ``signoff/pending``). Runs are
      - gear with a 100 ps step cap damps the GHz ring
      - method
      - a fine-step repeat of burst_ln (``make finestep``); CI's settings compared (note 19)
-     - note 19; reltol 1e-3 in the burst decks
-     - open: the 5 ps repeat did not finish
+     - notes 19 and 24; reltol 1e-3 in the burst decks, breakpoints over burst_ln's launch rings
+     - fixed: the 5 ps repeat read 1.919 mV at tt, CI's settings 1.716 (10.6 % low), the
+       breakpoints 1.862 (run X); burst_fast not checked
    * - R3-6
      - LN made every stage weak: access_ln 26.3 ns at ss
      - binding

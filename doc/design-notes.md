@@ -322,3 +322,67 @@ search stops with an error. The macro's reads at these corners are right (bl_dif
 burst_ln and burst_fast at ss in run W), since every read swings the bitlines fully. The case
 is listed in signoff/pending (sa_offset_cold); its mend is a longer decision window in the
 bench or a stronger tail at low temperature, with the offset row kept at tt as locked.
+
+## 22. Each whole-macro operating point took five minutes (CI's run time)
+Seen (design review DR-11; run W took 446 CPU-minutes against the 200 aimed at): a 60 ns
+piece of march at tt (`rusage all`, run X) spent 360 s of its 419 s in the operating point, in
+201 iterations, 1.8 s an iteration against 16 ms in the transient. A profile (perf; the
+binary has no symbols) put 90 % of the time in one loop over the node list with a matrix look-up
+for each node, which is how ngspice clears an `.ic` node's row in each load of the operating
+point: about 670 `.ic` nodes times 29,711 nodes a load. The loop went away with the `.ic` lines.
+Fix: benches/inc/preset.inc (benches/gen_stim.py) holds each of those nodes to its level
+through 100 ohm (a B-source whose conductance follows a PWL source) and lets go between 0.5 and
+1 ns, before any bench's first edge. burst_fast's operating point then took 6 s instead of
+300 s; its initial solution agrees with the `.ic` one within 4 mV on each of the 2,200 nodes
+of the macro (march's `.ic` start against burst_fast's preset start), and burst_fast
+at tt and ss gave the same figures as run W (bounce 1.73 and 0.94 mV, access 4.30 and 7.90 ns,
+run X).
+Seen too: d_cosim is an XSPICE 'A' device, and ngspice then lowers trtol from 7 to 1 for the
+whole circuit ("Reducing trtol to 1 for xspice 'A' devices"), so the March alone ran under a
+tighter step control than every other bench. Fix: march.sp sets `xtrtol=7`, what every other
+bench runs with. With both fixes the March at tt took 14.9 minutes beside three other
+simulations (29 in run W), and it passed at tt, ss and ff (run X).
+Tried and dropped: device bypass (`.options bypass=1`). burst_fast at tt took 21 % fewer CPU
+seconds with figures within 0.7 % (bounce 1.718 against 1.730 mV, access 4.325 against 4.296 ns),
+but startup at tt then failed, with 11 wordline pulses in every row on the slow supply ramp: a
+device whose voltages creep keeps a stale evaluation. No bench uses it.
+Not done: a coarser step cap on the crossing benches, whose ring is the figure (note 19: a
+10 ps cap read 15 % low).
+
+## 23. access_fast misses at ss: three attempts
+Seen: burst_fast at ss (run W and run X, schematic with the drawn blocks extracted), 7.90 ns
+against 6; at sf 6.31 ns. Stage times of the slowest read at ss (run X, from the pin's CLK at
+half VDDD to each node at half VDDL): act 3.17, WLEN 3.99, WL 4.78, RBL 5.51, QL 6.59, Q 7.90 ns.
+The input crossing takes 1.96 ns of it (crossing bench at ss: clock gate and buffer 0.35, the
+sender and its RC 0.79, receiver and latch 0.48, the distribution driver 0.33), ctrl's latch
+and matched delay 1.2 ns, the read data's way out 1.31 ns. The four burst reads slow down one
+after another (Q at 7.28, 7.55, 7.77, 7.90 ns), all of it between RBL and QL.
+Attempts, each burst_fast at ss (run X):
+1. ctrl clocked from the boundary latch's outputs (its own clock latch taken out) and the
+   matched delay's MIM from 3.2 to 2.2 um square: wrong reads, three wordline pulses for two
+   enabled edges in row 0. Reverted; ctrl's latch and delay stay as they are.
+2. The edge-setting resistors halved (clock wires 10 to 5 um, Q wires 40 to 20 um): 7.57 ns, the
+   bounce 1.00 mV (0.94). Not kept: it misses the row still and spends the crossings' margin.
+3. 2 and the sense amplifier's tail from 1.5 to 3 um: 7.87 ns. RBL to QL grows read by read,
+   0.76 to 1.39 ns, faster than with the narrow tail: the slowdown is in the sense amplifier and
+   the data latch over a burst, not in the crossings.
+The row stays pending with run W's figure. What is left: find why RBL to QL grows over a burst
+(the sense outputs' reset or the bitlines' precharge between fast reads, at the rail's low
+point), then a receiver that keeps its pair balanced with fewer stages.
+
+## 24. CI's step read the LN launch ring 11 % low (make finestep)
+Seen: `make finestep` at tt (run X, schematic with the drawn blocks extracted, the design of run
+W): burst_ln with a 5 ps step cap everywhere and written every 5 ps read 1.919 mV; the same deck
+with CI's settings (gear, reltol 1e-3, 100 ps cap, written every 10 ps) 1.716 mV, 10.6 % low. The
+5 ps run took about 2 hours. Cycle by cycle the difference is the launch ring's trough, 0.6 to
+0.7 ns after each CLK rise (-0.63 mV against -0.46 mV); the read event's peak near 7.8 ns
+differs by 2 %. A finer global cap did not mend it: 50 ps read 1.603 mV and 25 ps 1.645 mV (run
+X), at 1.5 and 2.5 times the CPU time; between the cap and the LTE control, gear's steps across
+the 4-6 GHz ring stay coarse and damp it by an amount that does not fall steadily with the cap.
+Fix: burst_ln's stimulus (benches/gen_stim.py, `comb`) adds a PWL source on its own node with a
+breakpoint every 20 ps from 0.1 ns before to 1.6 ns after each CLK rise, so that ngspice steps a
+few ps across every launch ring and keeps the 100 ps cap elsewhere. burst_ln at tt then read
+1.862 mV, 3.0 % under the 5 ps run, for 35 % more CPU time (870 s against 645 s, run X).
+Not checked: burst_fast, whose row has more margin (worst 4.61 mV against 6), keeps CI's plain
+settings; its launch ring is likely read low by a similar amount. The fine deck of `make
+finestep` now carries the comb too.
