@@ -85,8 +85,12 @@ The figures are from run **W**: `bash .ci/run` on a clean clone of this design (
 whose `signoff run` covers every configuration in signoff/. The macro's rows are schematic with
 rsb_rail, replica_col and sae_drv extracted (Magic, capacitance); the drawn blocks' own rows are
 extracted. The figures per corner are in build/signoff/cowslip/spec/table.md after a run.
-The later commits change only the documents, signoff/pending and comments in signoff/cowslip.toml
-and the Makefile.
+Since then (commit 282d4b7 on): the benches start from conductances to their preset levels
+instead of `.ic`, the March keeps trtol 7 beside d_cosim (design note 22), and burst_ln adds
+breakpoints over each launch ring, after `make finestep` showed CI's settings reading its bounce
+10.6 % low at tt (note 24). These change the run time, and burst_ln's figures by about +8 %
+(1.862 mV at tt). Run X is the single-corner design runs of that round (`signoff sim`). The
+table below is still run W's, as run Y (CI on 282d4b7) had not finished when this was written.
 
 | row | limit | tt | worst (corner) and the others | from | state |
 |---|---|---|---|---|---|
@@ -146,6 +150,9 @@ March controller compiled for d_cosim, and the drawn blocks in build/layout):
 
     make tt      # every bench of the macro once at the typical corner, side by side; prints the figures
     make test    # the project's tests (pytest: measurement scripts, logic, offset search)
+
+Clone into a path without capital letters: ngspice reads a deck in lower case, and the March's
+d_cosim then looks for its compiled controller under a lower-cased path.
 
 CI runs `bash .ci/run`: set-up, `make test`, `signoff run` on every configuration in signoff/
 (cowslip, rsb_rail, replica_col, sae_drv), then it prints signoff/pending and the run's wall
