@@ -4,7 +4,7 @@ IVERILOG ?= iverilog
 VVP      ?= vvp
 BUILD    := build
 
-.PHONY: netlists stim all setup setup-venv rtl layout test-rtl test tt ranges finestep clean
+.PHONY: netlists stim all setup setup-venv rtl layout test-rtl bist flow test tt ranges finestep datasheet clean
 
 all: rtl
 
@@ -26,6 +26,20 @@ $(BUILD)/rtl/tb_march.vvp: rtl/tb_march.sv rtl/march_cosim.sv $(RTL_SRC)
 # The Icarus bench: WORDS = 4 and 16, planted faults, reset. Ends with "N passed, N failed".
 test-rtl: $(BUILD)/rtl/tb_march.vvp
 	$(VVP) -n $<
+
+# The model's March bench and the controller's reset test (signoff's bist and bist_reset).
+bist:
+	python3 model/bist.py bist
+	python3 model/bist.py reset
+
+# The controller through the stock ORFS flow in build/flow (signoff's bist_flow).
+flow:
+	bash flow/run.sh
+
+# The datasheet's plots and row table from a run of signoff/cowslip.toml: make datasheet RUN=Z
+datasheet: setup-venv
+	$(if $(RUN),,$(error give the run's name: make datasheet RUN=NAME [OUT=folder]))
+	$(VENV_BIN)/python3 scripts/datasheet.py $(RUN) $(or $(OUT),$(BUILD)/signoff/cowslip)
 
 # ---- The drawn core: build/layout/BLOCK.gds ----------------------------------------------
 
@@ -58,7 +72,7 @@ test: setup
 # sa_offset still run once, without mismatch). About one whole-macro run, the March's.
 # Needs PDK_ROOT, ngspice and signoff. Logs and figures in build/tt.
 
-TT_BENCHES := march burst_fast burst_ln ln_switch bl_diff sa_offset startup butterfly crossing crossing_ln
+TT_BENCHES := march burst_fast burst_ln ln_switch bl_diff sa_offset startup butterfly crossing crossing_ln model bist bist_reset bist_flow
 
 tt: setup
 	PATH=$(VENV_BIN):$$PATH signoff sim signoff/cowslip.toml $(TT_BENCHES) --corner tt --samples 0 \

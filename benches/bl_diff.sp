@@ -120,12 +120,7 @@ Xr12 VDDL VDDL WL0 VDDL VSS bitcell
 Xr13 VDDL VDDL WL0 VDDL VSS bitcell
 Xr14 VDDL VDDL WL0 VDDL VSS bitcell
 Xr15 VDDL VDDL WL0 VDDL VSS bitcell
-.ic v(xc0.q)=0 v(xc0.qb)={vdd}
-.ic v(xc1.q)={vdd} v(xc1.qb)=0 v(xc2.q)={vdd} v(xc2.qb)=0 v(xc3.q)={vdd} v(xc3.qb)=0 v(xc4.q)={vdd} v(xc4.qb)=0 v(xc5.q)={vdd} v(xc5.qb)=0 v(xc6.q)={vdd} v(xc6.qb)=0 v(xc7.q)={vdd} v(xc7.qb)=0 v(xc8.q)={vdd} v(xc8.qb)=0 v(xc9.q)={vdd} v(xc9.qb)=0 v(xc10.q)={vdd} v(xc10.qb)=0 v(xc11.q)={vdd} v(xc11.qb)=0 v(xc12.q)={vdd} v(xc12.qb)=0 v(xc13.q)={vdd} v(xc13.qb)=0 v(xc14.q)={vdd} v(xc14.qb)=0 v(xc15.q)={vdd} v(xc15.qb)=0
-.ic v(xr1.q)=0 v(xr1.qb)={vdd} v(xr2.q)=0 v(xr2.qb)={vdd} v(xr3.q)=0 v(xr3.qb)={vdd} v(xr4.q)=0 v(xr4.qb)={vdd} v(xr5.q)=0 v(xr5.qb)={vdd} v(xr6.q)=0 v(xr6.qb)={vdd} v(xr7.q)=0 v(xr7.qb)={vdd} v(xr8.q)=0 v(xr8.qb)={vdd} v(xr9.q)=0 v(xr9.qb)={vdd} v(xr10.q)=0 v(xr10.qb)={vdd} v(xr11.q)=0 v(xr11.qb)={vdd} v(xr12.q)=0 v(xr12.qb)={vdd} v(xr13.q)=0 v(xr13.qb)={vdd} v(xr14.q)=0 v(xr14.qb)={vdd} v(xr15.q)=0 v(xr15.qb)={vdd}
-.ic v(xrck.o)=0 v(xrck.ob)={vdd} v(xrwe.o)=0 v(xrwe.ob)={vdd} v(xrln.o)=0 v(xrln.ob)={vdd} v(xra.o)=0 v(xra.ob)={vdd}
-.ic v(xctl.act)=0 v(xctl.actb)={vdd} v(xctl.ck)=0 v(xctl.ckb)={vdd}
-.ic v(xdl.ql)={vdd} v(xdl.qlb)=0
+.include inc/preset_bl_diff.inc
 .tran 10p 80n 0 50p
 .csparam vhalf = {0.5*vdd}
 .control

@@ -95,9 +95,10 @@ bench, with its last result), **open** (listed in ``signoff/pending``). Runs are
    * - DR-13
      - the estimator left out crossings and peak currents
      - method
-     - the estimator injects crossing currents at the return node
-     - the model bench (not built)
-     - open: the model and estimator
+     - the estimator injects crossing currents at the return node, each event as triangles
+       with the block's peak and width in slots of 10 ps (model/estimator.py, model/blocks.py)
+     - the model bench, row ``model_agreement``; tests/test_estimator.py
+     - open: 143 % at tt against 30 % (run Z), two attempts in design note 25
    * - R2-1
      - the LN register was not clocked in the idle cycle meant to settle it
      - function

@@ -386,3 +386,26 @@ few ps across every launch ring and keeps the 100 ps cap elsewhere. burst_ln at 
 Not checked: burst_fast, whose row has more margin (worst 4.61 mV against 6), keeps CI's plain
 settings; its launch ring is likely read low by a similar amount. The fine deck of `make
 finestep` now carries the comb too.
+
+## 25. The model's bounce misses the transistors' by 80 to 140 % (model_agreement)
+Seen: the model bench at tt (`signoff sim signoff/cowslip.toml model --corner tt`, run Z:
+blocks and rsb_rail extracted as in every bench). The transistors' own short LN burst
+(benches/inc/stim_model_ln.json: two checkerboard writes and their reads) bounced 1.59 mV. The
+model and the estimator on the same schedule gave 2.87 mV (+80 %) in the first cut and 3.87 mV
+(+143 %) in the second, against the row's 30 %. The tone from the long record was -79.1 and
+-78.5 dBV (stretch row, at most -70).
+Attempts:
+1. First cut (model/blocks.py and estimator.py): one triangle per event with the main lobe's
+   charge and peak. A pair's current into the island's VSS is a doublet, and its main lobe
+   alone counted as net charge. qsend's 33 fC a pair from VDDL was left out. +80 %.
+2. Both lobes of a doublet where the smaller holds at least 10 % of the charge, and q's VDDL
+   charge as a line of its own (blocks.fit_lobes; the waveform table may now hold several
+   lines an event). +143 %.
+Analysis (estimator alone on attempt 2's record, each part alone): the crossings' lines alone
+give 2.57 mV and the VDDL lines alone 2.12 mV, each more than the transistors' whole 1.59 mV,
+and sense enable adds almost nothing. So the event charges are not the error: the estimator's
+network (rsb_rail, the two package branches and the deep n-well junction) rings more than the
+island does. It has none of the island's own device and wiring capacitance and none of the
+damping of the conducting devices, which the block decks' ideal islands also leave out. Next:
+take the island's impedance from the macro's netlist (an AC run between VDDL, VSS and the
+digital domain) into the estimator's deck. The row stays pending with two attempts.
