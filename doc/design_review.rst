@@ -85,7 +85,7 @@ bench, with its last result), **open** (listed in ``signoff/pending``). Runs are
      - budget
      - one butterfly in burst_fast; 1 us start-up ramp; run times in the README
      - CI's wall time and CPU minutes (README)
-     - open: the README gives the measured figures
+     - open: run AA took 80 minutes and 371 CPU-minutes against 200 (446 in run W)
    * - DR-12
      - delays and edges had no corner (fast access 5.3-6.9 ns at ss)
      - binding
@@ -98,7 +98,7 @@ bench, with its last result), **open** (listed in ``signoff/pending``). Runs are
      - the estimator injects crossing currents at the return node, each event as triangles
        with the block's peak and width in slots of 10 ps (model/estimator.py, model/blocks.py)
      - the model bench, row ``model_agreement``; tests/test_estimator.py
-     - open: 143 % at tt against 30 % (run Z), two attempts in design note 25
+     - open: 60 % at tt against 30 % (run Z), three attempts in design note 25
    * - R2-1
      - the LN register was not clocked in the idle cycle meant to settle it
      - function

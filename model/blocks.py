@@ -26,13 +26,13 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from estimator import SPICEINIT  # noqa: E402  (signoff's start-up lines for ngspice)
+
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
 SPEEDS = ("fast", "ln")
 
-# The start-up lines that signoff gives ngspice.
-SPICEINIT = ("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
-             "set ngbehavior=hsa\n")
 
 # CLK pin edges of pair.sp that launch D (rising, then falling), and the window after each
 PAIR_EDGES_NS = (22.0, 42.0)
@@ -116,10 +116,14 @@ def fit_lobes(t, i, stamp):
     return [main[:5] + (main[5] - other[4],), other[:5] + (0.0,)]
 
 
-def worse(fits):
-    """The fit with the larger |peak| of several (the edges of a pair, say); a fit may be a
-    list of lobes, judged by its first."""
-    return max(fits, key=lambda fit: abs(fit[0][1] if isinstance(fit, list) else fit[1]))
+def both_edges(fits):
+    """The lobes of a pair's rising and its falling edge, each at half its current: the record
+    counts the pairs that moved, and in a checkerboard half of them rise and half fall."""
+    lobes = []
+    for fit in fits:
+        for lobe in (fit if isinstance(fit, list) else [fit]):
+            lobes.append((lobe[0], 0.5 * lobe[1], lobe[2], lobe[3], 0.5 * lobe[4], 0.5 * lobe[5]) + tuple(lobe[6:]))
+    return lobes
 
 
 # ---- Running the decks -----------------------------------------------------------------------
@@ -227,7 +231,7 @@ def pair_block(workdir, env, speed, vdig):
         hi = t_clk + PAIR_WINDOW_NS[speed]
         launches.append(fit_lobes(*window(data, ["i(vssd)"], t_clk, hi), t_clk))
         crossings.append(fit_triangle(*window(data, ["i(vddd)"], t_clk, hi, sign=-1.0), t_clk))
-    return {"launch": worse(launches), "crossing": worse(crossings)}, max(gates)
+    return {"launch": both_edges(launches), "crossing": both_edges(crossings)}, max(gates)
 
 
 def q_block(workdir, env, speed, vdd, vdig):
@@ -241,7 +245,7 @@ def q_block(workdir, env, speed, vdd, vdig):
         delays.append(t_q - t_qw)
         fits.append(fit_lobes(*window(data, ["i(vssq)"], t_qw - 0.2, t_qw + Q_WINDOW_NS), t_qw))
         island.append(fit_triangle(*window(data, ["i(vddq)"], t_qw - 0.2, t_qw + Q_WINDOW_NS, sign=-1.0), t_qw))
-    return worse(fits), max(delays), worse(island)
+    return both_edges(fits), max(delays), both_edges(island)
 
 
 def column_block(data, speed, vdd):
@@ -299,7 +303,7 @@ def write_tables(out, corner, fits, delays, notes):
         for speed in SPEEDS:
             lobes = fits[(event, speed)]
             lobes = lobes if isinstance(lobes, list) else [lobes]
-            charge, left = sum(lobe[4] for lobe in lobes), lobes[0][5]
+            charge, left = sum(lobe[4] for lobe in lobes), sum(lobe[5] for lobe in lobes)
             lines.append(f"# {event} {speed}: {charge:.3g} fC in {len(lobes)} triangle(s), {left:.3g} fC of the measured current left out")
             for lobe in lobes:
                 delay, peak, rise, fall = lobe[:4]
@@ -339,7 +343,7 @@ def measure_all(out):
         block, times = column_block(column, speed, vdd)
         # q is written at sense enable, and QW moves sae_to_qw after it
         # q also draws qsend's charge from VDDL, as a line of its own
-        q = [(lobe[0] + times["sae_to_qw"],) + lobe[1:] for lobe in q + [island[:6] + ("vddl",)]]
+        q = [(lobe[0] + times["sae_to_qw"],) + lobe[1:] for lobe in q + [lobe[:6] + ("vddl",) for lobe in island]]
         for event, fit in {**pair, **block, "q": q}.items():
             fits[(event, speed)] = fit
         delays[("clk_to_wl", speed)] = gate + times["sck_to_wl"]
@@ -347,7 +351,7 @@ def measure_all(out):
         delays[("sae_to_q", speed)] = times["sae_to_qw"] + qw_to_q
         delays[("wl_width", speed)] = times["wl_width"]
         delays[("precharge", speed)] = times["precharge"]
-        notes.append(f"{speed}: qsend draws {island[4]:.3g} fC a pair from VDDL (q's vddl line); "
+        notes.append(f"{speed}: qsend draws {sum(lobe[4] for lobe in island):.3g} fC a pair from VDDL (q's vddl lines); "
                      f"the write's wordline is {times['wl_width_write']:.3f} ns")
     waves, table = write_tables(out, env["SIGNOFF_CORNER"], fits, delays, notes)
     return waves, table, fits, delays
@@ -368,7 +372,8 @@ def main(argv):
     for (name, speed), value in sorted(delays.items()):
         print(f"{name}_{speed}_ns = {value:.4g}")
     for (event, speed), fit in sorted(fits.items()):
-        print(f"{event}_{speed}_fc = {fit[4]:.4g}")
+        lobes = fit if isinstance(fit, list) else [fit]
+        print(f"{event}_{speed}_fc = {sum(lobe[4] for lobe in lobes):.4g}")
     return 0
 
 

@@ -298,10 +298,12 @@ def test_small_opposite_lobe_is_left_out():
     assert len(blocks.fit_lobes(t, i, 0.0)) == 1
 
 
-def test_worse_of_two_edges_in_either_order():
-    small, large = (0.1, 5.0, 0.1, 0.1, 0.5, 0.0), (0.2, -9.0, 0.1, 0.1, -0.9, 0.0)
-    assert blocks.worse([small, large]) == large
-    assert blocks.worse([large, small]) == large
+def test_both_edges_at_half_weight():
+    rising, falling = (0.1, 4.0, 0.1, 0.1, 0.4, 0.0), [(0.2, -2.0, 0.1, 0.3, -0.4, 0.1), (0.9, 1.0, 0.1, 0.1, 0.1, 0.0)]
+    lobes = blocks.both_edges([rising, falling])
+    assert [lobe[1] for lobe in lobes] == [2.0, -1.0, 0.5]
+    assert sum(lobe[4] for lobe in lobes) == pytest.approx(0.05)
+    assert [lobe[1] for lobe in blocks.both_edges([falling, rising])] == [-1.0, 0.5, 2.0]
 
 
 def test_blocks_fail_without_signoff_environment(tmp_path, monkeypatch):

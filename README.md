@@ -81,58 +81,82 @@ pictures are doc/layout_rsb_rail.png, doc/layout_replica_col.png and doc/layout_
 
 ## Results
 
-The figures are from run **W**: `bash .ci/run` on a clean clone of this design (commit f910bd8),
-whose `signoff run` covers every configuration in signoff/. The macro's rows are schematic with
-rsb_rail, replica_col and sae_drv extracted (Magic, capacitance); the drawn blocks' own rows are
-extracted. The figures per corner are in build/signoff/cowslip/spec/table.md after a run.
-Since then (commit 282d4b7 on): the benches start from conductances to their preset levels
-instead of `.ic`, the March keeps trtol 7 beside d_cosim (design note 22), and burst_ln adds
-breakpoints over each launch ring, after `make finestep` showed CI's settings reading its bounce
-10.6 % low at tt (note 24). These change the run time, and burst_ln's figures by about +8 %
-(1.862 mV at tt). Run X is the single-corner design runs of that round (`signoff sim`). The
-table below is still run W's, as run Y (CI on 282d4b7) had not finished when this was written.
+The figures are from run **AA**: `bash .ci/run` on a clean clone of commit 0c47eda with an empty
+HOME, whose `signoff run` covers every configuration in signoff/. The macro's rows are
+schematic with rsb_rail, replica_col and sae_drv extracted (Magic, capacitance); the drawn
+blocks' own rows are extracted. Run Z is this round's single-corner design runs (`signoff sim`),
+and model_agreement's attempt 3 (design note 25) came after run AA: its figures are run Z's.
+The figures per corner are in build/signoff/cowslip/spec/table.md after a run, and in
+[doc/datasheet_rows.md](doc/datasheet_rows.md).
 
 | row | limit | tt | worst (corner) and the others | from | state |
 |---|---|---|---|---|---|
-| bounce_ln, return bounce, LN | <= 2 mV | 1.72 mV | 4.65 mV (ff); sf 1.83, fs 0.99, ss 0.78 | schematic, drawn blocks extracted | unmet at ff (73.1 in run T): design note 18 |
-| bounce_fast, return bounce, fast | <= 6 mV | 1.73 mV | 4.61 mV (ff); sf 1.72, fs 1.25, ss 0.94 | schematic, drawn blocks extracted | met (67.1 in run T) |
-| access_fast, CLK to Q, fast | <= 6 ns | 4.30 ns | 7.90 ns (ss); sf 6.31, fs 5.48, ff 2.84 | schematic, drawn blocks extracted | unmet at ss and sf |
-| access_ln, CLK to Q, LN | <= 18 ns | 8.90 ns | 17.29 ns (ss); sf 14.72, fs 10.75, ff 5.71 | schematic, drawn blocks extracted | met (26.3 at ss in run T) |
-| bitline_split, split at SAE, fast, 20 samples a corner | >= 90 mV | 1669-1730 mV (samples) | 1359 mV (fs); sf 1513, ss 1549, ff 1829 | schematic, drawn blocks extracted | met (the whole swing: design note 2) |
-| sa_offset, SA offset sigma, 50 samples | <= 12 mV | 8.54 mV | tt only | schematic | met (6.75 in run T, before the 3 x 0.5 um pair: design note 20) |
+| bounce_ln, return bounce, LN | <= 2 mV | 1.86 mV | 4.64 mV (ff); sf 2.53, fs 1.34, ss 1.04 | transistors, schematic, drawn blocks extracted | unmet at ff and sf: design notes 18 and 24 |
+| bounce_fast, return bounce, fast | <= 6 mV | 1.73 mV | 4.52 mV (ff); sf 1.72, fs 1.25, ss 0.94 | transistors, schematic, drawn blocks extracted | met |
+| access_fast, CLK to Q, fast | <= 6 ns | 4.30 ns | 7.90 ns (ss); sf 6.28, fs 5.48, ff 2.83 | schematic, drawn blocks extracted | unmet at ss and sf: design note 23 |
+| access_ln, CLK to Q, LN | <= 18 ns | 8.88 ns | 17.28 ns (ss); sf 14.73, fs 10.73, ff 5.72 | schematic, drawn blocks extracted | met |
+| bitline_split, split at SAE, fast, 20 samples a corner | >= 90 mV | see table | 1359 mV (fs) | schematic, drawn blocks extracted | met (the whole swing: design note 2) |
+| sa_offset, SA offset sigma, 50 samples | <= 12 mV | 8.54 mV | tt only | schematic | met |
 | read_snm, read SNM at the rail's minimum | >= 120 mV | 394 mV | 306 mV (sf); ss 390, fs 399, ff 411 | schematic | met |
-| supply_current, mean VDD current, fast | <= 350 uA | 402 uA | tt only | schematic, drawn blocks extracted | unmet (346.9 in run T): design note 20 |
-| march_tt, March C- over 4 words in d_cosim | = 1 | 1 | tt only | schematic, drawn blocks extracted | met |
-| march, the same at every corner | = 1 | 1 | 1 at every corner | schematic, drawn blocks extracted | met |
+| supply_current, mean VDD current, fast | <= 350 uA | 402 uA | tt only | schematic, drawn blocks extracted | unmet: design note 20 |
+| march_tt, march: March C- over 4 words in d_cosim | = 1 | 1 | 1 at every corner | schematic, drawn blocks extracted | met |
 | startup, ramp, idle start, write and read | = 1 | 1 | 1 at every corner | schematic, drawn blocks extracted | met |
+| model_agreement, model against transistors, LN bounce | <= 30 % | 143 % (60 % in run Z) | run AA: ff 141, ss 127, sf 64, fs 56; run Z (attempt 3): ff 61, sf 15, fs 9, ss 2 | model and estimator against transistors | unmet at tt and ff: design note 25 |
+| tone_25mhz, 25 MHz line on VSS, LN (stretch) | <= -70 dBV | -78.5 dBV | -76.5 dBV (ff); fs -79.5, sf -83.5, ss -83.8 | model and estimator | met |
+| bist_bench, march16_model: 16-word March on the model | 0 failed, = 1 | 0, 1 | no corners | model (Icarus) | met |
+| bist_reset, unknown outputs after reset | <= 0 | 0 | no corners | RTL (Icarus) | met |
+| flow_setup, flow_hold: routed controller, ss and ff, 5 % derate | >= 0 ns | 1.606, 0.075 ns | no corners | ORFS on sky130_fd_sc_hd | met |
+| flow_violations, flow_period, flow_derate | 0, <= 10 ns, >= 5 % | 0, 10, 5 | no corners | ORFS | met |
 | burst_fast_errors, burst_ln_errors (project) | <= 0 | 0 | 0 at every corner | schematic, drawn blocks extracted | met |
 | ln_switch_errors, fast to LN and back (project; tt, ss, ff) | <= 0 | 0 | 0 at ss and ff | schematic, drawn blocks extracted | met |
 | bitline_split_ln, split at SAE, LN (project) | >= 90 mV | 1690 mV | 1464 mV (sf) | schematic, drawn blocks extracted | met |
 | bl_diff_reads (project) | <= 0 | 0 | 0 at every corner | schematic, drawn blocks extracted | met |
-| crossing_fast, the crossings alone, fast (project) | <= 1 mV | 5.50 mV | 10.44 mV (ff); least 4.55 | schematic | unmet: design note 18 |
-| crossing_ln, the crossings alone, LN (project) | <= 0.5 mV | 4.03 mV | 7.77 mV (ff); least 2.77 | schematic | unmet: design note 18 |
+| crossing_fast, the crossings alone, fast (project) | <= 1 mV | 5.50 mV | 10.44 mV (ff) | schematic | unmet: design note 18 |
+| crossing_ln, the crossings alone, LN (project) | <= 0.5 mV | 4.03 mV | 7.77 mV (ff) | schematic | unmet: design note 18 |
 | snm_cell, cell SNM on the rail less 80 mV (project) | >= 120 mV | 394 mV | 305 mV (sf) | schematic | met |
 | tau, rsb_rail alone (signoff/rsb_rail.toml) | >= 3.5 ns | 4.86 ns | 3.65 ns (ff) | extracted | met |
 | rbl_fall, replica_col alone (signoff/replica_col.toml) | <= 0.6 ns | 0.164 ns | 0.328 ns (ss) | extracted | met |
 | sae_delay, sae_drv alone (signoff/sae_drv.toml) | <= 0.4 ns | 0.224 ns | 0.381 ns (ss) | extracted | met |
 
-The planted faults are caught in run W: the sense amplifier's input pair swapped
-(tests/faults/sa_inputs_swapped.patch, row bl_diff_reads) and the VSS strap of Cd's bottom
-plates left off (tests/faults/rsb_rail_strap_missing.patch, LVS of rsb_rail). The three drawn
-blocks pass DRC (KLayout and Magic) and LVS in run W.
+The planted faults are caught in run AA: the sense amplifier's input pair swapped
+(tests/faults/sa_inputs_swapped.patch, row bl_diff_reads), the VSS strap of Cd's bottom plates
+left off (tests/faults/rsb_rail_strap_missing.patch, LVS of rsb_rail) and the March's last
+element ending one word early (tests/faults/march_last_word.patch, row bist_bench). The three
+drawn blocks pass DRC (KLayout and Magic) and LVS in run AA.
 
 The crossing rows stand for the domain crossings alone, with every pair moving the same way
 (benches/crossing.sp and crossing_ln.sp); their figures at the crossings of the ranges are in
 design note 21. The burst benches move the data in a checkerboard, whose pairs partly cancel.
 
-![burst_ln at tt](doc/burst_ln_tt.png)
+![burst_ln at ff](doc/plot_burst_ln.png)
 
-burst_ln at tt (run T, the first cut, schematic; scripts/plot_burst.py): the chip-side return,
-the local rail, CLK and Q0; the grey band is the checkerboard burst over which bounce_mv is read.
+burst_ln at ff, its worst corner (run AA, transistors, schematic with the drawn blocks
+extracted; scripts/datasheet.py): the local rail and the chip-side return.
 
-Not built yet (signoff/pending): the model and estimator (model_agreement, tone_25mhz), the
-model's bench, the reset bench and the flow (bist_*, march16_model, flow_*), the circuit fault
-that moves a model figure, the logic fault and the datasheet.
+Not built yet (signoff/pending): the circuit fault that moves a model figure.
+
+## Model and logic
+
+model/cowslip.sv is a real-number model of the macro with its pins and both speeds. Each access
+follows the delay table that model/blocks.py measures from small block decks (benches/model/)
+at the run's corner, and the model writes a record of its events. model/estimator.py turns the
+record into current after the time-series divided capacitance model (Nagata et al., "Physical
+Design Guides for Substrate Noise Reduction in CMOS Digital Circuits", section IV-C): each
+event is a triangle with its block's measured peak and width, summed in 10 ps slots on VDDL and
+across the crossings, and the sum drives rsb_rail and the package network in ngspice. This is
+an estimate of switched-capacitance current, not device noise. The model bench
+(`python3 model/bench.py`, signoff's bench `model`) runs the blocks, the model and the estimator
+on a short LN checkerboard burst, the transistors on the same burst, and the model alone on a
+long one for the 25 MHz tone.
+
+rtl/march_bist.sv is the March C- controller. rtl/tb_bist.sv runs the 16-word March on the
+model with miscompares injected into its array, and rtl/tb_reset.sv checks that no output is
+unknown after reset (`make bist`, signoff's benches `bist` and `bist_reset`). flow/run.sh takes
+the controller through the stock OpenROAD flow on sky130_fd_sc_hd at 10 ns, timed at
+ss_n40C_1v60 and ff_n40C_1v95 with a 5 % derate (`make flow`, signoff's bench `bist_flow`).
+
+The datasheet is [doc/datasheet.md](doc/datasheet.md); its row table and plots are made by
+`make datasheet RUN=NAME` from a run of signoff/cowslip.toml.
 
 ## Sign-off
 
@@ -156,33 +180,38 @@ d_cosim then looks for its compiled controller under a lower-cased path.
 
 CI runs `bash .ci/run`: set-up, `make test`, `signoff run` on every configuration in signoff/
 (cowslip, rsb_rail, replica_col, sae_drv), then it prints signoff/pending and the run's wall
-time and CPU minutes. Two targets run outside CI, and their results are in doc/design-notes.md:
+time and CPU minutes. `.ci/run` needs PDK_ROOT and FLOW_HOME (OpenROAD-flow-scripts' flow
+folder) set. Two targets run outside CI, and their results are in doc/design-notes.md:
 `make ranges` (each block's shortest bench at the crossings of the specification's ranges) and
 `make finestep` (burst_ln with a 5 ps step over the burst, against CI's integration settings).
+`make bist` and `make flow` run the logic's benches alone, and `make datasheet RUN=NAME` remakes
+the datasheet's table and plots from a finished run.
 
 ## Run time
 
-Run W, `bash .ci/run` on a clean clone with an empty HOME on this 8-core, 24 GB machine: 95.5
-minutes of wall time (set-up and tests 1.6, `signoff run` of cowslip 92.3, of the three drawn
-blocks 1.6) and 446 CPU-minutes. One whole-macro ngspice holds about 4.2 GB, so CI runs five
-at once (scripts/jobs.sh), and on a 2-core machine it would take about 225 minutes: the aim of
-200 CPU-minutes and the 120-minute limit on 2 cores are not met (signoff/pending,
-ci_cpu_minutes). Wall time of one simulation in run W, five at once (from the run folders' file times):
+Run AA, `bash .ci/run` on a clean clone with an empty HOME on this 8-core, 24 GB machine: 80
+minutes of wall time (set-up and tests 1.9, `signoff run` of cowslip 77.0, of the three drawn
+blocks 1.2) and 371 CPU-minutes. One whole-macro ngspice holds about 4.2 GB, so CI runs five at
+once (scripts/jobs.sh), and on a 2-core machine it would take about 190 minutes: the aim of 200
+CPU-minutes and the 120-minute limit on 2 cores are not met (signoff/pending, ci_cpu_minutes).
+Wall time of one simulation in run AA, five at once (from the run folders' file times):
 
 | bench | simulated | one run (tt / ss / ff / fs / sf) |
 |---|---|---|
-| march | 480 ns, with Icarus in d_cosim | 29 / 22 / 36 / 26 / 30 min |
-| burst_ln | 560 ns, reltol 1e-3 | 16 / 11 / 20 / 16 / 19 min |
-| burst_fast | 170 ns, reltol 1e-3, then the butterfly | 13 / 8 / 19 / 11 / 14 min |
-| ln_switch | 520 ns (tt, ss, ff) | 13 / 8 / 18 min |
-| startup | 1.075 us (1 us ramp) | 2.5 / 3.1 / 3.8 / 2.2 / 2.7 min |
-| crossing, crossing_ln | 35 and 56 ns of the interface and boundary at a 5 ps step | 3.6-4.2 and 5.7-6.2 min |
+| march | 480 ns, with Icarus in d_cosim | 11 / 11 / 30 / 11 / 14 min |
+| burst_ln | 560 ns, reltol 1e-3, breakpoints over each launch ring | 15 / 15 / 17 / 14 / 16 min |
+| burst_fast | 170 ns, reltol 1e-3, then the butterfly | 7 / 8 / 12 / 8 / 12 min |
+| model | block decks, 240 ns of the whole macro in LN, the model and the estimator | 10 / 10 / 11 / 10 / 10 min |
+| ln_switch | 520 ns (tt, ss, ff) | 7 / 7 / 11 min |
+| startup | 1.075 us (1 us ramp) | 2-3 min |
+| crossing, crossing_ln | 35 and 56 ns of the interface and boundary at a 5 ps step | 4 and 5-6 min |
 | bl_diff | 80 ns, 20 samples a corner | about 20 s a sample |
 | sa_offset | 14 transients of 3 ns, 50 samples | about 3 s a sample |
+| bist, bist_reset, bist_flow | Icarus, and the ORFS flow on 2 cores | under 2 min together |
 
-Against run T (first cut: 42 minutes, about 230 CPU-minutes) each whole-macro run takes about
-twice as long: the boundary, the senders' resistors and MIMs and the extracted blocks add
-devices, and each run spends about 4 minutes in its operating point (design note 8).
+Against run W (446 CPU-minutes) the start state through conductances instead of `.ic` and the
+March's trtol saved about 145 CPU-minutes (design note 22), while burst_ln's breakpoints added
+about 20 and the model bench about 50.
 
 ## Documents
 

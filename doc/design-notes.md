@@ -3,6 +3,12 @@
 Each design failure met while building the macro: what was seen, its cause and its fix. Runs are
 named by bench and corner; all figures here are schematic unless said otherwise.
 
+The runs named here: T, the first cut's CI; U, a partial run of the second round; W, CI of
+f910bd8; X, the single-corner design runs (`signoff sim`) of the round after it; Y, CI of
+282d4b7 (stopped before its end); Z, the single-corner design runs of the model's round; AA,
+CI of 0c47eda. From W on, the macro's figures are schematic with rsb_rail, replica_col and
+sae_drv extracted from their layouts.
+
 ## 1. The one-shot did not start (ctrl, first cut)
 Seen: in a ctrl-alone run at tt the set pulse `s` (about 0.1 ns wide) rose, but `act` never
 latched, so WLEN stayed low and no access happened. Cause: the latch node `actb` also drove the
@@ -387,25 +393,32 @@ Not checked: burst_fast, whose row has more margin (worst 4.61 mV against 6), ke
 settings; its launch ring is likely read low by a similar amount. The fine deck of `make
 finestep` now carries the comb too.
 
-## 25. The model's bounce misses the transistors' by 80 to 140 % (model_agreement)
-Seen: the model bench at tt (`signoff sim signoff/cowslip.toml model --corner tt`, run Z:
-blocks and rsb_rail extracted as in every bench). The transistors' own short LN burst
-(benches/inc/stim_model_ln.json: two checkerboard writes and their reads) bounced 1.59 mV. The
-model and the estimator on the same schedule gave 2.87 mV (+80 %) in the first cut and 3.87 mV
-(+143 %) in the second, against the row's 30 %. The tone from the long record was -79.1 and
--78.5 dBV (stretch row, at most -70).
+## 25. The model's bounce misses the transistors' by up to 60 % (model_agreement)
+Seen: the model bench (`model/bench.py`; blocks and rsb_rail extracted as in every bench). The
+transistors' own short LN burst (benches/inc/stim_model_ln.json: two checkerboard writes and
+their reads) bounced 1.59 mV at tt (run Z). The model and the estimator on the same schedule
+gave 2.87 mV (+80 %) in the first cut, against the row's 30 %. The tone from the long record was
+-79.1 dBV at tt (stretch row, at most -70).
 Attempts:
 1. First cut (model/blocks.py and estimator.py): one triangle per event with the main lobe's
    charge and peak. A pair's current into the island's VSS is a doublet, and its main lobe
-   alone counted as net charge. qsend's 33 fC a pair from VDDL was left out. +80 %.
+   alone counted as net charge. qsend's 33 fC a pair from VDDL was left out. +80 % at tt.
 2. Both lobes of a doublet where the smaller holds at least 10 % of the charge, and q's VDDL
    charge as a line of its own (blocks.fit_lobes; the waveform table may now hold several
-   lines an event). +143 %.
-Analysis (estimator alone on attempt 2's record, each part alone): the crossings' lines alone
-give 2.57 mV and the VDDL lines alone 2.12 mV, each more than the transistors' whole 1.59 mV,
-and sense enable adds almost nothing. So the event charges are not the error: the estimator's
-network (rsb_rail, the two package branches and the deep n-well junction) rings more than the
-island does. It has none of the island's own device and wiring capacitance and none of the
-damping of the conducting devices, which the block decks' ideal islands also leave out. Next:
-take the island's impedance from the macro's netlist (an AC run between VDDL, VSS and the
-digital domain) into the estimator's deck. The row stays pending with two attempts.
+   lines an event). Run AA: +143 % at tt, +141 at ff, +64 at sf, +56 at fs, +127 at ss. Each
+   part alone at tt (estimator on run Z's record): the crossings' lines 2.57 mV and the VDDL
+   lines 2.12 mV, each more than the transistors' whole 1.59 mV.
+3. Each pair's rising and falling edge at half weight (blocks.both_edges), where attempts 1
+   and 2 took the worse edge for every pair that moved: in a checkerboard half the pairs rise
+   and half fall. With the blocks run again at each corner and the estimator on run AA's
+   model records (run Z), against run AA's transistor bursts: tt 2.54 mV against 1.59
+   (+60 %), ff 5.68 against 3.54 (+61 %), sf 2.24 against 1.95 (+15 %), fs 1.80 against 1.65
+   (+9 %), ss 1.45 against 1.42 (+2 %).
+What remains, from the two VSS waveforms at tt: the launch ring now matches the transistors'
+within about 0.1 mV, and the error is at the end of each read. There the bitline event alone
+adds 1.2 mV, and the estimate peaks at 1.6-2.0 mV about 0.4 ns before the transistors'
+0.9-1.1 mV. The column deck's island is ideal, so it has none of the island's own capacitance
+and damping, and its sense enable comes from its own replica, not the macro's. Next: take the
+island's impedance from the macro's netlist (an AC run between VDDL, VSS and the digital
+domain) into the estimator's deck, and time the read's column current from the macro's SAE.
+The row stays pending with three attempts.
