@@ -85,7 +85,7 @@ bench, with its last result), **open** (listed in ``signoff/pending``). Runs are
      - budget
      - one butterfly in burst_fast; 1 us start-up ramp; run times in the README
      - CI's wall time and CPU minutes (README)
-     - open: run AA took 80 minutes and 371 CPU-minutes against 200 (446 in run W)
+     - open: runs AA and AB took 371 and 337 CPU-minutes against 200 (446 in run W)
    * - DR-12
      - delays and edges had no corner (fast access 5.3-6.9 ns at ss)
      - binding

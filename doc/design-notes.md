@@ -6,7 +6,7 @@ named by bench and corner; all figures here are schematic unless said otherwise.
 The runs named here: T, the first cut's CI; U, a partial run of the second round; W, CI of
 f910bd8; X, the single-corner design runs (`signoff sim`) of the round after it; Y, CI of
 282d4b7 (stopped before its end); Z, the single-corner design runs of the model's round; AA,
-CI of 0c47eda. From W on, the macro's figures are schematic with rsb_rail, replica_col and
+CI of 0c47eda; AB, CI of 870fdae. From W on, the macro's figures are schematic with rsb_rail, replica_col and
 sae_drv extracted from their layouts.
 
 ## 1. The one-shot did not start (ctrl, first cut)
@@ -413,7 +413,8 @@ Attempts:
    and half fall. With the blocks run again at each corner and the estimator on run AA's
    model records (run Z), against run AA's transistor bursts: tt 2.54 mV against 1.59
    (+60 %), ff 5.68 against 3.54 (+61 %), sf 2.24 against 1.95 (+15 %), fs 1.80 against 1.65
-   (+9 %), ss 1.45 against 1.42 (+2 %).
+   (+9 %), ss 1.45 against 1.42 (+2 %). Run AB, the model bench itself at every corner, gave
+   the same figures.
 What remains, from the two VSS waveforms at tt: the launch ring now matches the transistors'
 within about 0.1 mV, and the error is at the end of each read. There the bitline event alone
 adds 1.2 mV, and the estimate peaks at 1.6-2.0 mV about 0.4 ns before the transistors'
