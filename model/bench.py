@@ -27,6 +27,13 @@ def long_schedule(plan):
     return dict(plan, cycles=repeated), (start * 1e9, (start + len(body) * TONE_REPEATS * period) * 1e9)
 
 
+def error_pct(model_mv, transistor_mv):
+    """The model's bounce against the transistors', in % of the transistors'."""
+    if not transistor_mv > 0 or not model_mv >= 0:
+        raise estimator.EstimateError(f"bounces of {model_mv} and {transistor_mv} mV cannot be compared")
+    return 100 * abs(model_mv - transistor_mv) / transistor_mv
+
+
 def main():
     work = Path(os.environ.get("SIGNOFF_DIR") or ROOT.parent / "build" / "model" / "bench")
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
@@ -44,7 +51,7 @@ def main():
     print(estimator.NOTE)
     print(f"transistor_bounce_mv = {bounce:.6g}")
     print(f"model_bounce_mv = {short['bounce_mv']:.6g}")
-    print(f"bounce_error_pct = {100 * abs(short['bounce_mv'] - bounce) / bounce:.6g}")
+    print(f"bounce_error_pct = {error_pct(short['bounce_mv'], bounce):.6g}")
     print(f"long_bounce_mv = {long['bounce_mv']:.6g}")
     print(f"tone_dbv = {long['tone_dbv']:.6g}")
     return 0

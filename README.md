@@ -194,6 +194,7 @@ minutes of wall time (set-up and tests 1.9, `signoff run` of cowslip 77.0, of th
 blocks 1.2) and 371 CPU-minutes. One whole-macro ngspice holds about 4.2 GB, so CI runs five at
 once (scripts/jobs.sh), and on a 2-core machine it would take about 190 minutes: the aim of 200
 CPU-minutes and the 120-minute limit on 2 cores are not met (signoff/pending, ci_cpu_minutes).
+Run AB (CI of 870fdae, the estimator's third attempt) took about 73 minutes and 337 CPU-minutes.
 Wall time of one simulation in run AA, five at once (from the run folders' file times):
 
 | bench | simulated | one run (tt / ss / ff / fs / sf) |
