@@ -32,6 +32,7 @@ TONE_PERIOD_NS = 40.0
 TONE_MIN_PERIODS = 4
 STEP_PS = 5.0
 SETTLE_NS = 5.0
+PROBES = ("v(vss)", "i(vbvdd)")
 
 # The start-up lines that signoff gives ngspice.
 SPICEINIT = ("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
@@ -228,7 +229,7 @@ def model_lines():
             f".include {ROOT / 'spice' / 'rsb_rail.spice'}"]
 
 
-def write_deck(workdir, edges, currents, t_stop_ns):
+def write_deck(workdir, edges, currents, t_stop_ns, probes=PROBES):
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if bool(header) != bool(netlist):
@@ -261,12 +262,12 @@ def write_deck(workdir, edges, currents, t_stop_ns):
              f".tran {STEP_PS:g}p {t_stop_ns:.6g}n 0 {STEP_PS:g}p",
              ".control",
              "set num_threads=1",
-             "save v(vss) i(vbvdd)",
+             "save " + " ".join(probes),
              "run",
              "linearize",
              "set wr_singlescale",
              "set wr_vecnames",
-             "wrdata estimate.txt v(vss) i(vbvdd)",
+             "wrdata estimate.txt " + " ".join(probes),
              ".endc",
              ".end", ""]
     deck = Path(workdir) / "estimate.sp"
@@ -274,7 +275,7 @@ def write_deck(workdir, edges, currents, t_stop_ns):
     return deck
 
 
-def run_deck(deck, timeout_s):
+def run_deck(deck, timeout_s, probes=PROBES):
     if not shutil.which("ngspice"):
         raise EstimateError("ngspice is not on PATH")
     workdir = deck.parent
@@ -291,23 +292,24 @@ def run_deck(deck, timeout_s):
     if done.returncode != 0 or bad:
         raise EstimateError(f"ngspice failed on {deck} (exit {done.returncode}): "
                             + "; ".join(bad[:3] or done.stdout.splitlines()[-3:]))
-    return read_vectors(workdir / "estimate.txt")
+    return read_vectors(workdir / "estimate.txt", probes)
 
 
-def read_vectors(path):
+def read_vectors(path, probes=PROBES):
     if not path.is_file():
         raise EstimateError(f"{path}: ngspice wrote no vectors")
     lines = path.read_text().splitlines()
     names = lines[0].split() if lines else []
-    if [name.lower() for name in names] != ["time", "v(vss)", "i(vbvdd)"]:
+    if [name.lower() for name in names] != ["time", *probes]:
         raise EstimateError(f"{path}: unexpected columns {names}")
     try:
         table = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
     except ValueError:
         raise EstimateError(f"{path}: a line that is not numbers") from None
-    if table.ndim != 2 or table.shape[0] < 2 or table.shape[1] != 3 or not np.all(np.isfinite(table)):
+    if table.ndim != 2 or table.shape[0] < 2 or table.shape[1] != len(probes) + 1 \
+            or not np.all(np.isfinite(table)):
         raise EstimateError(f"{path}: garbled vectors")
-    return table[:, 0] * 1e9, table[:, 1], table[:, 2]
+    return (table[:, 0] * 1e9, *(table[:, k + 1] for k in range(len(probes))))
 
 
 # ---- Figures ---------------------------------------------------------------------------------

@@ -6,7 +6,7 @@ named by bench and corner; all figures here are schematic unless said otherwise.
 The runs named here: T, the first cut's CI; U, a partial run of the second round; W, CI of
 f910bd8; X, the single-corner design runs (`signoff sim`) of the round after it; Y, CI of
 282d4b7 (stopped before its end); Z, the single-corner design runs of the model's round; AA,
-CI of 0c47eda; AB, CI of 870fdae. From W on, the macro's figures are schematic with rsb_rail, replica_col and
+CI of 0c47eda; AB, CI of 870fdae; AC, the single-corner design runs of the round that cut CI's run time. From W on, the macro's figures are schematic with rsb_rail, replica_col and
 sae_drv extracted from their layouts.
 
 ## 1. The one-shot did not start (ctrl, first cut)
@@ -423,3 +423,18 @@ and damping, and its sense enable comes from its own replica, not the macro's. N
 island's impedance from the macro's netlist (an AC run between VDDL, VSS and the digital
 domain) into the estimator's deck, and time the read's column current from the macro's SAE.
 The row stays pending with three attempts.
+
+## 26. A circuit fault on the model needs a row that holds (fault_circuit_model)
+Seen: the model bench's binding row, model_agreement, is unmet (note 25), so a fault caught by it
+would prove nothing, and a fault reruns its row's bench at every corner: the whole model bench
+is about 10 CPU-minutes a corner.
+Fix: the rail that the estimator drives is measured alone by model/rail.py (signoff's bench
+`model_rail`): the estimator's own deck (rsb_rail as drawn and extracted, the package, the deep
+n-well junction) with one access of the 2 pC write budget on VDDL, read for VDDL's droop and
+for the time constant of its recharge. Two project rows hold it to the rail's budgets (tau at
+least 3.5 ns, droop at most 70 mV). In run AC (`signoff sim`, drawn rail extracted) tau was
+4.86, 6.27, 3.65, 5.03 and 5.19 ns and the droop 56.0, 51.2, 61.0, 56.1 and 56.3 mV at tt, ss,
+ff, fs and sf, in seconds a corner. The planted fault tests/faults/cd_row_missing.patch draws
+Cd one row of MIM units short (11 units instead of 17); on a patched copy (run AC) tau fell to
+3.22, 4.14, 2.42, 3.33 and 3.44 ns, below 3.5 at four corners, and the droop rose to 74-86 mV,
+above 70 at all five.
