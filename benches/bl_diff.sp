@@ -16,9 +16,9 @@ Xpv bvdd VDD package
 Xpg 0 VSS package
 Xrail VDD VDDL VSS rsb_rail
 Vdig vdig 0 {vdig}
-* stimulus: clock high at 20 ns (fast read, LN = 0), LN set at 35 ns, clock high at 60 ns (LN read)
-Vck sck 0 PWL(0 0 20n 0 20.15n {vdig} 25n {vdig} 25.15n 0 60n 0 60.15n {vdig} 70n {vdig} 70.15n 0)
-Vln sln 0 PWL(0 0 35n 0 35.15n {vdig})
+* stimulus: clock high at 4 ns (fast read, LN = 0), LN set at 17 ns, clock high at 32 ns (LN read)
+Vck sck 0 PWL(0 0 4n 0 4.15n {vdig} 9n {vdig} 9.15n 0 32n 0 32.15n {vdig} 42n {vdig} 42.15n 0)
+Vln sln 0 PWL(0 0 17n 0 17.15n {vdig})
 Vz sz 0 0
 Vo so1 0 {vdig}
 * sender fingers: the interface's LN register drives them; here the stimulus LN
@@ -121,7 +121,7 @@ Xr13 VDDL VDDL WL0 VDDL VSS bitcell
 Xr14 VDDL VDDL WL0 VDDL VSS bitcell
 Xr15 VDDL VDDL WL0 VDDL VSS bitcell
 .include inc/preset_bl_diff.inc
-.tran 10p 80n 0 50p
+.tran 10p 52n 0 50p
 .csparam vhalf = {0.5*vdd}
 .control
 set num_threads=1
@@ -133,11 +133,11 @@ meas tran blb1 find v(BLB) when v(SAE)=$&vhalf rise=1
 meas tran t_sae2 when v(SAE)=$&vhalf rise=2
 meas tran bl2 find v(BL) when v(SAE)=$&vhalf rise=2
 meas tran blb2 find v(BLB) when v(SAE)=$&vhalf rise=2
-meas tran q1 find v(xdl.ql) at=34n
-meas tran q2 find v(xdl.ql) at=79n
-meas tran vl find v(VDDL) at=79n
+meas tran q1 find v(xdl.ql) at=16n
+meas tran q2 find v(xdl.ql) at=51n
+meas tran vl find v(VDDL) at=51n
 * the latch must read 0 after each read, and SAE must fire once in each window
-let read_errors = (q1 gt vl/2) + (q2 gt vl/2) + (t_sae1 gt 30n) + (t_sae2 lt 60n)
+let read_errors = (q1 gt vl/2) + (q2 gt vl/2) + (t_sae1 gt 14n) + (t_sae2 lt 32n)
 let dv_mv = (blb1 - bl1) * 1000
 let dv_ln_mv = (blb2 - bl2) * 1000
 print read_errors dv_mv dv_ln_mv

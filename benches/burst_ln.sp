@@ -15,9 +15,9 @@ Vbvdd bvdd 0 {vdd}
 Vbvdig VDIG 0 {vdig}
 .include inc/stim_burst_ln.inc
 .param vdd=1.8 vdig=1.8
-* reltol 1e-3: at the configuration's 3e-3 burst_ln read the bounce 14% low at tt (design
-* note 19)
-.options reltol=1e-3
+* reltol 1e-3: the configuration's 3e-3 read the bounce 14% low (design note 19). bypass is
+* set here, not in the configuration, because startup's slow ramp fails with it (note 22).
+.options reltol=1e-3 bypass=1
 .tran 10p 560n 0 100p
 .control
 set num_threads=1

@@ -24,7 +24,7 @@ Xbd CK_T CK_C WE_T WE_C LN_T LN_C A0T A0C A1T A1C A2T A2C A3T A3C D0T D0C D1T D1
 + D14LC D15LT D15LC QW0 QW1 QW2 QW3 QW4 QW5 QW6 QW7 QW8 QW9 QW10 QW11 QW12 QW13 QW14 QW15 LNL_T
 + LNL_C VDDL VSS boundary
 .include inc/crossing.inc
-.tran 5p 35n 0 5p
+.tran 5p 35n 0 100p
 .control
 set num_threads=1
 save v(vss)

@@ -88,7 +88,7 @@ def write(name, period, ln, cycles, notes, clock_from=0, comb=False):
 def burst(name, period, ln, comb=False):
     idle = {"en": 0, "we": 0, "a": 0, "d": 0}
     cb0, cb1 = 0x5555, 0xAAAA
-    idle_first = max(2, -(-45e-9 // period))                                  # >= 40 ns of idle first
+    idle_first = max(2, -(-25e-9 // period))                                  # >= 25 ns and two edges of idle
     cycles = [dict(idle) for _ in range(int(idle_first))]
     cycles.append({"en": 1, "we": 1, "a": 5, "d": cb1, "role": "write"})   # an access
     cycles.append({"en": 0, "we": 0, "a": 10, "d": cb0, "role": "idle_toggle"})  # idle, A and D move
@@ -230,6 +230,20 @@ def crossing():
     nodes += [("xbd.xrLN.o", "{lnv*vdd}"), ("xbd.xrLN.ob", "{(1-lnv)*vdd}")]
     nodes += [(f"xbd.xr{r}.o", "0") for r in receivers if r != "LN"] + [(f"xbd.xr{r}.ob", "{vdd}") for r in receivers if r != "LN"]
     lines += hold(nodes)
+    lines.append("* fine steps over the ring of each measured cycle: a 30 GHz sine and cosine on two 1 pF caps")
+    lines.append("* hold gear's steps near 4 ps there while the 100 ps cap rules elsewhere. A comb of")
+    lines.append("* breakpoints every 20 ps read the ring 2 to 4 % low, since each breakpoint restarts at first order.")
+    points = ["0 0"]
+    for k in (1, 2):
+        for start, end in (("-0.1n", "+0.3*per+1.6n"), ("+0.5*per-0.1n", "+0.5*per+1n")):
+            rise_k = "%g*per" % (k + 0.5)
+            points += ["{%s%s-10p} 0" % (rise_k, start), "{%s%s} 1" % (rise_k, start),
+                       "{%s%s} 1" % (rise_k, end), "{%s%s+10p} 0" % (rise_k, end)]
+    lines.append("Vfine fine 0 PWL(" + " ".join(points) + ")")
+    lines.append("Bfine_sin fine_sin 0 V = v(fine) * sin(2 * pi * 30e9 * time)")
+    lines.append("Cfine_sin fine_sin 0 1p")
+    lines.append("Bfine_cos fine_cos 0 V = v(fine) * cos(2 * pi * 30e9 * time)")
+    lines.append("Cfine_cos fine_cos 0 1p")
     folder = Path(__file__).resolve().parent / "inc"
     (folder / "crossing.inc").write_text("\n".join(lines) + "\n")
 

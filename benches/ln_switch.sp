@@ -15,6 +15,8 @@ Vbvdd bvdd 0 {vdd}
 Vbvdig VDIG 0 {vdig}
 .include inc/stim_ln_switch.inc
 .param vdd=1.8 vdig=1.8
+* bypass here, not in the configuration: startup's slow ramp fails with it (design note 22)
+.options bypass=1
 .tran 20p 520n 0 100p
 .control
 set num_threads=1

@@ -133,7 +133,6 @@ design note 21. The burst benches move the data in a checkerboard, whose pairs p
 burst_ln at ff, its worst corner (run AA, transistors, schematic with the drawn blocks
 extracted; scripts/datasheet.py): the local rail and the chip-side return.
 
-Not built yet (signoff/pending): the circuit fault that moves a model figure.
 
 ## Model and logic
 
@@ -147,7 +146,11 @@ across the crossings, and the sum drives rsb_rail and the package network in ngs
 an estimate of switched-capacitance current, not device noise. The model bench
 (`python3 model/bench.py`, signoff's bench `model`) runs the blocks, the model and the estimator
 on a short LN checkerboard burst, the transistors on the same burst, and the model alone on a
-long one for the 25 MHz tone.
+long one for the 25 MHz tone. The rail that the estimator drives is also measured alone
+(`python3 model/rail.py`, signoff's bench `model_rail`): one access of the 2 pC write budget on
+VDDL through the estimator's own network gives VDDL's droop and the time constant of its
+recharge, held to the rail's budgets by the project rows model_rail_droop and model_rail_tau.
+That bench takes seconds a corner, so the model's planted circuit fault is aimed at it.
 
 rtl/march_bist.sv is the March C- controller. rtl/tb_bist.sv runs the 16-word March on the
 model with miscompares injected into its array, and rtl/tb_reset.sv checks that no output is

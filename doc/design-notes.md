@@ -438,3 +438,71 @@ ff, fs and sf, in seconds a corner. The planted fault tests/faults/cd_row_missin
 Cd one row of MIM units short (11 units instead of 17); on a patched copy (run AC) tau fell to
 3.22, 4.14, 2.42, 3.33 and 3.44 ns, below 3.5 at four corners, and the droop rose to 74-86 mV,
 above 70 at all five.
+
+## 27. The burst benches' CPU time: device bypass and burst_fast's idle lead-in
+Seen: the three whole-macro bursts took about 164 of CI's CPU-minutes (burst_ln 84, burst_fast
+51, ln_switch 29, CI of 24de2a7). ngspice's own counts for burst_fast at tt (`rusage all`, run
+AC): 2,864 time points, 12,290 Newton iterations and 200.7 s of device loads in a 267.4 s
+transient, about 16.5 ms a load.
+Fix: `.options bypass=1` in burst_ln, burst_fast and ln_switch, where a device whose terminal
+voltages moved less than the tolerances keeps its last evaluation. The configuration still
+leaves it off, since startup's slow supply ramp fails with it (note 22). burst_fast idles 30 ns
+before its first access, not 50 (gen_stim.py `burst`, at least 20 ns and two clock edges): at
+tt and ff the rail, the idle current and the data latches had settled within a microvolt by the
+second idle edge. burst_ln keeps its two 40 ns idle cycles, since the LN register takes LN = 1
+at the first edge and the rail settles from that switch in the second. With both changes
+burst_fast at tt took 2,598 time points, 11,455 iterations and 147.7 s of loads (12.9 ms a
+load) in 209.7 s, 22 % less.
+Figures before and after (run AC, schematic with the drawn blocks extracted, CPU seconds beside
+other simulations, repeatable to about 10 %):
+
+| bench, corner | CPU s | bounce_mv | t_access_ns | i_vdd_ua | snm_mv | errors |
+|---|---|---|---|---|---|---|
+| burst_ln tt | 809 / 703 | 1.8619 / 1.8495 | 8.879 / 8.873 | 112.6 / 113.1 | | 0 / 0 |
+| burst_ln ff | 946 / 872 | 4.6431 / 4.6906 | 5.718 / 5.726 | 122.1 / 122.1 | | 0 / 0 |
+| burst_fast tt | 367 / 309 | 1.7301 / 1.7338 | 4.296 / 4.326 | 402.2 / 403.3 | 394.1 / 394.0 | 0 / 0 |
+| burst_fast ff | 649 / 527 | 4.5158 / 4.4664 | 2.833 / 2.840 | 445.4 / 445.7 | 411.1 / 411.1 | 0 / 0 |
+| ln_switch tt | 394 / 344 | | | | | 0 / 0 |
+
+The bounce moves by about 1 % each way (burst_ln +1.0 % at ff and -0.7 % at tt, burst_fast
+-1.1 % at ff, of which the shorter lead-in alone gives +0.3 %). That is the size of the
+difference between any two runs of these decks: the burst's worst peak to peak moves by about
+1 % and a single cycle's read peak by up to 7 % after a change as small as the lead-in.
+Not done: burst_fast's butterfly, a 50-point dc sweep of the whole macro with its supplies at 0,
+takes about 73 s at tt and 250 s at ff, where ngspice falls back to gmin stepping at each point.
+Releasing the preset, powering the macro, or zeroing its sources through `alterparam` and `reset`
+each stepped gmin at every point too, and itl2 = 400 did not help. ln_switch's first idle cycle
+could also go, but tests/test_burst_post.py names its reads by edge.
+
+## 28. The crossing benches and bl_diff stepped finely where nothing moved
+Seen: crossing and crossing_ln ran at a global 5 ps step cap over 35 and 56 ns (7,089 and 11,289
+time points at tt), while VSS rings only for about 1.5 ns after the launch, the Q flip and the
+clock fall of each cycle. bl_diff ran 80 ns at its 50 ps cap, with 15 ns of idle before the fast
+read and 25 ns between setting LN and the LN read, though its start state settles within 2 uV
+by 2 ns.
+Fix, the crossings: the step stays fine only over the events of the two measured cycles
+(gen_stim.py `crossing`). A window source is on from 0.1 ns before each CLK rise to 1.6 ns
+after that cycle's Q flip, and from 0.1 ns before to 1 ns after its clock fall. Inside it a
+30 GHz sine and cosine on two 1 pF capacitors hold gear's steps near 4 ps through the
+truncation-error control, with no breakpoint, and elsewhere the cap is 100 ps. A comb of
+breakpoints every 20 ps with a 100 ps cap read 2.0 and 4.4 % low at tt, since ngspice restarts
+at first order after each breakpoint.
+
+| bench, corner | 5 ps cap | window, 100 ps cap | 2 ps cap | 1 ps cap |
+|---|---|---|---|---|
+| crossing tt | 5.500 mV, 209 s | 5.505 mV, 130 s | | |
+| crossing_ln tt | 4.034 mV, 315 s | 4.029 mV, 154 s | | |
+| crossing ff | 10.440 mV, 188 s | 10.769 mV, 113 s | 9.187 mV, 285 s | 11.212 mV, 945 s |
+| crossing_ln ff | 7.767 mV, 302 s | 8.124 mV, 148 s | | |
+
+At tt the window agrees with the 5 ps cap within 0.1 %. At ff the figure has not converged in
+the step: the fixed caps of 5, 2 and 1 ps read 10.44, 9.19 and 11.21 mV, with the worst peak
+in different cycles, and the window's 10.77 mV lies within 4 % of the 1 ps run (run AC,
+schematic). Both rows stay far from their limits of 1 and 0.5 mV.
+Fix, bl_diff: the fast read's clock rises at 4 ns, LN is set at 17 ns and the LN read's clock
+rises at 32 ns, each figure keeps its time after its own clock, and the run is 52 ns. The
+50 ps cap stays (100 ps read dv_mv 4 % low). At tt and ff, with no mismatch and with three
+samples, every figure agrees within 0.04 % and read_errors stays 0; at ss, sf and fs SAE fires
+3.5 to 4.9 ns after the fast clock and 7.5 to 12.9 ns after the LN clock, inside the windows.
+Three samples took 46 s instead of 56 at tt and 55 instead of 67 at ff (run AC): about 10 s of
+each sample goes to expanding the kit's device models before the transient.
