@@ -30,10 +30,11 @@ def run_folders(out):
 
 
 def label(out, folder):
-    """The bench of a run folder: the part after 'spec', with what stands before it (a fault's copy)."""
+    """The bench of a run folder: the part after 'spec', with what stands before it (a fault's
+    copy). A run of another check is named by its folder."""
     parts = folder.relative_to(out).parts
     if "spec" not in parts or parts.index("spec") + 1 >= len(parts):
-        raise MinutesError(f"{folder}: not below a spec/BENCH folder")
+        return "/".join(parts) or "."
     k = parts.index("spec")
     bench = parts[k + 1]
     return bench if k == 0 else f"{bench} ({'/'.join(parts[:k])})"

@@ -52,9 +52,11 @@ def test_missing_or_empty_folder_fails(tmp_path):
         run_minutes.table(tmp_path / "missing")
     with pytest.raises(run_minutes.MinutesError, match="no run folder"):
         run_minutes.table(tmp_path)
-    run_folder(tmp_path, "stray/tt", 0, 60)
-    with pytest.raises(run_minutes.MinutesError, match="not below a spec"):
-        run_minutes.table(tmp_path)
+
+
+def test_other_runs_are_named_by_their_folder(tmp_path):
+    run_folder(tmp_path, "lvs/rsb_rail", 0, 60)
+    assert run_minutes.table(tmp_path) == {"lvs/rsb_rail": (1, pytest.approx(1.0), pytest.approx(1.0))}
 
 
 def test_command_line(tmp_path):
