@@ -11,6 +11,8 @@
 .include inc/preset.inc
 .include inc/march_driver.inc
 .param vdd=1.8 vdig=1.8
+* bypass here, not in the configuration: startup's slow ramp fails with it (design note 22)
+.options bypass=1
 Vbvdd bvdd 0 {vdd}
 Vbvdig VDIG 0 {vdig}
 Vclk clkin 0 PULSE(0 {vdig} 4.925n 0.15n 0.15n 4.85n 10n)
