@@ -81,48 +81,49 @@ pictures are doc/layout_rsb_rail.png, doc/layout_replica_col.png and doc/layout_
 
 ## Results
 
-The figures are from run **AA**: `bash .ci/run` on a clean clone of commit 0c47eda with an empty
+The figures are from run **AD**: `bash .ci/run` on a clean clone of commit 965f241 with an empty
 HOME, whose `signoff run` covers every configuration in signoff/. The macro's rows are
 schematic with rsb_rail, replica_col and sae_drv extracted (Magic, capacitance); the drawn
-blocks' own rows are extracted. Run Z is this round's single-corner design runs (`signoff sim`),
-and model_agreement's attempt 3 (design note 25) came after run AA: its figures are run Z's.
-The figures per corner are in build/signoff/cowslip/spec/table.md after a run, and in
-[doc/datasheet_rows.md](doc/datasheet_rows.md).
+blocks' own rows are extracted. The figures per corner are in build/signoff/cowslip/spec/table.md
+after a run, and in [doc/datasheet_rows.md](doc/datasheet_rows.md).
 
 | row | limit | tt | worst (corner) and the others | from | state |
 |---|---|---|---|---|---|
-| bounce_ln, return bounce, LN | <= 2 mV | 1.86 mV | 4.64 mV (ff); sf 2.53, fs 1.34, ss 1.04 | transistors, schematic, drawn blocks extracted | unmet at ff and sf: design notes 18 and 24 |
-| bounce_fast, return bounce, fast | <= 6 mV | 1.73 mV | 4.52 mV (ff); sf 1.72, fs 1.25, ss 0.94 | transistors, schematic, drawn blocks extracted | met |
-| access_fast, CLK to Q, fast | <= 6 ns | 4.30 ns | 7.90 ns (ss); sf 6.28, fs 5.48, ff 2.83 | schematic, drawn blocks extracted | unmet at ss and sf: design note 23 |
-| access_ln, CLK to Q, LN | <= 18 ns | 8.88 ns | 17.28 ns (ss); sf 14.73, fs 10.73, ff 5.72 | schematic, drawn blocks extracted | met |
+| bounce_ln, return bounce, LN | <= 2 mV | 1.85 mV | 4.69 mV (ff); sf 2.52, fs 1.38, ss 1.03 | transistors, schematic, drawn blocks extracted | unmet at ff and sf: design notes 18 and 24 |
+| bounce_fast, return bounce, fast | <= 6 mV | 1.73 mV | 4.47 mV (ff); sf 1.69, fs 1.29, ss 0.95 | transistors, schematic, drawn blocks extracted | met |
+| access_fast, CLK to Q, fast | <= 6 ns | 4.33 ns | 7.88 ns (ss); sf 6.29, fs 5.48, ff 2.84 | schematic, drawn blocks extracted | unmet at ss and sf: design note 23 |
+| access_ln, CLK to Q, LN | <= 18 ns | 8.87 ns | 17.25 ns (ss); sf 14.69, fs 10.76, ff 5.73 | schematic, drawn blocks extracted | met |
 | bitline_split, split at SAE, fast, 20 samples a corner | >= 90 mV | see table | 1359 mV (fs) | schematic, drawn blocks extracted | met (the whole swing: design note 2) |
 | sa_offset, SA offset sigma, 50 samples | <= 12 mV | 8.54 mV | tt only | schematic | met |
 | read_snm, read SNM at the rail's minimum | >= 120 mV | 394 mV | 306 mV (sf); ss 390, fs 399, ff 411 | schematic | met |
-| supply_current, mean VDD current, fast | <= 350 uA | 402 uA | tt only | schematic, drawn blocks extracted | unmet: design note 20 |
+| supply_current, mean VDD current, fast | <= 350 uA | 403 uA | tt only | schematic, drawn blocks extracted | unmet: design note 20 |
 | march_tt, march: March C- over 4 words in d_cosim | = 1 | 1 | 1 at every corner | schematic, drawn blocks extracted | met |
 | startup, ramp, idle start, write and read | = 1 | 1 | 1 at every corner | schematic, drawn blocks extracted | met |
-| model_agreement, model against transistors, LN bounce | <= 30 % | 143 % (60 % in run Z) | run AA: ff 141, ss 127, sf 64, fs 56; run Z (attempt 3): ff 61, sf 15, fs 9, ss 2 | model and estimator against transistors | unmet at tt and ff: design note 25 |
-| tone_25mhz, 25 MHz line on VSS, LN (stretch) | <= -70 dBV | -78.5 dBV | -76.5 dBV (ff); fs -79.5, sf -83.5, ss -83.8 | model and estimator | met |
+| model_agreement, model against transistors, LN bounce | <= 30 % | 40.8 % | 58.6 % (ff); sf 16.1, fs 11.0, ss 3.8 | model and estimator against transistors | unmet at tt and ff: design note 25 |
+| tone_25mhz, 25 MHz line on VSS, LN (stretch) | <= -70 dBV | -78.8 dBV | -76.8 dBV (ff); fs -79.8, sf -83.9, ss -84.3 | model and estimator | met |
 | bist_bench, march16_model: 16-word March on the model | 0 failed, = 1 | 0, 1 | no corners | model (Icarus) | met |
 | bist_reset, unknown outputs after reset | <= 0 | 0 | no corners | RTL (Icarus) | met |
 | flow_setup, flow_hold: routed controller, ss and ff, 5 % derate | >= 0 ns | 1.606, 0.075 ns | no corners | ORFS on sky130_fd_sc_hd | met |
 | flow_violations, flow_period, flow_derate | 0, <= 10 ns, >= 5 % | 0, 10, 5 | no corners | ORFS | met |
 | burst_fast_errors, burst_ln_errors (project) | <= 0 | 0 | 0 at every corner | schematic, drawn blocks extracted | met |
 | ln_switch_errors, fast to LN and back (project; tt, ss, ff) | <= 0 | 0 | 0 at ss and ff | schematic, drawn blocks extracted | met |
-| bitline_split_ln, split at SAE, LN (project) | >= 90 mV | 1690 mV | 1464 mV (sf) | schematic, drawn blocks extracted | met |
+| bitline_split_ln, split at SAE, LN (project) | >= 90 mV | 1690 mV | 1463 mV (sf) | schematic, drawn blocks extracted | met |
 | bl_diff_reads (project) | <= 0 | 0 | 0 at every corner | schematic, drawn blocks extracted | met |
-| crossing_fast, the crossings alone, fast (project) | <= 1 mV | 5.50 mV | 10.44 mV (ff) | schematic | unmet: design note 18 |
-| crossing_ln, the crossings alone, LN (project) | <= 0.5 mV | 4.03 mV | 7.77 mV (ff) | schematic | unmet: design note 18 |
+| crossing_fast, the crossings alone, fast (project) | <= 1 mV | 5.50 mV | 10.77 mV (ff); sf 6.64, ss 4.73, fs 4.62 | schematic | unmet: design notes 18 and 28 |
+| crossing_ln, the crossings alone, LN (project) | <= 0.5 mV | 4.03 mV | 8.12 mV (ff); sf 5.16, ss 4.16, fs 2.78 | schematic | unmet: design notes 18 and 28 |
 | snm_cell, cell SNM on the rail less 80 mV (project) | >= 120 mV | 394 mV | 305 mV (sf) | schematic | met |
+| model_rail_tau, the estimator's rail, recharge (project) | >= 3.5 ns | 4.86 ns | 3.65 ns (ff); fs 5.03, sf 5.19, ss 6.27 | the estimator's deck, drawn rail extracted | met |
+| model_rail_droop, the estimator's rail, one 2 pC access (project) | <= 70 mV | 56.0 mV | 61.0 mV (ff); sf 56.3, fs 56.1, ss 51.2 | the estimator's deck, drawn rail extracted | met |
 | tau, rsb_rail alone (signoff/rsb_rail.toml) | >= 3.5 ns | 4.86 ns | 3.65 ns (ff) | extracted | met |
 | rbl_fall, replica_col alone (signoff/replica_col.toml) | <= 0.6 ns | 0.164 ns | 0.328 ns (ss) | extracted | met |
 | sae_delay, sae_drv alone (signoff/sae_drv.toml) | <= 0.4 ns | 0.224 ns | 0.381 ns (ss) | extracted | met |
 
-The planted faults are caught in run AA: the sense amplifier's input pair swapped
-(tests/faults/sa_inputs_swapped.patch, row bl_diff_reads), the VSS strap of Cd's bottom plates
+The planted faults are caught in run AD: the sense amplifier's input pair swapped
+(tests/faults/sa_inputs_swapped.patch, row bl_diff_reads), Cd drawn one row of MIM units short
+(tests/faults/cd_row_missing.patch, row model_rail_tau), the VSS strap of Cd's bottom plates
 left off (tests/faults/rsb_rail_strap_missing.patch, LVS of rsb_rail) and the March's last
 element ending one word early (tests/faults/march_last_word.patch, row bist_bench). The three
-drawn blocks pass DRC (KLayout and Magic) and LVS in run AA.
+drawn blocks pass DRC (KLayout and Magic) and LVS in run AD.
 
 The crossing rows stand for the domain crossings alone, with every pair moving the same way
 (benches/crossing.sp and crossing_ln.sp); their figures at the crossings of the ranges are in
@@ -130,7 +131,7 @@ design note 21. The burst benches move the data in a checkerboard, whose pairs p
 
 ![burst_ln at ff](doc/plot_burst_ln.png)
 
-burst_ln at ff, its worst corner (run AA, transistors, schematic with the drawn blocks
+burst_ln at ff, its worst corner (run AD, transistors, schematic with the drawn blocks
 extracted; scripts/datasheet.py): the local rail and the chip-side return.
 
 
@@ -182,8 +183,8 @@ Clone into a path without capital letters: ngspice reads a deck in lower case, a
 d_cosim then looks for its compiled controller under a lower-cased path.
 
 CI runs `bash .ci/run`: set-up, `make test`, `signoff run` on every configuration in signoff/
-(cowslip, rsb_rail, replica_col, sae_drv), then it prints signoff/pending and the run's wall
-time and CPU minutes. `.ci/run` needs PDK_ROOT and FLOW_HOME (OpenROAD-flow-scripts' flow
+(cowslip, rsb_rail, replica_col, sae_drv), then it prints the minutes of the simulations by
+bench, signoff/pending, and the run's wall time and CPU minutes. `.ci/run` needs PDK_ROOT and FLOW_HOME (OpenROAD-flow-scripts' flow
 folder) set. Two targets run outside CI, and their results are in doc/design-notes.md:
 `make ranges` (each block's shortest bench at the crossings of the specification's ranges) and
 `make finestep` (burst_ln with a 5 ps step over the burst, against CI's integration settings).
@@ -192,30 +193,38 @@ the datasheet's table and plots from a finished run.
 
 ## Run time
 
-Run AA, `bash .ci/run` on a clean clone with an empty HOME on this 8-core, 24 GB machine: 80
-minutes of wall time (set-up and tests 1.9, `signoff run` of cowslip 77.0, of the three drawn
-blocks 1.2) and 371 CPU-minutes. One whole-macro ngspice holds about 4.2 GB, so CI runs five at
-once (scripts/jobs.sh), and on a 2-core machine it would take about 190 minutes: the aim of 200
-CPU-minutes and the 120-minute limit on 2 cores are not met (signoff/pending, ci_cpu_minutes).
-Run AB (CI of 870fdae, the estimator's third attempt) took about 73 minutes and 337 CPU-minutes.
-Wall time of one simulation in run AA, five at once (from the run folders' file times):
+Run AD, `bash .ci/run` on a clean clone with an empty HOME on this 8-core, 24 GB machine: 61
+minutes of wall time (set-up and tests 2.3, `signoff run` of cowslip 58.5, of the three drawn
+blocks 1.1) and 287 CPU-minutes by the run's own closing line. One whole-macro ngspice holds
+about 4.2 GB, so CI runs five at once (scripts/jobs.sh). On a 2-core machine it would take
+about 145 minutes: the aim of 200 CPU-minutes and the 120-minute limit on 2 cores are not met
+(signoff/pending, ci_cpu_minutes; design note 30).
 
-| bench | simulated | one run (tt / ss / ff / fs / sf) |
-|---|---|---|
-| march | 480 ns, with Icarus in d_cosim | 11 / 11 / 30 / 11 / 14 min |
-| burst_ln | 560 ns, reltol 1e-3, breakpoints over each launch ring | 15 / 15 / 17 / 14 / 16 min |
-| burst_fast | 170 ns, reltol 1e-3, then the butterfly | 7 / 8 / 12 / 8 / 12 min |
-| model | block decks, 240 ns of the whole macro in LN, the model and the estimator | 10 / 10 / 11 / 10 / 10 min |
-| ln_switch | 520 ns (tt, ss, ff) | 7 / 7 / 11 min |
-| startup | 1.075 us (1 us ramp) | 2-3 min |
-| crossing, crossing_ln | 35 and 56 ns of the interface and boundary at a 5 ps step | 4 and 5-6 min |
-| bl_diff | 80 ns, 20 samples a corner | about 20 s a sample |
-| sa_offset | 14 transients of 3 ns, 50 samples | about 3 s a sample |
-| bist, bist_reset, bist_flow | Icarus, and the ORFS flow on 2 cores | under 2 min together |
+CI prints the minutes of every simulation by bench (scripts/run_minutes.py, from the run
+folders' file times; each ngspice runs on one thread, five at once on eight cores, so these are
+their CPU minutes). Run AD:
 
-Against run W (446 CPU-minutes) the start state through conductances instead of `.ic` and the
-March's trtol saved about 145 CPU-minutes (design note 22), while burst_ln's breakpoints added
-about 20 and the model bench about 50.
+| bench | simulated | runs | minutes | one run (tt / ss / ff / fs / sf) | CI of 24de2a7 |
+|---|---|---|---|---|---|
+| march | 480 ns, with Icarus in d_cosim, bypass | 5 | 61.3 | 8.7 / 8.7 / 24.8 / 8.2 / 10.9 | 92 |
+| burst_ln | 560 ns, reltol 1e-3, breakpoints over each launch ring, bypass | 5 | 60.7 | 11.8 / 12.1 / 13.3 / 11.2 / 12.4 | 84 |
+| model | block decks, 240 ns of the whole macro in LN, the model and the estimator | 5 | 45.1 | 7.9 / 9.3 / 8.5 / 9.7 / 9.8 | 59 |
+| burst_fast | 150 ns, reltol 1e-3, bypass, then the butterfly | 5 | 32.9 | 4.5 / 6.3 / 8.7 / 5.9 / 7.5 | 51 |
+| bl_diff | 52 ns, 20 samples a corner, and the fault's 5 runs | 110 | 24.2 | about 0.2 a sample | 35 |
+| ln_switch | 520 ns (tt, ss, ff), bypass | 3 | 20.7 | 5.9 / 6.2 / 8.6 | 29 |
+| startup | 1.075 us (1 us ramp) | 5 | 13.1 | 2.1 / 2.9 / 3.5 / 2.0 / 2.5 | 14 |
+| crossing_ln | 56 ns, steps near 4 ps over the measured events | 5 | 11.2 | 2.2 to 2.3 | 31 |
+| crossing | 35 ns, steps near 4 ps over the measured events | 5 | 9.8 | 1.8 to 2.1 | 21 |
+| sa_offset | 14 transients of 3 ns, 50 samples | 50 | 1.9 | under 0.1 a sample | |
+| bist_flow, bist, bist_reset | the ORFS flow on 2 cores, Icarus | 3 | 1.1 | | |
+| model_rail | 20 ns of the estimator's rail deck, and the fault's 5 runs | 10 | 0.1 | seconds | |
+| sae_drv, replica_col, rsb_rail | their own configurations | 15 | 1.9 | | |
+
+The bench minutes, with 0.9 for copying the faults' projects, add up to 285, and set-up and
+the tests take the rest. Against the CI run of 24de2a7 (428 CPU-minutes) the decks' device
+bypass, burst_fast's shorter lead-in, the crossing benches' fine step only over their events
+and bl_diff's shorter run saved about 140 (design notes 27 to 29). The March at ff is still
+the longest run: it needs 2.9 times the Newton iterations of tt.
 
 ## Documents
 

@@ -70,9 +70,9 @@ extracted from their layouts (signoff reports these as "schematic"). The tone ro
 model_agreement's model half are from the real-number model and the estimator (an estimate of
 switched-capacitance current; ngspice's devices are silent in transient).
 
-See [datasheet_rows.md](datasheet_rows.md), generated from run AA (CI of 0c47eda). The model
-bench there ran the estimator's second attempt; its third, in design note 25, came after run AA
-and gave model_agreement 60 % at tt and 61 % at ff, and 2 to 15 % at the other corners (run Z).
+See [datasheet_rows.md](datasheet_rows.md), generated from run AD (CI of 965f241). The model
+bench there ran the estimator's third attempt (design note 25) and gave model_agreement 40.8 %
+at tt and 58.6 % at ff, and 3.8 to 16.1 % at the other corners.
 
 ## Plots
 

@@ -5,9 +5,10 @@ named by bench and corner; all figures here are schematic unless said otherwise.
 
 The runs named here: T, the first cut's CI; U, a partial run of the second round; W, CI of
 f910bd8; X, the single-corner design runs (`signoff sim`) of the round after it; Y, CI of
-282d4b7 (stopped before its end); Z, the single-corner design runs of the model's round; AA,
-CI of 0c47eda; AB, CI of 870fdae; AC, the single-corner design runs of the round that cut CI's run time. From W on, the macro's figures are schematic with rsb_rail, replica_col and
-sae_drv extracted from their layouts.
+282d4b7 (stopped before its end); Z, the single-corner design runs of the model's round; AA, CI
+of 0c47eda; AB, CI of 870fdae; AC, the single-corner design runs of the round that cut CI's run
+time; AD, CI of 965f241. From W on, the macro's figures are schematic with rsb_rail, replica_col
+and sae_drv extracted from their layouts.
 
 ## 1. The one-shot did not start (ctrl, first cut)
 Seen: in a ctrl-alone run at tt the set pulse `s` (about 0.1 ns wide) rose, but `act` never
@@ -437,7 +438,8 @@ least 3.5 ns, droop at most 70 mV). In run AC (`signoff sim`, drawn rail extract
 ff, fs and sf, in seconds a corner. The planted fault tests/faults/cd_row_missing.patch draws
 Cd one row of MIM units short (11 units instead of 17); on a patched copy (run AC) tau fell to
 3.22, 4.14, 2.42, 3.33 and 3.44 ns, below 3.5 at four corners, and the droop rose to 74-86 mV,
-above 70 at all five.
+above 70 at all five. Run AD gave the same clean figures, and signoff's fault check caught the
+patch on model_rail_tau.
 
 ## 27. The burst benches' CPU time: device bypass and burst_fast's idle lead-in
 Seen: the three whole-macro bursts took about 164 of CI's CPU-minutes (burst_ln 84, burst_fast
@@ -506,3 +508,52 @@ samples, every figure agrees within 0.04 % and read_errors stays 0; at ss, sf an
 3.5 to 4.9 ns after the fast clock and 7.5 to 12.9 ns after the LN clock, inside the windows.
 Three samples took 46 s instead of 56 at tt and 55 instead of 67 at ff (run AC): about 10 s of
 each sample goes to expanding the kit's device models before the transient.
+
+## 29. The March at ff took three times its tt time: Newton iterations
+Seen: in CI the March (480 ns of the whole macro with the controller in d_cosim) took 11
+minutes at tt and 30-32 at ff. ngspice's counts over the whole transient (`rusage all`, run
+AC, the same deck at both corners):
+
+| | tt | ff |
+|---|---|---|
+| time points (rejected) | 5,758 (115) | 7,900 (836) |
+| Newton iterations | 28,633 | 83,915 |
+| iterations a point | 5.0 | 10.6 |
+| transient CPU | 614 s | 1,731 s |
+| device loads | 474 s | 1,389 s |
+
+From 60 ns on, the quiet part of each cycle takes the same 2,235 points at every corner, all at
+the 100 ps cap. ff adds 932 points in the 3.6 ns after each CLK rise and 494 in the 1.1 ns after
+each fall, and each of its points needs twice the iterations. d_cosim's breakpoints add little:
+the 0.5 ns before each clock edge holds 349 points at tt and 348 at ff. No run reported a
+time step too small. The cost is the fast corner's sharper edges under gear's error control,
+not the controller.
+Fix: `.options bypass=1` in march.sp, as in the bursts (note 27). It leaves the points and
+iterations as they were and makes each iteration cheaper (16.6 to 11.7 ms at ff): the transient
+took 469 s instead of 614 at tt, 1,317 instead of 1,731 at ff and 531 instead of 778 at sf
+(run AC). Every run passed with DONE at 475.376 ns. Wordline edges moved by at most 32 ps at
+tt and 108 ps at ff, inside the 120 ps by which a wordline pulse already varies from one access
+to the next, and VDDL's minimum moved by at most 1.5 mV.
+Not tried: a coarser step cap over the quiet part of each cycle (about 40 % of the points at tt).
+
+## 30. CI's CPU time after notes 27 to 29 (ci_cpu_minutes)
+Seen: run AD, CI of 965f241 on a clean clone, passed in 61 minutes of wall time and 287
+CPU-minutes, against 428 for the CI of 24de2a7 and 371 in run AA, with every figure as before
+within the spread of notes 27 and 29. The benches by their minutes (scripts/run_minutes.py):
+march 61 (25 of them at ff), burst_ln 61, model 45, burst_fast 33, bl_diff 24, ln_switch 21,
+startup 13, crossing_ln 11, crossing 10, the rest 8. model_agreement moved from 60 to 41 % at
+tt and from 61 to 59 % at ff. The model bench's transistor burst is burst_ln's deck and now runs
+with bypass: its bounce read 1.81 mV at tt against 1.59 in run AB (+14 %), and within 2 % of
+run AB at the other corners, while the model's figures did not move. On burst_ln's longer burst
+bypass moved the figure at tt by -0.7 % (note 27). Which reading of the short burst at tt is
+nearer a fine step was not measured: a 5 ps run of it is the check to make before the model's
+next attempt.
+On two cores the run would take about 145 minutes, still past the 120-minute limit, so the row
+stays pending.
+Attempts at the budget: the start state through conductances and the March's trtol (note 22,
+446 to 371 CPU-minutes in run AA), and this round's bypass, shorter runs and windowed fine steps
+(notes 27 to 29, 428 to 287 in run AD).
+Left: the March at ff (25 minutes, Newton iterations at the fast edges), burst_fast's
+butterfly (gmin stepping at every point at ff), the model bench's 240 ns transistor burst, and a
+window of fine steps in place of burst_ln's breakpoint comb (note 28 showed the comb reading a
+ring 2 to 4 % low on the crossing benches).
