@@ -2,7 +2,8 @@ Cowslip design review
 =====================
 
 One row per finding of the plan's review (DR-1 to DR-13), of the second review of the plan
-(R2-1) and of the review of the first cut (R3-1 to R3-8). Severity is the finding's effect if
+(R2-1), of the review of the first cut (R3-1 to R3-8) and of the review of the drawn core
+(R4-1 to R4-9). Severity is the finding's effect if
 left: **binding** (a locked row fails), **function** (wrong data or a lost access),
 **budget** (a plan figure that could not hold) or **method** (a figure that could not be
 trusted). State: **fixed** (the named run shows it), **built** (the fix is in the circuit or
@@ -161,3 +162,72 @@ bench, with its last result), **open** (listed in ``signoff/pending``). Runs are
      - the delay's load is a kit MIM (``XCd1``, 3.2 um x 3.2 um)
      - the netlist; the March at every corner
      - built
+   * - R4-1
+     - each crossing pair leaves a residual of one sign whichever way it moves: VSS rings -2.1
+       to -2.35 and +1.2 to +1.4 mV at ff on every access whose D pairs move
+     - binding
+     - open: a receiver whose input charge is odd about mid-swing (a stronger rxinv pfet made
+       it worse, 0.54 to 0.97 mV on crossing_pair at ff)
+     - rows ``crossing_fast``, ``crossing_ln``, ``bounce_ln``, ``bounce_fast``
+     - open: crossing_fast 10.77 mV and crossing_ln 8.12 mV at ff (run AD)
+   * - R4-2
+     - the D registers load on every access, so reads move the D pairs and their distribution
+       on VDDL
+     - budget
+     - open: a write clock gate from EN and WE for the D registers
+     - bounce rows, ``supply_current``
+     - open
+   * - R4-3
+     - the read's bounce is the rail's own recharge onset: 2.2-2.3 mV about 5 ns after CLK at
+       ff in LN
+     - binding
+     - open: less charge per access and a slower recharge in LN
+     - ``bounce_ln`` at ff and sf, the ``tau`` row
+     - open: bounce_ln 4.69 mV at ff (run AD)
+   * - R4-4
+     - the weak precharge line toggles on every access in the fast speed, about 36 uA of the
+       supply current
+     - budget
+     - open: PCB_W idle in the fast speed
+     - ``supply_current``
+     - open: 403 uA at tt (run AD)
+   * - R4-5
+     - the read-charge budget was the wrong lever: 150 mV of split takes about 31 ps, far
+       inside the wordline-off loop
+     - budget
+     - the separate read-charge budget is withdrawn; an access's charge counts through
+       supply_current and R4-3
+     - ``supply_current`` with 10 % margin
+     - open: ``read_charge`` is still in signoff/pending
+   * - R4-6
+     - the estimator couples the island to the board only through the deep n-well junction, so
+       the estimate rings about 1.5 times high at tt and ff
+     - binding
+     - open: the island's coupling taken from the macro's netlist, the read's events timed from
+       SAE
+     - row ``model_agreement``
+     - open: 40.8 % at tt and 58.6 % at ff (run AD)
+   * - R4-7
+     - the fast access at ss is lost in edge-limited drivers and a read that slows over a
+       burst: 7.90 ns
+     - binding
+     - open: plain fast fingers where no charge crosses the domain edge, the burst's slow-down
+       removed, fewer stages before act
+     - row ``access_fast``
+     - open: 7.88 ns at ss (run AD)
+   * - R4-8
+     - the launch rings at the onset of the crossing edges: bounce_ln 6.19 mV at ff and 2.94 mV
+       at tt on a solid pattern
+     - binding
+     - open: crossing edges that start smoothly, equal island-side capacitance on both wires,
+       fewer pairs moving
+     - ``crossing``, ``crossing_ln``, ``bounce_ln`` on both patterns
+     - open
+   * - R4-9
+     - the burst benches judge only patterns whose reads flip every bit: a random sequence read
+       right printed no figure
+     - method
+     - open: every bit's value checked, access timed on the bits that move, a burst whose reads
+       move no bit fails
+     - a pytest case with a read that keeps some bits; the solid-pattern burst
+     - open
