@@ -198,7 +198,9 @@ minutes of wall time (set-up and tests 2.3, `signoff run` of cowslip 58.5, of th
 blocks 1.1) and 287 CPU-minutes by the run's own closing line. One whole-macro ngspice holds
 about 4.2 GB, so CI runs five at once (scripts/jobs.sh). On a 2-core machine it would take
 about 145 minutes: the aim of 200 CPU-minutes and the 120-minute limit on 2 cores are not met
-(signoff/pending, ci_cpu_minutes; design note 30).
+(signoff/pending, ci_cpu_minutes; design note 30). Run AE, the same on c43a308 (this
+README's figures and documents only changed), passed in 57 minutes and 270 CPU-minutes with
+the same figures.
 
 CI prints the minutes of every simulation by bench (scripts/run_minutes.py, from the run
 folders' file times; each ngspice runs on one thread, five at once on eight cores, so these are

@@ -7,8 +7,8 @@ The runs named here: T, the first cut's CI; U, a partial run of the second round
 f910bd8; X, the single-corner design runs (`signoff sim`) of the round after it; Y, CI of
 282d4b7 (stopped before its end); Z, the single-corner design runs of the model's round; AA, CI
 of 0c47eda; AB, CI of 870fdae; AC, the single-corner design runs of the round that cut CI's run
-time; AD, CI of 965f241. From W on, the macro's figures are schematic with rsb_rail, replica_col
-and sae_drv extracted from their layouts.
+time; AD, CI of 965f241; AE, CI of c43a308. From W on, the macro's figures are schematic with
+rsb_rail, replica_col and sae_drv extracted from their layouts.
 
 ## 1. The one-shot did not start (ctrl, first cut)
 Seen: in a ctrl-alone run at tt the set pulse `s` (about 0.1 ns wide) rose, but `act` never
@@ -548,8 +548,9 @@ run AB at the other corners, while the model's figures did not move. On burst_ln
 bypass moved the figure at tt by -0.7 % (note 27). Which reading of the short burst at tt is
 nearer a fine step was not measured: a 5 ps run of it is the check to make before the model's
 next attempt.
-On two cores the run would take about 145 minutes, still past the 120-minute limit, so the row
-stays pending.
+Run AE, CI of c43a308 (documents only changed), gave the same figures in 57 minutes and 270
+CPU-minutes. On two cores the run would take about 135 to 145 minutes, still past the
+120-minute limit, so the row stays pending.
 Attempts at the budget: the start state through conductances and the March's trtol (note 22,
 446 to 371 CPU-minutes in run AA), and this round's bypass, shorter runs and windowed fine steps
 (notes 27 to 29, 428 to 287 in run AD).
