@@ -69,14 +69,21 @@ def test_access_holds_the_budget_charge():
 
 
 def test_garbled_vectors_fail(tmp_path):
+    # the folder's own name holds "garbled", so each message is matched from its ": "
     path = tmp_path / "estimate.txt"
     path.write_text("time v(vss) v(vdd) v(vddl)\n0 0 1.8\n1e-9 0 1.8 1.79\n")
-    with pytest.raises(EstimateError, match="garbled"):
+    with pytest.raises(EstimateError, match=": a line that is not numbers"):
+        estimator.read_vectors(path, rail.PROBES)
+    path.write_text("time v(vss) v(vdd) v(vddl)\n0 0 1.8\n1e-9 0 1.8\n")
+    with pytest.raises(EstimateError, match=": garbled vectors"):
+        estimator.read_vectors(path, rail.PROBES)
+    path.write_text("time v(vss) v(vdd) v(vddl)\n0 0 1.8 nan\n1e-9 0 1.8 1.79\n")
+    with pytest.raises(EstimateError, match=": garbled vectors"):
         estimator.read_vectors(path, rail.PROBES)
     path.write_text("time v(vss) i(vbvdd)\n0 0 0\n1e-9 0 0\n")
-    with pytest.raises(EstimateError, match="unexpected columns"):
+    with pytest.raises(EstimateError, match=": unexpected columns"):
         estimator.read_vectors(path, rail.PROBES)
-    with pytest.raises(EstimateError, match="no such file|wrote no vectors"):
+    with pytest.raises(EstimateError, match=": ngspice wrote no vectors"):
         estimator.read_vectors(tmp_path / "missing.txt", rail.PROBES)
 
 

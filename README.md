@@ -224,7 +224,7 @@ their CPU minutes). Run AD:
 
 The bench minutes, with 0.9 for copying the faults' projects, add up to 285, and set-up and
 the tests take the rest. Against the CI run of 24de2a7 (428 CPU-minutes) the decks' device
-bypass, burst_fast's shorter lead-in, the crossing benches' fine step only over their events
+bypass, burst_fast's shorter idle start, the crossing benches' fine step only over their events
 and bl_diff's shorter run saved about 140 (design notes 27 to 29). The March at ff is still
 the longest run: it needs 2.9 times the Newton iterations of tt.
 

@@ -441,7 +441,7 @@ Cd one row of MIM units short (11 units instead of 17); on a patched copy (run A
 above 70 at all five. Run AD gave the same clean figures, and signoff's fault check caught the
 patch on model_rail_tau.
 
-## 27. The burst benches' CPU time: device bypass and burst_fast's idle lead-in
+## 27. The burst benches' CPU time: device bypass and burst_fast's idle start
 Seen: the three whole-macro bursts took about 164 of CI's CPU-minutes (burst_ln 84, burst_fast
 51, ln_switch 29, CI of 24de2a7). ngspice's own counts for burst_fast at tt (`rusage all`, run
 AC): 2,864 time points, 12,290 Newton iterations and 200.7 s of device loads in a 267.4 s
@@ -467,9 +467,9 @@ other simulations, repeatable to about 10 %):
 | ln_switch tt | 394 / 344 | | | | | 0 / 0 |
 
 The bounce moves by about 1 % each way (burst_ln +1.0 % at ff and -0.7 % at tt, burst_fast
--1.1 % at ff, of which the shorter lead-in alone gives +0.3 %). That is the size of the
+-1.1 % at ff, of which the shorter idle start alone gives +0.3 %). That is the size of the
 difference between any two runs of these decks: the burst's worst peak to peak moves by about
-1 % and a single cycle's read peak by up to 7 % after a change as small as the lead-in.
+1 % and a single cycle's read peak by up to 7 % after a change as small as the idle start.
 Not done: burst_fast's butterfly, a 50-point dc sweep of the whole macro with its supplies at 0,
 takes about 73 s at tt and 250 s at ff, where ngspice falls back to gmin stepping at each point.
 Releasing the preset, powering the macro, or zeroing its sources through `alterparam` and `reset`
