@@ -1,5 +1,5 @@
 * burst_fast: Cowslip whole macro, fast speed (100 MHz, LN = 0).
-* After 30 ns of idle (the rail settles; benches/burst_post.py checks that ctrl is idle
+* After 45 ns of idle (the rail settles; benches/burst_post.py checks that ctrl is idle
 * and every data latch and Q pin sits near a rail): write word 5; an idle cycle in which A and D
 * move (idle_bounce_mv); read word 5, which presets Q to the inverse of word 0; four checkerboard
 * writes (words 0-3: 5555, AAAA, 5555, AAAA) and four reads, each flipping every Q bit.
@@ -14,13 +14,11 @@
 Vbvdd bvdd 0 {vdd}
 Vbvdig VDIG 0 {vdig}
 .include inc/stim_burst_fast.inc
-* the bit cell's read butterfly at the local rail's lowest point during the write burst
-.include inc/butterfly.inc
 .param vdd=1.8 vdig=1.8
 * reltol 1e-3: the configuration's 3e-3 read the bounce 14% low (design note 19). bypass is
 * set here, not in the configuration, because startup's slow ramp fails with it (note 22).
 .options reltol=1e-3 bypass=1
-.tran 10p 150n 0 100p
+.tran 10p 160n 0 100p
 .control
 set num_threads=1
 save v(vss) v(vdig) v(xdut.vddl) i(vbvdd) v(clk) v(xdut.wlen) v(xdut.rbl) v(xdut.xctl.act)
@@ -30,24 +28,21 @@ save v(xdut.wl0) v(xdut.wl1) v(xdut.wl2) v(xdut.wl3) v(xdut.wl4) v(xdut.wl5) v(x
 save v(xdut.wl8) v(xdut.wl9) v(xdut.wl10) v(xdut.wl11) v(xdut.wl12) v(xdut.wl13) v(xdut.wl14) v(xdut.wl15)
 save v(xdut.xdl0.ql) v(xdut.xdl1.ql) v(xdut.xdl2.ql) v(xdut.xdl3.ql) v(xdut.xdl4.ql) v(xdut.xdl5.ql) v(xdut.xdl6.ql) v(xdut.xdl7.ql)
 save v(xdut.xdl8.ql) v(xdut.xdl9.ql) v(xdut.xdl10.ql) v(xdut.xdl11.ql) v(xdut.xdl12.ql) v(xdut.xdl13.ql) v(xdut.xdl14.ql) v(xdut.xdl15.ql)
-save v(bf_q) v(bf_qb) v(bf_vdd)
 run
 set wr_singlescale
 set wr_vecnames
 linearize
 wrdata burst.txt v(vss) v(vdig) v(xdut.vddl) i(vbvdd) v(clk) v(xdut.wlen) v(xdut.rbl) v(xdut.xctl.act) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xdut.wl0) v(xdut.wl1) v(xdut.wl2) v(xdut.wl3) v(xdut.wl4) v(xdut.wl5) v(xdut.wl6) v(xdut.wl7) v(xdut.wl8) v(xdut.wl9) v(xdut.wl10) v(xdut.wl11) v(xdut.wl12) v(xdut.wl13) v(xdut.wl14) v(xdut.wl15) v(xdut.xdl0.ql) v(xdut.xdl1.ql) v(xdut.xdl2.ql) v(xdut.xdl3.ql) v(xdut.xdl4.ql) v(xdut.xdl5.ql) v(xdut.xdl6.ql) v(xdut.xdl7.ql) v(xdut.xdl8.ql) v(xdut.xdl9.ql) v(xdut.xdl10.ql) v(xdut.xdl11.ql) v(xdut.xdl12.ql) v(xdut.xdl13.ql) v(xdut.xdl14.ql) v(xdut.xdl15.ql)
-* read SNM at the rail's minimum over the checkerboard writes (edges 6 to 9); 50 points: each
-* point re-solves the whole macro, and 100 points held burst_fast at ss and ff for 30-40 minutes,
-* the longest single run of CI (steps of about 35 mV; snm.py interpolates between the points,
-* and the SNM sits near 300 mV against 120). The macro's supplies go to 0 for the sweep, as
-* benches/inc/butterfly.inc says why.
-meas tran bf_vmin min v(xdut.vddl) from=65.0n to=105.0n
-let bf_step = 0.9999*bf_vmin/50
+* read SNM at the rail's minimum over the checkerboard writes (edges 7 to 10), on the bit cell
+* alone: sourcing a circuit of its own (benches/butterfly_circuit.py) leaves the macro out of the
+* sweep, whose every point otherwise re-solved the whole macro with gmin stepping (4 s a point at ff).
+meas tran bf_vmin min v(xdut.vddl) from=75.0n to=115.0n
+let bf_step = 0.9999*bf_vmin/400
 set bf_v = "$&bf_vmin"
 set bf_dv = "$&bf_step"
+shell python3 $ROOT/benches/butterfly_circuit.py run.sp butterfly.sp
+source butterfly.sp
 alter vbf dc = $bf_v
-alter vbvdd dc = 0
-alter vbvdig dc = 0
 dc vbf_in 0 $bf_v $bf_dv
 wrdata butterfly.txt v(bf_q) v(bf_qb) v(bf_vdd)
 echo "snm_vdd = $bf_v"

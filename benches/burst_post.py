@@ -8,11 +8,13 @@ vector names, then rows of time and one column per vector. SCHEDULE is the pin s
 
 It checks the data first and prints `errors = N`: the idle state before the first access
 (ctrl idle, every data latch and Q pin near a rail), one wordline pulse per enabled edge on
-the addressed row and none elsewhere, Q at every read, and Q held across writes. Only when N
-is 0 does it print the figures: bounce_mv (peak to peak of the chip-side VSS over the
-checkerboard burst), idle_bounce_mv (the idle cycle in which A and D move), t_access_ns (CLK
-pin at half swing to the last Q bit at half swing, slowest bit of the slowest burst read) and
-i_vdd_ua (mean current into the VDD pin over the burst). Otherwise it exits 1.
+the addressed row and none elsewhere, every Q bit at each read against the word that the
+schedule last wrote at that address, and Q held across writes. Only when N is 0 does it print
+the figures: bounce_mv (peak to peak of the chip-side VSS over the burst), idle_bounce_mv (the
+idle cycle in which A and D move, where the schedule has one), t_access_ns (CLK pin at half swing to the last crossing of
+half swing by a Q bit that moves, slowest bit of the slowest burst read) and i_vdd_ua (mean
+current into the VDD pin over the burst). Otherwise it exits 1. A read that keeps every bit
+gives no access time, and a burst whose reads move no Q bit at all is an error.
 With --errors-only (ln_switch, whose schedule has no burst) it prints errors alone and exits
 0 once the data could be read, so that the row judges the count.
 """
@@ -118,6 +120,33 @@ def edge_time(k, period):
     return (k + 0.5) * period
 
 
+def word(cycle, key, k):
+    value = cycle[key]
+    if not isinstance(value, int) or not 0 <= value < 1 << COLS:
+        raise DataError(f"edge {k}: {key} = {value!r} is not a {COLS}-bit word")
+    return value
+
+
+def address(cycle, k):
+    value = cycle["a"]
+    if not isinstance(value, int) or not 0 <= value < ROWS:
+        raise DataError(f"edge {k}: a = {value!r} is not a word address")
+    return value
+
+
+def stored(words, cycle, k):
+    """The word that the schedule last wrote at the read's address; its q, where given, must agree."""
+    a = address(cycle, k)
+    given = word(cycle, "q", k) if "q" in cycle else None
+    if a not in words:
+        if given is None:
+            raise DataError(f"edge {k} reads word {a}, which the schedule never writes, and gives no q")
+        return given
+    if given is not None and given != words[a]:
+        raise DataError(f"edge {k}: the schedule's q is {given:04X}, but word {a} was written {words[a]:04X}")
+    return words[a]
+
+
 def check(data, schedule, with_figures=True):
     """Returns (errors, messages, figures); figures only when errors = 0 and with_figures."""
     period, cycles = schedule["period"], schedule["cycles"]
@@ -152,21 +181,22 @@ def check(data, schedule, with_figures=True):
         if got != want:
             errors += abs(got - want)
             notes.append(f"row {r}: {got} wordline pulses for {want} enabled edges")
-    # 3. Q at each read, and held across writes; 4. access time of the burst reads
+    # 3. Q against the written words, held across writes; 4. access time of the burst reads
     q = [need(data, f"v(q{c})") for c in range(COLS)]
     clk = need(data, "v(clk)")
-    held, accesses = None, []
+    words, held, accesses, burst_reads = {}, None, [], 0
     for k, cycle in enumerate(cycles):
         if not cycle["en"]:
             continue
         t_edge = edge_time(k, period)
         sample = t_edge + 0.9 * period
         if cycle["we"]:
+            words[address(cycle, k)] = word(cycle, "d", k)
             if held is None:
                 continue
             want = held
         else:
-            want = cycle["q"]
+            want = stored(words, cycle, k)
             held = want
         half = value_at(t, vdig, sample) / 2
         for c in range(COLS):
@@ -175,16 +205,25 @@ def check(data, schedule, with_figures=True):
                 errors += 1
                 notes.append(f"edge {k} ({'write' if cycle['we'] else 'read'}): Q{c} is {int(bit)} at {sample * 1e9:.2f} ns, not {(want >> c) & 1}")
         if not cycle["we"] and cycle.get("burst"):
+            burst_reads += 1
             rises = crossings(t, clk, half, t_edge - 0.5 * period, t_edge + 0.5 * period, rising=True)
             if len(rises) != 1:
                 raise DataError(f"edge {k}: {len(rises)} CLK rises near {t_edge * 1e9:.2f} ns")
+            moved = 0
             for c in range(COLS):
                 moves = crossings(t, q[c], half, rises[0], t_edge + period)
                 if not moves:
-                    errors += 1
-                    notes.append(f"edge {k}: Q{c} did not move on a read that flips every bit")
-                else:
-                    accesses.append((moves[-1] - rises[0], f"edge {k} Q{c}"))
+                    continue
+                moved += 1
+                accesses.append((moves[-1] - rises[0], f"edge {k} Q{c}"))
+                # a bit that crosses half swing and comes back is timed too: Q is not valid until it settles
+                if len(moves) % 2 == 0:
+                    notes.append(f"edge {k}: Q{c} crossed half swing {len(moves)} times and ended where it started")
+            if moved == 0:
+                notes.append(f"edge {k}: every Q bit keeps its value, so this read gives no access time")
+    if burst_reads and not accesses:
+        errors += 1
+        notes.append("no burst read moves a Q bit, so the burst gives no access time")
     figures = {}
     if errors == 0 and with_figures:
         burst = [k for k, c in enumerate(cycles) if c.get("burst")]
@@ -194,9 +233,10 @@ def check(data, schedule, with_figures=True):
         vss = need(data, "v(vss)")
         figures["bounce_mv"] = 1e3 * peak_to_peak(t, vss, t0, t1)
         idle = next((k for k, c in enumerate(cycles) if c.get("role") == "idle_toggle"), None)
-        if idle is None:
-            raise DataError("the schedule has no cycle with role idle_toggle")
-        figures["idle_bounce_mv"] = 1e3 * peak_to_peak(t, vss, edge_time(idle, period), edge_time(idle + 1, period) - 0.2e-9)
+        if idle is not None:
+            figures["idle_bounce_mv"] = 1e3 * peak_to_peak(t, vss, edge_time(idle, period), edge_time(idle + 1, period) - 0.2e-9)
+        if not burst_reads:
+            raise DataError("the schedule has no burst read")
         slowest, label = worst(accesses)
         figures["t_access_ns"] = 1e9 * slowest
         notes.append(f"slowest read bit: {label}")

@@ -7,6 +7,7 @@ PWL source with real edges. Inputs are launched LAUNCH after each CLK rising edg
 on that edge would; CLK rises at t_k = (k + 0.5) * period. Run `make stim` after a change."""
 
 import json
+import math
 import sys
 from pathlib import Path
 
@@ -17,6 +18,7 @@ ROWS = 16
 
 EDGE = 0.15e-9          # source edge into the kit buffers
 LAUNCH = 0.3e-9         # inputs move this long after CLK rises (a flop's clock to output)
+IDLE_START = 40e-9      # idle before a burst's first access (design review DR-8)
 COMB_STEP = 20e-12      # breakpoint spacing over the launch ring
 COMB_SPAN = (0.1e-9, 1.6e-9)   # before and after each CLK rise
 
@@ -85,11 +87,16 @@ def write(name, period, ln, cycles, notes, clock_from=0, comb=False):
     (folder / f"stim_{name}.json").write_text(json.dumps(schedule, indent=1) + "\n")
 
 
+def idle_cycles(period):
+    """Idle edges before a burst's first access, which must come at least IDLE_START in."""
+    return max(2, math.ceil(IDLE_START / period - 0.5))
+
+
 def burst(name, period, ln, comb=False):
     idle = {"en": 0, "we": 0, "a": 0, "d": 0}
     cb0, cb1 = 0x5555, 0xAAAA
-    idle_first = max(2, -(-25e-9 // period))                                  # >= 25 ns and two edges of idle
-    cycles = [dict(idle) for _ in range(int(idle_first))]
+    idle_first = idle_cycles(period)
+    cycles = [dict(idle) for _ in range(idle_first)]
     cycles.append({"en": 1, "we": 1, "a": 5, "d": cb1, "role": "write"})   # an access
     cycles.append({"en": 0, "we": 0, "a": 10, "d": cb0, "role": "idle_toggle"})  # idle, A and D move
     cycles.append({"en": 1, "we": 0, "a": 5, "d": cb1, "role": "preset", "q": cb1})  # Q = inverse of word 0
@@ -102,6 +109,21 @@ def burst(name, period, ln, comb=False):
     cycles.append(dict(idle, role="tail"))
     write(name, period, ln, cycles, f"idle {int(idle_first)} cycles; write word 5; idle with A and D toggling; read word 5 "
           "(Q preset to the inverse of word 0); write words 0-3 checkerboard; read words 0-3", comb=comb)
+
+
+def solid_ln():
+    """A short LN burst on a solid pattern (design review R4-9): every D bit the same on each
+    write, so all 16 D pairs move together, and every read flips all 16 Q bits from the preset 0."""
+    idle = {"en": 0, "we": 0, "a": 0, "d": 0}
+    ones = 0xFFFF
+    cycles = [dict(idle) for _ in range(idle_cycles(40e-9))]
+    cycles.append({"en": 1, "we": 1, "a": 0, "d": ones, "role": "write", "burst": 1})
+    cycles.append({"en": 1, "we": 1, "a": 1, "d": 0, "role": "write", "burst": 1})
+    cycles.append({"en": 1, "we": 0, "a": 0, "d": ones, "role": "read", "burst": 1, "q": ones})
+    cycles.append({"en": 1, "we": 0, "a": 1, "d": 0, "role": "read", "burst": 1, "q": 0})
+    cycles.append(dict(idle, role="tail"))
+    write("burst_ln_solid", 40e-9, 1, cycles, f"idle {idle_cycles(40e-9)} cycles; write word 0 FFFF and word 1 0000; "
+          "read words 0 and 1", comb=True)
 
 
 def model_ln():
@@ -266,5 +288,6 @@ if __name__ == "__main__":
     bl_diff_preset()
     burst("burst_fast", 10e-9, 0)
     burst("burst_ln", 40e-9, 1, comb=True)
+    solid_ln()
     model_ln()
     ln_switch()

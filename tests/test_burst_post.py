@@ -6,13 +6,18 @@ Known answers:
 - crossings: a triangle crosses its level rising at one known time and falling at another.
 - worst: the larger of two unequal values, whichever order they come in.
 - check: synthetic wrdata tables (written by make_table below, for the short schedule in
-  tests/cases/burst_schedule_short.json and for the benches' own schedules) in which Q follows
-  the schedule's data DELAY after each CLK rise. The figures must come out as built: errors = 0,
-  t_access_ns = DELAY (or the one slower bit), bounce_mv and idle_bounce_mv = twice the sine
-  amplitude placed in each window, i_vdd_ua = the known mean of the supply current pulses.
-  A wrong Q bit, Q not held across a write, a missing or extra wordline pulse and a non-idle
-  start must each count errors and print no figure.
-- Missing, empty or garbled data and a malformed schedule must fail with a clear message.
+  tests/cases/burst_schedule_short.json, for the benches' own schedules, for the same with
+  solid words in place of the checkerboard, and for schedules built by burst_schedule whose
+  reads keep some bits or every bit) in which Q follows the schedule's data DELAY after each
+  CLK rise. The figures must come out as built: errors = 0, t_access_ns = DELAY (or the one
+  slower moving bit, or a kept bit that crosses half swing and comes back), bounce_mv and
+  idle_bounce_mv = twice the sine amplitude placed in each window, i_vdd_ua = the known mean
+  of the supply current pulses. A read that keeps every bit gives no access time.
+  A wrong Q bit (moving or kept), Q not held across a write, a missing or extra wordline
+  pulse, a non-idle start and a burst whose reads move no bit must each count errors and
+  print no figure. The right word is the one the schedule wrote, not the read's own q.
+- Missing, empty or garbled data and a malformed or self-contradicting schedule must fail
+  with a clear message.
 Every figure is held within 1 %, so a factor of 2, a swapped edge or a sign fails.
 """
 import json
@@ -71,14 +76,16 @@ def pulses(t, starts_ends, high):
     return steps_wave(t, 0.0, changes)
 
 
-def make_table(schedule, step=STEP, delay=DELAY, slow=None, ring=None, wrong=None, unheld=(),
-               extra_wl=(), drop_wl=None, q_start=None):
+def make_table(schedule, step=STEP, delay=DELAY, slow=(), ring=None, wrong=None, glitch=None,
+               unheld=(), extra_wl=(), drop_wl=None, q_start=None):
     """{vector: array} as burst_post.load returns it, for a macro that does what the schedule says.
-    slow = (k, c, extra): Q bit c of read k comes extra later. ring = (k, c, extra): Q bit c of
-    read k moves on time, falls back 0.3 ns later and moves again extra after the others.
-    wrong = (k, c): Q bit c of read k keeps its old value. unheld: (k, c) pairs, Q bit c flips
-    during write k. extra_wl: (k, row) pulses added; drop_wl = k: no wordline pulse for edge k.
-    q_start: Q0's level at t = 0."""
+    slow: (k, c, extra) triples, Q bit c of read k comes extra later. ring = (k, c, extra): Q bit
+    c of read k moves on time, falls back 0.3 ns later and moves again extra after the others.
+    wrong = (k, c): Q bit c of read k ends at the other value (a moving bit keeps its old value,
+    a kept bit flips). glitch = (k, c, back): Q bit c, which read k keeps, flips on time and
+    flips back `back` later. unheld: (k, c) pairs, Q bit c flips during write k. extra_wl:
+    (k, row) pulses added; drop_wl = k: no wordline pulse for edge k. q_start: Q0's level at
+    t = 0."""
     period, cycles = schedule["period"], schedule["cycles"]
     n = len(cycles)
     t = np.arange(round(n * period / step) + 1) * step
@@ -104,8 +111,12 @@ def make_table(schedule, step=STEP, delay=DELAY, slow=None, ring=None, wrong=Non
                 continue
             new = (cycle["q"] >> c) & 1
             if wrong == (k, c):
-                new = level
-            at = edge[k] + delay + (slow[2] if slow and slow[:2] == (k, c) else 0.0)
+                new = 1 - new
+            at = edge[k] + delay + sum(extra for read, bit, extra in slow if (read, bit) == (k, c))
+            if glitch and glitch[:2] == (k, c):
+                assert new == level, "a glitch goes on a bit that the read keeps"
+                changes += [(at, 1 - level), (at + glitch[2], level)]
+                continue
             if ring and ring[:2] == (k, c):
                 changes += [(at, new), (at + 0.3e-9, level)]
                 at += ring[2]
@@ -243,7 +254,7 @@ def test_check_good_table(short):
 @pytest.mark.parametrize("k", [7, 8])
 def test_check_access_time_is_the_slowest_bit(short, k):
     # one bit 0.41 ns late, in the first or the second burst read (both orders)
-    errors, notes, figures = burst_post.check(make_table(short, slow=(k, 9, 0.41e-9)), short)
+    errors, notes, figures = burst_post.check(make_table(short, slow=[(k, 9, 0.41e-9)]), short)
     assert errors == 0, notes
     assert near(figures["t_access_ns"], (DELAY + 0.41e-9) * 1e9)
     assert f"slowest read bit: edge {k} Q9" in notes
@@ -304,6 +315,197 @@ def test_check_one_extra_wordline_pulse_is_one_error(short):
     errors, notes, _ = burst_post.check(make_table(short, extra_wl=[(3, 9)]), short)
     assert errors == 1, notes
     assert any("row 9: 1 wordline pulses for 0" in note for note in notes), notes
+
+
+# ---- Reads that keep bits, and solid words ---------------------------------------------------
+
+def burst_schedule(preset, writes, reads):
+    """A schedule shaped as the benches': idle start, word 5 written with preset and read back,
+    then burst writes of (address, word) and burst reads of addresses, each with its q."""
+    idle = {"en": 0, "we": 0, "a": 0, "d": 0}
+    cycles = [dict(idle), dict(idle),
+              {"en": 1, "we": 1, "a": 5, "d": preset, "role": "write"},
+              {"en": 0, "we": 0, "a": 10, "d": preset ^ 0xFFFF, "role": "idle_toggle"},
+              {"en": 1, "we": 0, "a": 5, "d": 0, "role": "preset", "q": preset}]
+    words = {5: preset}
+    for a, d in writes:
+        cycles.append({"en": 1, "we": 1, "a": a, "d": d, "role": "write", "burst": 1})
+        words[a] = d
+    for a in reads:
+        cycles.append({"en": 1, "we": 0, "a": a, "d": 0, "role": "read", "burst": 1, "q": words[a]})
+    cycles.append(dict(idle, role="tail"))
+    return {"period": 10e-9, "ln": 0, "launch": 3e-10, "cycles": cycles}
+
+
+# Q is 00FF after the preset read. Edge 7 reads 0FFF (Q8-Q11 rise), edge 8 reads the same word
+# again (every bit kept), edge 9 reads 0FF0 (Q0-Q3 fall).
+PARTIAL = burst_schedule(0x00FF, [(0, 0x0FFF), (1, 0x0FF0)], [0, 0, 1])
+
+
+def test_partial_schedule_moves_the_bits_it_says():
+    reads = [c["q"] for c in PARTIAL["cycles"] if c.get("role") == "read"]
+    assert [k for k, c in enumerate(PARTIAL["cycles"]) if c.get("role") == "read"] == [7, 8, 9]
+    assert (0x00FF ^ reads[0], reads[0] ^ reads[1], reads[1] ^ reads[2]) == (0x0F00, 0, 0x000F)
+
+
+@pytest.mark.parametrize("slow,want,label", [
+    ([(7, 9, 0.63e-9), (9, 2, 0.41e-9)], 0.63e-9, "edge 7 Q9"),
+    ([(7, 9, 0.41e-9), (9, 2, 0.63e-9)], 0.63e-9, "edge 9 Q2"),
+    ([], 0.0, None),
+])
+def test_check_reads_that_keep_bits_time_only_the_moving_bits(slow, want, label):
+    errors, notes, figures = burst_post.check(make_table(PARTIAL, slow=slow), PARTIAL)
+    assert errors == 0, notes
+    assert near(figures["t_access_ns"], (DELAY + want) * 1e9)
+    if label:
+        assert f"slowest read bit: {label}" in notes
+    assert "edge 8: every Q bit keeps its value, so this read gives no access time" in notes
+    assert sum("keeps its value" in note for note in notes) == 1, notes
+    assert near(figures["bounce_mv"], 2e3 * BOUNCE_V)
+    assert near(figures["i_vdd_ua"], expected_i_vdd_ua(PARTIAL))
+
+
+@pytest.mark.parametrize("k,c", [(7, 0), (8, 5), (9, 6)])
+def test_check_a_kept_bit_at_the_wrong_value_is_one_error(k, c):
+    errors, notes, figures = burst_post.check(make_table(PARTIAL, wrong=(k, c)), PARTIAL)
+    assert errors == 1, notes
+    want = (PARTIAL["cycles"][k]["q"] >> c) & 1
+    assert any(note.startswith(f"edge {k} (read): Q{c} is {1 - want} ") for note in notes), notes
+    assert figures == {}
+
+
+def test_check_a_kept_bit_that_crosses_and_comes_back_is_timed():
+    # Q4 flips DELAY after the edge of the read that keeps every bit and flips back 0.9 ns later
+    errors, notes, figures = burst_post.check(make_table(PARTIAL, glitch=(8, 4, 0.9e-9)), PARTIAL)
+    assert errors == 0, notes
+    assert near(figures["t_access_ns"], (DELAY + 0.9e-9) * 1e9)
+    assert "slowest read bit: edge 8 Q4" in notes
+    assert "edge 8: Q4 crossed half swing 2 times and ended where it started" in notes
+
+
+# Every word of the burst is the preset word, so no burst read moves a Q bit.
+STILL = burst_schedule(0x5555, [(0, 0x5555), (1, 0x5555)], [0, 1])
+
+
+@pytest.mark.parametrize("with_figures", [True, False])
+def test_check_a_burst_whose_reads_move_no_bit_fails(with_figures):
+    errors, notes, figures = burst_post.check(make_table(STILL), STILL, with_figures=with_figures)
+    assert errors == 1, notes
+    assert "no burst read moves a Q bit, so the burst gives no access time" in notes
+    assert figures == {}
+
+
+def test_main_a_burst_whose_reads_move_no_bit_prints_no_figure(tmp_path, capsys):
+    schedule, data = tmp_path / "still.json", tmp_path / "burst.txt"
+    schedule.write_text(json.dumps(STILL))
+    data.write_text(table_text(make_table(STILL)))
+    code, out, err = run_main(capsys, data, schedule)
+    assert code == 1
+    assert "errors = 1" in out.splitlines()
+    assert "t_access_ns" not in out and "bounce_mv" not in out and "no figure" in err
+
+
+def solid(schedule):
+    """The schedule with 0000 for each 5555 and FFFF for each AAAA: every burst read flips all 16 bits."""
+    swap = {0x5555: 0x0000, 0xAAAA: 0xFFFF}
+    out = json.loads(json.dumps(schedule))
+    for cycle in out["cycles"]:
+        for key in ("d", "q"):
+            if key in cycle:
+                cycle[key] = swap.get(cycle[key], cycle[key])
+    return out
+
+
+@pytest.mark.parametrize("name", ["burst_fast", "burst_ln"])
+@pytest.mark.parametrize("order", [0, 1])
+def test_check_solid_words(name, order):
+    schedule = solid(json.loads((ROOT / "benches" / "inc" / f"stim_{name}.json").read_text()))
+    writes = {c["d"] for c in schedule["cycles"] if c["en"] and c["we"] and c.get("burst")}
+    assert writes == {0x0000, 0xFFFF}
+    reads = [k for k, c in enumerate(schedule["cycles"]) if c.get("burst") and not c["we"]]
+    slow = [(reads[0], 3, 0.7e-9), (reads[-1], 12, 0.35e-9)]
+    if order:
+        slow = [(reads[0], 3, 0.35e-9), (reads[-1], 12, 0.7e-9)]
+    errors, notes, figures = burst_post.check(make_table(schedule, slow=slow), schedule)
+    assert errors == 0, notes
+    assert near(figures["t_access_ns"], (DELAY + 0.7e-9) * 1e9)
+    assert f"slowest read bit: edge {reads[-1] if order else reads[0]} Q{12 if order else 3}" in notes
+    assert near(figures["bounce_mv"], 2e3 * BOUNCE_V)
+    assert near(figures["idle_bounce_mv"], 2e3 * IDLE_V)
+    assert near(figures["i_vdd_ua"], expected_i_vdd_ua(schedule))
+    errors, notes, figures = burst_post.check(make_table(schedule, wrong=(reads[1], 9)), schedule)
+    assert errors == 1 and figures == {}, notes
+
+
+# ---- The right word is the one the schedule wrote ------------------------------------------
+
+def without_q(schedule):
+    out = json.loads(json.dumps(schedule))
+    for cycle in out["cycles"]:
+        cycle.pop("q", None)
+    return out
+
+
+def test_check_takes_the_right_word_from_the_writes(short):
+    table = make_table(short)
+    schedule = without_q(short)
+    errors, notes, figures = burst_post.check(table, schedule)
+    assert errors == 0, notes
+    assert near(figures["t_access_ns"], DELAY * 1e9)
+    # word 0 written with D3 set: its read at edge 7 must see Q3 = 1
+    schedule["cycles"][5]["d"] ^= 0x0008
+    errors, notes, figures = burst_post.check(table, schedule)
+    assert errors == 1, notes
+    assert any(note.startswith("edge 7 (read): Q3 is 0 ") for note in notes), notes
+
+
+def test_check_takes_q_for_a_word_the_schedule_never_writes(short):
+    schedule = json.loads(json.dumps(short))
+    schedule["cycles"][2]["a"] = 6          # the preset read's word 5 is then never written
+    errors, notes, figures = burst_post.check(make_table(schedule), schedule)
+    assert errors == 0, notes
+    # Q1 wrong at the preset read stays wrong over the two writes that follow it
+    errors, notes, _ = burst_post.check(make_table(schedule, wrong=(4, 1)), schedule)
+    assert errors == 3, notes
+    assert notes[0].startswith("edge 4 (read): Q1 is 0 "), notes
+
+
+def garble_schedule(schedule, how):
+    out = json.loads(json.dumps(schedule))
+    cycles = out["cycles"]
+    if how == "q_not_written":
+        cycles[7]["q"] ^= 0x0100
+    elif how == "unwritten_without_q":
+        cycles[2]["a"] = 6
+    elif how == "wide_word":
+        cycles[6]["d"] = 0x1AAAA
+    elif how == "text_word":
+        cycles[6]["d"] = "AAAA"
+    elif how == "bad_address":
+        cycles[8]["a"] = 16
+    return out
+
+
+GARBLED_SCHEDULES = {
+    "q_not_written": "the schedule's q is 5455, but word 0 was written 5555",
+    "unwritten_without_q": "edge 4 reads word 5, which the schedule never writes",
+    "wide_word": "d = 109226 is not a 16-bit word",
+    "text_word": "d = 'AAAA' is not a 16-bit word",
+    "bad_address": "a = 16 is not a word address",
+}
+
+
+@pytest.mark.parametrize("how", sorted(GARBLED_SCHEDULES))
+def test_check_a_self_contradicting_schedule_fails(tmp_path, capsys, short, good_text, how):
+    schedule = garble_schedule(short, how)
+    if how == "unwritten_without_q":
+        schedule = without_q(schedule)
+    path, data = tmp_path / "schedule.json", tmp_path / "burst.txt"
+    path.write_text(json.dumps(schedule))
+    data.write_text(good_text)
+    code, out, err = run_main(capsys, data, path)
+    assert code != 0 and "errors = " not in out
+    assert "cannot measure" in err and GARBLED_SCHEDULES[how] in err, err
 
 
 # ---- main(): the data file as the bench leaves it ----------------------------------------
@@ -432,7 +634,21 @@ def test_unreadable_schedule_fails(tmp_path, capsys, good_text):
     assert code != 0 and "cannot measure" in err
 
 
-@pytest.mark.parametrize("drop", ["idle_toggle", "burst", "en"])
+def test_schedule_without_idle_cycle_prints_no_idle_bounce(tmp_path, capsys, short, good_text):
+    data = tmp_path / "burst.txt"
+    data.write_text(good_text)
+    schedule = json.loads(json.dumps(short))
+    for cycle in schedule["cycles"]:
+        if cycle.get("role") == "idle_toggle":
+            cycle["role"] = "idle"
+    path = tmp_path / "schedule.json"
+    path.write_text(json.dumps(schedule))
+    code, out, err = run_main(capsys, data, path)
+    assert code == 0 and "bounce_mv = " in out and "t_access_ns = " in out
+    assert "idle_bounce_mv" not in out
+
+
+@pytest.mark.parametrize("drop", ["burst", "en"])
 def test_malformed_schedule_fails_with_a_clear_message(tmp_path, capsys, short, good_text, drop):
     data = tmp_path / "burst.txt"
     data.write_text(good_text)
