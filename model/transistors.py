@@ -15,6 +15,9 @@ import burst_post  # noqa: E402
 from estimator import SPICEINIT  # noqa: E402
 
 
+STOP_AFTER = 0.1e-9
+
+
 class BenchError(Exception):
     pass
 
@@ -37,17 +40,29 @@ def deck(header, netlist, stop_ns):
     return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + lines[1:]) + "\n"
 
 
+def window(plan):
+    """The burst window (t0, t1) in s, from 0.5 ns before the first burst edge to one period
+    after the last, as burst_post.py reads burst_ln's bounce."""
+    period, cycles = plan["period"], plan["cycles"]
+    burst = [k for k, c in enumerate(cycles) if c.get("burst")]
+    if not burst:
+        raise BenchError("the schedule has no burst cycle")
+    return burst_post.edge_time(burst[0], period) - 0.5e-9, burst_post.edge_time(burst[-1], period) + period
+
+
 def run(workdir):
     """Simulates the short burst; returns (bounce_mv, t0, t1) over its burst window."""
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
         raise BenchError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
     plan = schedule()
-    period, cycles = plan["period"], plan["cycles"]
+    t0, t1 = window(plan)
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / ".spiceinit").write_text(SPICEINIT)
-    (workdir / "transistors.sp").write_text(deck(header, netlist, len(cycles) * period * 1e9))
+    # The run stops just after the burst window, since the tail cycle's edge and its comb hold
+    # no figure and no check.
+    (workdir / "transistors.sp").write_text(deck(header, netlist, (t1 + STOP_AFTER) * 1e9))
     with open(workdir / "transistors.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", "transistors.sp"], cwd=workdir, stdout=log,
                               stderr=subprocess.STDOUT, env=dict(os.environ, HOME=str(workdir)))
@@ -57,9 +72,6 @@ def run(workdir):
     errors, notes, _ = burst_post.check(data, plan, with_figures=False)
     if errors:
         raise BenchError(f"the transistor burst has {errors} errors: " + "; ".join(notes[:5]))
-    burst = [k for k, c in enumerate(cycles) if c.get("burst")]
-    t0 = burst_post.edge_time(burst[0], period) - 0.5e-9
-    t1 = burst_post.edge_time(burst[-1], period) + period
     t = burst_post.need(data, "time")
     vss = burst_post.need(data, "v(vss)")
     return 1e3 * burst_post.peak_to_peak(t, vss, t0, t1), t0, t1

@@ -87,7 +87,14 @@ XgCT CKLT gCT VDDLC VSSC inv_m
 XgCC CKLC gCC VDDLC VSSC inv_m
 
 .ic v(q)=0 v(qn)={vdig} v(xrd.o)=0 v(xrd.ob)={vdd} v(xrc.o)=0 v(xrc.ob)={vdd}
-.tran 5p 50n 0 5p
+* fine steps over each launch and its window in blocks.py: a 30 GHz sine and cosine on two 1 pF
+* caps hold gear's steps near 4 ps there, and the 100 ps cap rules elsewhere
+Vfine fine 0 PWL(0 0 20.99n 0 21n 1 30n 1 30.01n 0 40.99n 0 41n 1 50n 1)
+Bfine_sin fine_sin 0 V = v(fine) * sin(2 * pi * 30e9 * time)
+Cfine_sin fine_sin 0 1p
+Bfine_cos fine_cos 0 V = v(fine) * cos(2 * pi * 30e9 * time)
+Cfine_cos fine_cos 0 1p
+.tran 5p 50n 0 100p
 .control
 set num_threads=1
 save v(CLK) v(gclk) v(q) v(DT) v(DC) v(DLT) v(CKT) v(CKLT) i(Vssd) i(Vddd) i(Vssc) i(Vddc)
