@@ -1,7 +1,8 @@
 * crossing_ln: VSS bounce from the domain crossings alone, LN
 * The interface and the boundary as in the macro, the island (rsb_rail, the package on VDD
-* and VSS) and its distribution loads; every input pair and all 16 Q pairs move each cycle,
-* all the same way. The figure is VSS peak to peak over two whole cycles.
+* and VSS) and its distribution loads. Every input pair switches on the first measured edge (a
+* write after a read), A and D switch back on the second (a write after a write), and all 16 Q
+* pairs flip each cycle. The figure is VSS peak to peak over the two whole cycles.
 * LN edges on a 16 ns clock, to keep the run short: the events of a cycle (launch, Q flip,
 * clock fall) are still further apart than their ring.
 .include inc/package.inc

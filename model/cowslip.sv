@@ -252,12 +252,12 @@ module cowslip #(
     if (EN !== 1'b0 && EN !== 1'b1) violation("EN unknown at CLK rise");
     clock_on = (EN === 1'b1);
     if (clock_on) begin
-      toggled += (WE !== we_r) + moved({12'b0, a_r}, {12'b0, A}) + moved(d_r, D);
+      toggled += (WE !== we_r) + moved({12'b0, a_r}, {12'b0, A}) + (WE === 1'b1 ? moved(d_r, D) : 0);
       if (t_clk < ready_at) violation("access starts before the last one's bitlines are restored");
       if (unknown({11'b0, WE, A})) violation("WE or A unknown at an enabled CLK rise");
       we_r = WE;
       a_r  = A;
-      d_r  = D;
+      if (WE === 1'b1) d_r = D;  // write clock gate: D registers take write edges alone
     end
     note("launch", ln_r, toggled);
     note("crossing", ln_r, toggled + (clock_on ? 1 : 0));

@@ -84,9 +84,13 @@ def interface():
     out.append("* late at ss, and WE was taken from the next access (design note 16).")
     for pin in ["EN", "WE", "LN"] + [f"A{b}" for b in range(ABITS)] + [f"D{c}" for c in range(COLS)]:
         out.append(f"Xh{pin} {pin} {kit} {pin.lower()}h sky130_fd_sc_hd__dlygate4sd3_1")
-    out.append("* latch clock gate and clock buffer")
+    out.append("* latch clock gates and clock buffers: every access, and writes alone")
+    out.append("* The D registers take the write clock, so that a read moves no D pair (design review R4-2).")
     out.append(f"Xicg CLK enh {kit} gclk0 sky130_fd_sc_hd__dlclkp_1")
     out.append(f"Xgbuf gclk0 {kit} gclk sky130_fd_sc_hd__clkbuf_4")
+    out.append(f"Xwen enh weh {kit} enwe sky130_fd_sc_hd__and2_1")
+    out.append(f"Xwcg CLK enwe {kit} wclk0 sky130_fd_sc_hd__dlclkp_1")
+    out.append(f"Xwbuf wclk0 {kit} wclk sky130_fd_sc_hd__clkbuf_4")
     out.append("* LN register, on the ungated clock so that it settles in an idle cycle")
     out.append("* SPICE names are case-blind: no inner net may be called ln (design note 10).")
     out.append(f"Xcbuf CLK {kit} clkb sky130_fd_sc_hd__clkbuf_1")
@@ -107,17 +111,21 @@ def interface():
     out.append("* input registers and their pairs")
     for pin, name in regs:
         t, c = (f"{name}_T", f"{name}_C") if name == "WE" else (f"{name}T", f"{name}C")
-        out.append(f"Xr{name} gclk {pin.lower()}h {kit} q{name} qn{name} sky130_fd_sc_hd__dfxbp_1")
+        clock = "wclk" if name.startswith("D") else "gclk"
+        out.append(f"Xr{name} {clock} {pin.lower()}h {kit} q{name} qn{name} sky130_fd_sc_hd__dfxbp_1")
         out.append(f"Xt{name} qn{name} {t}d lnd lnbd VDDD VSSD lndrv")
         out.append(f"Xg{name} q{name} qd{name} VDDD VSSD tgdly")
         out.append(f"Xc{name} qd{name} {c}d lnd lnbd VDDD VSSD lndrv")
-    out.append("* edge setting: a poly resistor into a MIM, both in this domain, for every wire")
-    out.append("* Both wires of a pair then share one RC shape whatever the corner, and the island sees")
-    out.append("* only the stub across the edge and one rxinv gate.")
+    out.append("* edge setting: two poly resistor and MIM sections on every wire, all in this domain")
+    out.append("* Both wires of a pair share one shape whatever the corner, and the island sees only the")
+    out.append("* stub across the edge and one rxinv gate. One section started each edge at its steepest,")
+    out.append("* and the return rang at that instant; the second starts it smoothly (design note 31).")
     for t, c in [("CK_T", "CK_C"), ("LN_T", "LN_C")] + [(f"{n}_T", f"{n}_C") if n == "WE" else (f"{n}T", f"{n}C") for n, _ in regs]:
         for wire in (t, c):
-            out.append(f"XR{wire} {wire}d {wire} VSSD sky130_fd_pr__res_high_po w=0.35 l=10")
-            out.append(f"XM{wire} {wire} VSSD sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2")
+            out.append(f"XR{wire} {wire}d {wire}m VSSD sky130_fd_pr__res_high_po w=0.35 l=6")
+            out.append(f"XM{wire}m {wire}m VSSD sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6")
+            out.append(f"XR2{wire} {wire}m {wire} VSSD sky130_fd_pr__res_high_po w=0.35 l=6")
+            out.append(f"XM{wire} {wire} VSSD sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6")
     out.append("* Q receivers: rxinv on each wire, a latch, the pin driver; the wires' stubs over this domain")
     for c in range(COLS):
         out.append(f"XqiT{c} Q{c}T qiT{c} VDDD VSSD rxinv")

@@ -6,12 +6,17 @@ XT qwn qtd LN LNB VDDL VSS lndrv
 XG QW qwd VDDL VSS tgdly
 XC qwd qcd LN LNB VDDL VSS lndrv
 
-* edge setting: a poly resistor into a MIM for each wire, on the sending side
-* Both wires then share one RC shape whatever the corner; the MIM's charge loops through the
-* island, and the interface sees only the stub and one rxinv gate. The MIM is small and the
-* resistor long because every read charges it from VDDL.
-XRT qtd Q_T VSS sky130_fd_pr__res_high_po w=0.35 l=40
-XRC qcd Q_C VSS sky130_fd_pr__res_high_po w=0.35 l=40
-XMT Q_T VSS sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
-XMC Q_C VSS sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+* edge setting: two poly resistor and MIM sections on each wire, on the sending side
+* Both wires share one shape whatever the corner; the MIMs' charge loops through the island,
+* and the interface sees only the stub and one rxinv gate. The MIMs are small and the resistors
+* long because every read charges them from VDDL. The second section starts each edge smoothly
+* (design note 31).
+XRT qtd qtm VSS sky130_fd_pr__res_high_po w=0.35 l=24
+XMTm qtm VSS sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3
+XR2T qtm Q_T VSS sky130_fd_pr__res_high_po w=0.35 l=24
+XMT Q_T VSS sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3
+XRC qcd qcm VSS sky130_fd_pr__res_high_po w=0.35 l=24
+XMCm qcm VSS sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3
+XR2C qcm Q_C VSS sky130_fd_pr__res_high_po w=0.35 l=24
+XMC Q_C VSS sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3
 .ends qsend

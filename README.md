@@ -46,8 +46,8 @@ wire loads. What is not met or not built stands in [signoff/pending](signoff/pen
 |---|---|---|
 | VDD, VSS | supply | the macro's own rail and return; VSS is the local ground, the substrate and Cd's bottom plate |
 | VDDD, VSSD | supply | the controller's domain: feeds only the interface |
-| CLK | in | a rising edge with EN = 1 starts one access; EN is held by a latch clock gate while CLK is low |
-| EN, WE, A[3:0], D[15:0] | in | registered on VDDD at CLK rising, each through a kit delay cell: hold about CLK negative at every corner (an input may change at CLK rising), setup about 1 ns at ss (kit liberty figures; design note 16) |
+| CLK | in | a rising edge with EN = 1 starts one access; EN is held by a latch clock gate while CLK is low, and a second gate, from EN and WE, clocks the D registers on writes alone |
+| EN, WE, A[3:0], D[15:0] | in | registered on VDDD at CLK rising, each through a kit delay cell: hold about CLK negative at every corner (an input may change at CLK rising), setup about 1 ns at ss (kit liberty figures; design note 16). D is taken at write edges alone, with the same setup and hold; EN and WE also reach the write clock gate through an and2_1, whose delay adds to their setup (design note 32) |
 | LN | in | 1 = low-noise speed, 0 = fast; registered on the ungated CLK; change it only with EN = 0 for one cycle before use |
 | Q[15:0] | out | read data, held until the next read (writes leave it unchanged) |
 
@@ -68,9 +68,9 @@ One block a file in spice/, sizes and their reasons beside the devices.
 | sae_drv (drawn) | RBL RD LN LNB SAE WL_END VDDL VSS | low-threshold trip stage; SAE on reads only, slow in LN; WL_END to ctrl |
 | row_decoder | A0T A0C ... A3C WLEN LN LNB WL[15:0] RWL VDDL VSS | predecode, 16 rows, dummy row 17 (generated) |
 | ctrl | CK_T ... LN_C WL_END RWL WLEN PCB PCB_W WEP RD LN LNB VDDL VSS | the self-timed one-shot; fast in both speeds but for its precharge lines |
-| interface | VDDD VSSD VSS, the pins, the crossing pairs | kit clock gate, delay cells and registers; each pair from one node through lndrv, res_high_po 0.35 x 10 um and a 3.2 x 3.2 um MIM (generated) |
+| interface | VDDD VSSD VSS, the pins, the crossing pairs | kit clock gates, delay cells and registers; each pair from one node through lndrv and two sections of res_high_po 0.35 x 6 um and a 2.6 x 2.6 um MIM (generated) |
 | boundary | the crossing pairs, the island's pairs, QW[15:0] LN LNB VDDL VSS | 21 xrcv and 16 qsend at the domain edge, and the wires' stubs (generated) |
-| xrcv, qsend, rxinv | | receiver (rxinv on each wire, NAND latch, lndrv drivers); read data sender with RC edges; the receiver's input inverter, equal nfet and pfet |
+| xrcv, qsend, rxinv | | receiver (rxinv on each wire, NAND latch, lndrv drivers); read data sender with two-section RC edges; the receiver's input inverter, equal nfet and pfet |
 | lndrv, tgdly, inv_m, nand2_m, nand3_m, oai21_m | | the project's own gates: lndrv is the two-finger edge-setting driver; tgdly an always-on transmission gate that matches a pair's two sides |
 | cowslip | all pins | the macro, with estimated wire loads between blocks (generated) |
 

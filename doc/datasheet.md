@@ -28,8 +28,8 @@ the wordline, so the macro needs no external timing.
 
 ## Operation
 
-At a rising CLK edge with EN high the interface registers EN, WE, A and D on VDDD, and their
-pairs cross into the island. ctrl waits a matched delay for the crossed inputs and starts the
+At a rising CLK edge with EN high the interface registers WE and A on VDDD, and D as well when
+WE is high, and their pairs cross into the island. A read therefore moves no D pair. ctrl waits a matched delay for the crossed inputs and starts the
 one-shot: precharge off, the wordline on, then, on a read, sense enable from the replica
 column, the data latch and Q's crossing out of the island. The replica ends the wordline on
 reads and writes, and precharge restores the bitlines before the next edge. A write leaves Q
