@@ -166,17 +166,19 @@ bench, with its last result), **open** (listed in ``signoff/pending``). Runs are
      - each crossing pair leaves a residual of one sign whichever way it moves: VSS rings -2.1
        to -2.35 and +1.2 to +1.4 mV at ff on every access whose D pairs move
      - binding
-     - open: a receiver whose input charge is odd about mid-swing (a stronger rxinv pfet made
-       it worse, 0.54 to 0.97 mV on crossing_pair at ff)
+     - attempt 1 built: two RC sections on every crossing wire, so that each edge starts
+       smoothly (design note 31); next, a receiver whose input charge is odd about mid-swing
      - rows ``crossing_fast``, ``crossing_ln``, ``bounce_ln``, ``bounce_fast``
-     - open: crossing_fast 10.77 mV and crossing_ln 8.12 mV at ff (run AD)
+     - open: crossing_fast 10.77 to 4.37 mV and crossing_ln 8.12 to 3.08 mV at ff (runs AD and
+       AG)
    * - R4-2
      - the D registers load on every access, so reads move the D pairs and their distribution
        on VDDL
      - budget
-     - open: a write clock gate from EN and WE for the D registers
-     - bounce rows, ``supply_current``
-     - open
+     - a write clock gate from EN and WE clocks the D registers on writes alone (design note 32)
+     - bounce rows, ``supply_current``, ``bounce_ln_solid``
+     - built: bounce_ln_solid at tt 2.79 to 1.56 mV, supply_current 403 to 385 uA (runs AF and
+       AG, with note 31's edges)
    * - R4-3
      - the read's bounce is the rail's own recharge onset: 2.2-2.3 mV about 5 ns after CLK at
        ff in LN
@@ -219,15 +221,17 @@ bench, with its last result), **open** (listed in ``signoff/pending``). Runs are
      - the launch rings at the onset of the crossing edges: bounce_ln 6.19 mV at ff and 2.94 mV
        at tt on a solid pattern
      - binding
-     - open: crossing edges that start smoothly, equal island-side capacitance on both wires,
-       fewer pairs moving
+     - attempt 1 built: edges that start smoothly (two RC sections) and D on writes alone; the
+       launch table is in design note 31; the receivers' switching is now as large a part
      - ``crossing``, ``crossing_ln``, ``bounce_ln`` on both patterns
-     - open
+     - open: the launch of all 21 pairs at ff in LN 8.12 to 2.53 mV against 0.8 (run AG)
    * - R4-9
      - the burst benches judge only patterns whose reads flip every bit: a random sequence read
        right printed no figure
      - method
-     - open: every bit's value checked, access timed on the bits that move, a burst whose reads
-       move no bit fails
-     - a pytest case with a read that keeps some bits; the solid-pattern burst
-     - open
+     - every bit's value checked against the word written, the access timed on the bits that
+       move, a burst whose reads move no bit fails; a solid-pattern LN burst (design note 34)
+     - tests/test_burst_post.py (reads that keep some bits); rows ``bounce_ln_solid`` and
+       ``burst_ln_solid_errors`` at tt and ff
+     - built: the same figures as before on run AE's outputs; bounce_ln_solid 1.56 mV at tt
+       (run AG)

@@ -1,6 +1,7 @@
 * pair: one data pair and the clock pair across the domain edge, each into an island of its own
-* The pins pass through the interface's clock gate, hold delays and a data register as in
-* spice/interface.spice; the gated clock also carries the other 20 registers' clock pins.
+* The pins pass through the interface's clock gates, hold delays and a data register as in
+* spice/interface.spice: the write clock carries the other 15 D registers' clock pins, the
+* gated clock the WE and A registers'. WE is held high, so that both launches are writes.
 * Each island is ideal (VSS held by a 0 V source, VDDL on it), so the current through its VSS
 * source is exactly what the digital side puts into it.
 .param per=20n
@@ -11,32 +12,38 @@ Xlnb lnd lnbd VDIG 0 inv_m
 * pins: CLK rises at 2 ns and every 20 ns, D is launched rising at 22 ns and falling at 42 ns
 Vclk sclk 0 PULSE(0 {vdig} 2n 0.15n 0.15n {per/2-0.15n} {per})
 Ven sen 0 {vdig}
+Vwe swe 0 {vdig}
 Vd sd 0 PULSE(0 {vdig} 7n 0.15n 0.15n {per-0.15n} {2*per})
 XbCLK sclk 0 0 VDIG VDIG CLK sky130_fd_sc_hd__buf_2
 XbEN sen 0 0 VDIG VDIG EN sky130_fd_sc_hd__buf_2
+XbWE swe 0 0 VDIG VDIG WE sky130_fd_sc_hd__buf_2
 XbD sd 0 0 VDIG VDIG D sky130_fd_sc_hd__buf_2
 
-* interface: hold delays, clock gate and buffer, the data register
+* interface: hold delays, clock gates and buffers, the data register
 XhEN EN 0 0 VDIG VDIG enh sky130_fd_sc_hd__dlygate4sd3_1
+XhWE WE 0 0 VDIG VDIG weh sky130_fd_sc_hd__dlygate4sd3_1
 XhD D 0 0 VDIG VDIG dh sky130_fd_sc_hd__dlygate4sd3_1
 Xicg CLK enh 0 0 VDIG VDIG gclk0 sky130_fd_sc_hd__dlclkp_1
 Xgbuf gclk0 0 0 VDIG VDIG gclk sky130_fd_sc_hd__clkbuf_4
-Xr gclk dh 0 0 VDIG VDIG q qn sky130_fd_sc_hd__dfxbp_1
-Xl1 gclk 0 0 0 VDIG VDIG ql1 qnl1 sky130_fd_sc_hd__dfxbp_1
-Xl2 gclk 0 0 0 VDIG VDIG ql2 qnl2 sky130_fd_sc_hd__dfxbp_1
-Xl3 gclk 0 0 0 VDIG VDIG ql3 qnl3 sky130_fd_sc_hd__dfxbp_1
-Xl4 gclk 0 0 0 VDIG VDIG ql4 qnl4 sky130_fd_sc_hd__dfxbp_1
-Xl5 gclk 0 0 0 VDIG VDIG ql5 qnl5 sky130_fd_sc_hd__dfxbp_1
-Xl6 gclk 0 0 0 VDIG VDIG ql6 qnl6 sky130_fd_sc_hd__dfxbp_1
-Xl7 gclk 0 0 0 VDIG VDIG ql7 qnl7 sky130_fd_sc_hd__dfxbp_1
-Xl8 gclk 0 0 0 VDIG VDIG ql8 qnl8 sky130_fd_sc_hd__dfxbp_1
-Xl9 gclk 0 0 0 VDIG VDIG ql9 qnl9 sky130_fd_sc_hd__dfxbp_1
-Xl10 gclk 0 0 0 VDIG VDIG ql10 qnl10 sky130_fd_sc_hd__dfxbp_1
-Xl11 gclk 0 0 0 VDIG VDIG ql11 qnl11 sky130_fd_sc_hd__dfxbp_1
-Xl12 gclk 0 0 0 VDIG VDIG ql12 qnl12 sky130_fd_sc_hd__dfxbp_1
-Xl13 gclk 0 0 0 VDIG VDIG ql13 qnl13 sky130_fd_sc_hd__dfxbp_1
-Xl14 gclk 0 0 0 VDIG VDIG ql14 qnl14 sky130_fd_sc_hd__dfxbp_1
-Xl15 gclk 0 0 0 VDIG VDIG ql15 qnl15 sky130_fd_sc_hd__dfxbp_1
+Xwen enh weh 0 0 VDIG VDIG enwe sky130_fd_sc_hd__and2_1
+Xwcg CLK enwe 0 0 VDIG VDIG wclk0 sky130_fd_sc_hd__dlclkp_1
+Xwbuf wclk0 0 0 VDIG VDIG wclk sky130_fd_sc_hd__clkbuf_4
+Xr wclk dh 0 0 VDIG VDIG q qn sky130_fd_sc_hd__dfxbp_1
+Xl1 wclk 0 0 0 VDIG VDIG ql1 qnl1 sky130_fd_sc_hd__dfxbp_1
+Xl2 wclk 0 0 0 VDIG VDIG ql2 qnl2 sky130_fd_sc_hd__dfxbp_1
+Xl3 wclk 0 0 0 VDIG VDIG ql3 qnl3 sky130_fd_sc_hd__dfxbp_1
+Xl4 wclk 0 0 0 VDIG VDIG ql4 qnl4 sky130_fd_sc_hd__dfxbp_1
+Xl5 wclk 0 0 0 VDIG VDIG ql5 qnl5 sky130_fd_sc_hd__dfxbp_1
+Xl6 wclk 0 0 0 VDIG VDIG ql6 qnl6 sky130_fd_sc_hd__dfxbp_1
+Xl7 wclk 0 0 0 VDIG VDIG ql7 qnl7 sky130_fd_sc_hd__dfxbp_1
+Xl8 wclk 0 0 0 VDIG VDIG ql8 qnl8 sky130_fd_sc_hd__dfxbp_1
+Xl9 wclk 0 0 0 VDIG VDIG ql9 qnl9 sky130_fd_sc_hd__dfxbp_1
+Xl10 wclk 0 0 0 VDIG VDIG ql10 qnl10 sky130_fd_sc_hd__dfxbp_1
+Xl11 wclk 0 0 0 VDIG VDIG ql11 qnl11 sky130_fd_sc_hd__dfxbp_1
+Xl12 wclk 0 0 0 VDIG VDIG ql12 qnl12 sky130_fd_sc_hd__dfxbp_1
+Xl13 wclk 0 0 0 VDIG VDIG ql13 qnl13 sky130_fd_sc_hd__dfxbp_1
+Xl14 wclk 0 0 0 VDIG VDIG ql14 qnl14 sky130_fd_sc_hd__dfxbp_1
+Xl15 wclk 0 0 0 VDIG VDIG ql15 qnl15 sky130_fd_sc_hd__dfxbp_1
 Xl16 gclk 0 0 0 VDIG VDIG ql16 qnl16 sky130_fd_sc_hd__dfxbp_1
 Xl17 gclk 0 0 0 VDIG VDIG ql17 qnl17 sky130_fd_sc_hd__dfxbp_1
 Xl18 gclk 0 0 0 VDIG VDIG ql18 qnl18 sky130_fd_sc_hd__dfxbp_1
@@ -47,20 +54,28 @@ Xl20 gclk 0 0 0 VDIG VDIG ql20 qnl20 sky130_fd_sc_hd__dfxbp_1
 XtD qn DTd lnd lnbd VDIG 0 lndrv
 XtgD q qdD VDIG 0 tgdly
 XcD qdD DCd lnd lnbd VDIG 0 lndrv
-XRDT DTd DT 0 sky130_fd_pr__res_high_po w=0.35 l=10
-XMDT DT 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
-XRDC DCd DC 0 sky130_fd_pr__res_high_po w=0.35 l=10
-XMDC DC 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
+XRDT DTd DTm 0 sky130_fd_pr__res_high_po w=0.35 l=6
+XMDTm DTm 0 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+XR2DT DTm DT 0 sky130_fd_pr__res_high_po w=0.35 l=6
+XMDT DT 0 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+XRDC DCd DCm 0 sky130_fd_pr__res_high_po w=0.35 l=6
+XMDCm DCm 0 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+XR2DC DCm DC 0 sky130_fd_pr__res_high_po w=0.35 l=6
+XMDC DC 0 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 
 * clock pair senders
 Xgi gclk 0 0 VDIG VDIG gclkn sky130_fd_sc_hd__clkinv_1
 XckT gclkn CKTd lnd lnbd VDIG 0 lndrv
 XtgC gclk gclkd VDIG 0 tgdly
 XckC gclkd CKCd lnd lnbd VDIG 0 lndrv
-XRCT CKTd CKT 0 sky130_fd_pr__res_high_po w=0.35 l=10
-XMCT CKT 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
-XRCC CKCd CKC 0 sky130_fd_pr__res_high_po w=0.35 l=10
-XMCC CKC 0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
+XRCT CKTd CKTm 0 sky130_fd_pr__res_high_po w=0.35 l=6
+XMCTm CKTm 0 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+XR2CT CKTm CKT 0 sky130_fd_pr__res_high_po w=0.35 l=6
+XMCT CKT 0 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+XRCC CKCd CKCm 0 sky130_fd_pr__res_high_po w=0.35 l=6
+XMCCm CKCm 0 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+XR2CC CKCm CKC 0 sky130_fd_pr__res_high_po w=0.35 l=6
+XMCC CKC 0 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 
 * data island: stubs, receiver (slow drivers in LN), distribution wires and a gate each
 Vssd VSSD 0 0

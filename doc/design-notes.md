@@ -7,7 +7,9 @@ The runs named here: T, the first cut's CI; U, a partial run of the second round
 f910bd8; X, the single-corner design runs (`signoff sim`) of the round after it; Y, CI of
 282d4b7 (stopped before its end); Z, the single-corner design runs of the model's round; AA, CI
 of 0c47eda; AB, CI of 870fdae; AC, the single-corner design runs of the round that cut CI's run
-time; AD, CI of 965f241; AE, CI of c43a308. From W on, the macro's figures are schematic with
+time; AD, CI of 965f241; AE, CI of c43a308; AF, the single-corner design runs of the round that
+read the launch and judged any pattern; AG, those of the write clock gate and the two-section
+edges. From W on, the macro's figures are schematic with
 rsb_rail, replica_col and sae_drv extracted from their layouts.
 
 ## 1. The one-shot did not start (ctrl, first cut)
@@ -558,3 +560,128 @@ Left: the March at ff (25 minutes, Newton iterations at the fast edges), burst_f
 butterfly (gmin stepping at every point at ff), the model bench's 240 ns transistor burst, and a
 window of fine steps in place of burst_ln's breakpoint comb (note 28 showed the comb reading a
 ring 2 to 4 % low on the crossing benches).
+
+## 31. The launch rang at the onset of each crossing edge (R4-1, R4-8): attempt 1
+Seen: crossing_ln at ff (run AF, the interface, every wire and receiver, rsb_rail extracted and
+the package), with the wires saved and one group of pairs moving at a time; the clock pair moves
+in every run. The rising launch is the registers going to 1 (CLK at 24 ns), the falling one to 0
+(CLK at 40 ns). Times are after CLK at the pin.
+
+| pairs moving | VSS p-p over the launch, rising / falling | VSS extremes | wires leave the rail | gate-drain step | wires at mid-swing | receivers at mid-swing |
+|---|---|---|---|---|---|---|
+| clock alone | 0.22 / 0.22 mV | +0.29, +1.48 ns | +0.36 ns | 37-57 mV | +1.02-1.16 ns | +1.40-1.51 ns |
+| 16 D | 3.08 / 6.19 mV | +0.44-0.50 ns | +0.48-0.51 ns | 35-54 mV | +1.13-1.28 ns | +1.83-2.05 ns |
+| 4 A | 0.90 / 1.55 mV | +0.44-0.50, +1.62 ns | +0.48-0.51 ns | 34-54 mV | +1.13-1.28 ns | |
+| WE | 0.27 / 0.39 mV | +0.44-0.50, +1.54 ns | +0.48-0.51 ns | 34-54 mV | +1.13-1.28 ns | |
+| all 21 | 4.03 / 8.12 mV | +0.44-0.50 ns | +0.48-0.51 ns | 35-54 mV | +1.13-1.28 ns | +1.83-2.05 ns |
+
+VSS peaks when the data wires leave their rails, not when they cross mid-swing or when the
+receivers switch, which move it by under 0.3 mV. Each pair adds about 0.2 mV on the rising launch
+and 0.39 mV on the falling one. The 16 Q pairs' flip, 0.3 of a period after CLK, rang 3.5 mV in
+every run.
+Cause: each wire's edge was one RC section (res_high_po 0.35 x 10 um into a 3.2 x 3.2 um MIM),
+whose current is largest at the first instant. The island-side charge of the stub and the
+receiver's gate follows it, so the return current steps at the onset and the package inductance
+rings. The two wires of a pair do not cancel it, since their gate-drain steps (35 against 54 mV)
+and their receivers' gate charge differ with the direction.
+Attempt 1 (runs AF and AG): a second section on every wire, so that each edge starts smoothly.
+The input wires get res_high_po 0.35 x 6 um, a 2.6 x 2.6 um MIM, 0.35 x 6 um and a 2.6 x 2.6 um
+MIM, the same on both wires of a pair (scripts/gen_netlists.py). qsend's read data wires get
+0.35 x 24 um and 1.3 x 1.3 um twice. bl_diff's senders and the model bench's block decks follow.
+On the 16 D pairs alone at ff the launch fell from 3.08 / 6.19 mV to 2.36 / 3.76 mV with two
+sections of 5 um and 2.26 um, and to 1.73 / 2.16 mV with 6 um and 2.6 um (run AF), which was
+kept. With every pair, R4-2's stimulus (note 32) and both senders laddered (run AG):
+
+| crossing_ln, ff | launch, rising / falling | Q flip | the row |
+|---|---|---|---|
+| one section (run AD) | 4.03 / 8.12 mV | 3.5 mV | 8.12 mV |
+| two sections (run AG) | 2.11 / 2.53 mV | 1.56 / 2.10 mV | 3.08 mV |
+
+crossing at ff went from 10.77 to 4.37 mV. After the change VSS has its minimum at the wires'
+onset (+0.48 ns) and its maximum at +1.70-1.77 ns, when the data receivers switch: the
+receivers' input charge is now as large a part as the onset. The receivers' mid-swing moves
+0.23-0.27 ns later in LN at ff, and access_fast at ss went from 7.88 to 8.01 ns (burst_fast,
+run AG).
+Left: a receiver whose input charge is odd about mid-swing (R4-8), and then a gentler onset.
+The launch ring of 0.8 mV and the crossing rows stay open in signoff/pending.
+
+## 32. Every read moved the D pairs (R4-2)
+Seen: the 16 D registers took every enabled edge, so a read whose D pins had changed since the
+last access moved D pairs across the domain edge and the D distribution on VDDL. On the solid
+pattern (note 34) every access moved all 16 pairs: bounce_ln_solid 2.79 mV at tt and 5.78 mV at
+ff (run AF).
+Fix: a second latch clock gate (dlclkp_1, its enable an and2_1 of the delayed EN and WE) with its
+own clkbuf_4 clocks the D registers on write edges alone; the gated clock keeps the WE and A
+registers and the clock pair. D's setup and hold are those of the other inputs, since its delay
+cell and clock path are alike; EN and WE reach the write gate through the and2_1 as well, which
+adds its delay to their setup. The model (model/cowslip.sv) registers D on writes only, and the
+model bench's pair deck clocks its data register from the write gate with 15 registers' load.
+The crossing benches hold WE high from before their first measured edge, so that both measured
+edges are writes: the first moves every input pair, the second A and D back (a read would move
+no D pair now).
+With note 31's edges (run AG): bounce_ln_solid 1.56 mV at tt and 4.07 mV at ff (before qsend's
+second section), burst_fast at tt bounce 1.73 to 1.34 mV, access 4.33 to 4.43 ns, supply current
+403 to 385 uA, and at ss access 8.01 ns, bounce 0.80 mV, no errors.
+
+## 33. CI's CPU time: the butterfly on a circuit of its own, and the idle start back to 40 ns
+Seen: burst_fast's read butterfly swept the whole macro with its supplies at 0, and ngspice
+stepped gmin at every one of its 50 points: 59 s at tt and 200 s at ff, about 14 of CI's
+CPU-minutes in run AE. `option rshunt` before the sweep did not stop the gmin stepping.
+Fix: after the transient, the deck writes the bit cell's two halves as a circuit of its own
+(benches/butterfly_circuit.py takes signoff's header lines from the run's deck, so the corner's
+models, temperature and supply are the same) and sources it; the sweep then takes 0.03 s, so it
+runs 400 points. burst_fast at tt read snm_mv 394.36 mV against 394.0 with 50 points on the
+macro (run AF), and every burst figure was unchanged.
+Seen too: note 27 cut burst_fast's idle start to 30 ns (first access 35 ns after the start),
+below the 40 ns that every whole-macro bench must idle (design review DR-8). gen_stim.py now
+takes the idle cycles from one rule (the first access at least 40 ns in), so burst_fast idles
+45 ns again; burst_ln keeps 100 ns.
+The model bench (run AF, alone on the machine, user and system CPU): 571 to 443 s at tt and 547
+to 470 s at ff. The crossing pair deck keeps its fine step only over its measured launches
+(note 28's window, 100 ps cap elsewhere; 10,056 to about 4,300 time points), and the transistor
+burst stops 0.1 ns after its bounce window (220 ns of 240). Every block delay moved by 0.06 % or
+less, the crossing currents' peaks by 0.6 % or less, and the launch lobes' peaks by up to 2.5 %;
+those lobes alone moved model_agreement from 40.8 to 38.9 % at tt and from 57.8 to 58.4 % at ff.
+The lobes have not settled in the pair deck's step (the model's bounce at tt: 2.542 mV with a
+global 5 ps cap, 2.513 with the window, 2.577 with a 60 GHz window, 2.645 with a 2 ps cap).
+Dropped: bypass in the block decks (wl_to_sae_ln -0.8 %, precharge_ln -1.4 %, two LN launch
+lobes changed sign) and windows on the column deck (bitline_ln's peak moved 1.4 to 2.2 %).
+
+## 34. The burst benches judged only patterns that flip every bit (R4-9)
+Seen: burst_post.py counted a bit that a read left as it was as an error, so a burst was judged
+only where every read flipped every bit.
+Fix: every Q bit is checked at each read against the word that the schedule last wrote at that
+address, the access is timed on the bits that move, and a burst whose reads move no bit is an
+error (tests/test_burst_post.py holds reads that keep some bits, right and wrong). On the CI
+outputs of run AE the new script prints every figure digit for digit as before. A short
+solid-pattern LN burst (benches/burst_ln_solid.sp: words 0 and 1 written FFFF and 0000, then both
+read, every read flipping all 16 Q bits) runs at tt and ff beside the checkerboard row, with
+rows bounce_ln_solid (at most 2 mV) and burst_ln_solid_errors.
+
+## 35. The March at ff: nothing cheaper kept (ci_cpu_minutes)
+Seen: the March's 25 minutes at ff (note 29). Measured on a 120 ns piece of march.sp at ff and
+tt (run AF, `rusage all`, wordline edges at half VDDL and VDDL's minimum against the same piece
+unchanged):
+
+| change | corner | iterations | points (rejected) | CPU s | largest wordline edge shift |
+|---|---|---|---|---|---|
+| none | ff | 13,437 | 1,602 (114) | 266 | |
+| itl4 = 30 | ff | 13,437 | 1,602 (114) | 238 | 0 |
+| abstol = 1e-10 | ff | 13,559 | 1,611 (116) | 233 | 104 ps |
+| vntol = 1e-4 | ff | 13,328 | 1,608 (110) | 219 | 85 ps |
+| xtrtol = 14 | ff | 13,767 | 1,556 (74) | 251 | 97 ps, VDDL's minimum -4.4 mV |
+| 50 ps cap | ff | 11,670 | 2,636 (26) | 235 | 146 ps |
+| none | tt | 5,707 | 1,422 (18) | 98 (transient) | |
+| 200 ps cap | tt | 5,035 | 922 (69) | 101 | 309 ps |
+| 500 ps cap | tt | 4,396 | 692 (87) | 83 | 218 ps |
+| 1.2 GHz window over each access, 1 ns cap | tt | 5,904 | 1,252 (148) | 120 | 88 ps |
+
+The CPU seconds of runs beside other simulations vary by about 10 %, so the ff rows differ by no
+more than that; itl4 left every count the same, so no time point reached the iteration limit.
+With d_cosim and its bridges replaced by PWL sources the counts at ff were within 1 % (3,854
+against 3,877 iterations over 70 ns), so the controller is not the cause. At ff most points sit
+at the 100 ps cap and take 8.4 iterations each; a 50 ps cap halves that but doubles the points.
+A coarser cap at tt moves wordline falls by 190 to 310 ps, beyond the 120 ps by which a pulse
+varies from one access to the next. Nothing was kept; the idle start stays 40 ns (DR-8).
+Left untried: fine steps of about 50 ps over each cycle's events, switched on and off over about
+1 ns, with a coarse cap elsewhere, calibrated at ss.
