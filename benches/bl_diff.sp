@@ -25,47 +25,47 @@ Vo so1 0 {vdig}
 XiL sln lnbd vdig 0 inv_m
 XsCT sckb CK_Td sln lnbd vdig 0 lndrv
 XRCK_T CK_Td CK_Tm 0 sky130_fd_pr__res_high_po w=0.35 l=6
-XMCK_Tm CK_Tm 0 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+XMCK_Tm CK_Tm 0 sky130_fd_pr__cap_mim_m3_1 w=2.26 l=2.26
 XR2CK_T CK_Tm CK_T 0 sky130_fd_pr__res_high_po w=0.35 l=6
 XsCC sck CK_Cd sln lnbd vdig 0 lndrv
 XRCK_C CK_Cd CK_Cm 0 sky130_fd_pr__res_high_po w=0.35 l=6
-XMCK_Cm CK_Cm 0 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+XMCK_Cm CK_Cm 0 sky130_fd_pr__cap_mim_m3_1 w=2.26 l=2.26
 XR2CK_C CK_Cm CK_C 0 sky130_fd_pr__res_high_po w=0.35 l=6
 XiC sck sckb vdig 0 inv_m
 XsWT so1 WE_Td sln lnbd vdig 0 lndrv
 XRWE_T WE_Td WE_Tm 0 sky130_fd_pr__res_high_po w=0.35 l=6
-XMWE_Tm WE_Tm 0 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+XMWE_Tm WE_Tm 0 sky130_fd_pr__cap_mim_m3_1 w=2.26 l=2.26
 XR2WE_T WE_Tm WE_T 0 sky130_fd_pr__res_high_po w=0.35 l=6
 XsWC sz WE_Cd sln lnbd vdig 0 lndrv
 XRWE_C WE_Cd WE_Cm 0 sky130_fd_pr__res_high_po w=0.35 l=6
-XMWE_Cm WE_Cm 0 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+XMWE_Cm WE_Cm 0 sky130_fd_pr__cap_mim_m3_1 w=2.26 l=2.26
 XR2WE_C WE_Cm WE_C 0 sky130_fd_pr__res_high_po w=0.35 l=6
 XsLT slnb LN_Td sln lnbd vdig 0 lndrv
 XRLN_T LN_Td LN_Tm 0 sky130_fd_pr__res_high_po w=0.35 l=6
-XMLN_Tm LN_Tm 0 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+XMLN_Tm LN_Tm 0 sky130_fd_pr__cap_mim_m3_1 w=2.26 l=2.26
 XR2LN_T LN_Tm LN_T 0 sky130_fd_pr__res_high_po w=0.35 l=6
 XsLC sln LN_Cd sln lnbd vdig 0 lndrv
 XRLN_C LN_Cd LN_Cm 0 sky130_fd_pr__res_high_po w=0.35 l=6
-XMLN_Cm LN_Cm 0 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+XMLN_Cm LN_Cm 0 sky130_fd_pr__cap_mim_m3_1 w=2.26 l=2.26
 XR2LN_C LN_Cm LN_C 0 sky130_fd_pr__res_high_po w=0.35 l=6
 XiN sln slnb vdig 0 inv_m
 XsA0 so1 ATd sln lnbd vdig 0 lndrv
 XRAT ATd ATm 0 sky130_fd_pr__res_high_po w=0.35 l=6
-XMATm ATm 0 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+XMATm ATm 0 sky130_fd_pr__cap_mim_m3_1 w=2.26 l=2.26
 XR2AT ATm AT 0 sky130_fd_pr__res_high_po w=0.35 l=6
 XsA1 sz ACd sln lnbd vdig 0 lndrv
 XRAC ACd ACm 0 sky130_fd_pr__res_high_po w=0.35 l=6
-XMACm ACm 0 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+XMACm ACm 0 sky130_fd_pr__cap_mim_m3_1 w=2.26 l=2.26
 XR2AC ACm AC 0 sky130_fd_pr__res_high_po w=0.35 l=6
 * the senders' last edge-setting MIMs (the two-section ladders are beside each sender) and the stubs
-XM1 CK_T 0 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
-XM2 CK_C 0 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
-XM3 WE_T 0 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
-XM4 WE_C 0 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
-XM5 LN_T 0 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
-XM6 LN_C 0 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
-XM7 AT 0 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
-XM8 AC 0 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+XM1 CK_T 0 sky130_fd_pr__cap_mim_m3_1 w=2.26 l=2.26
+XM2 CK_C 0 sky130_fd_pr__cap_mim_m3_1 w=2.26 l=2.26
+XM3 WE_T 0 sky130_fd_pr__cap_mim_m3_1 w=2.26 l=2.26
+XM4 WE_C 0 sky130_fd_pr__cap_mim_m3_1 w=2.26 l=2.26
+XM5 LN_T 0 sky130_fd_pr__cap_mim_m3_1 w=2.26 l=2.26
+XM6 LN_C 0 sky130_fd_pr__cap_mim_m3_1 w=2.26 l=2.26
+XM7 AT 0 sky130_fd_pr__cap_mim_m3_1 w=2.26 l=2.26
+XM8 AC 0 sky130_fd_pr__cap_mim_m3_1 w=2.26 l=2.26
 Cx1 CK_T VSS 0.5f
 Cx2 CK_C VSS 0.5f
 Cx3 WE_T VSS 0.5f

@@ -169,7 +169,7 @@ bench, with its last result), **open** (listed in ``signoff/pending``). Runs are
      - attempt 1 built: two RC sections on every crossing wire, so that each edge starts
        smoothly (design note 31); next, a receiver whose input charge is odd about mid-swing
      - rows ``crossing_fast``, ``crossing_ln``, ``bounce_ln``, ``bounce_fast``
-     - open: crossing_fast 10.77 to 4.37 mV and crossing_ln 8.12 to 3.08 mV at ff (runs AD and
+     - open: crossing_fast 10.77 to 5.37 mV and crossing_ln 8.12 to 4.02 mV at ff (runs AD and
        AG)
    * - R4-2
      - the D registers load on every access, so reads move the D pairs and their distribution
@@ -224,7 +224,7 @@ bench, with its last result), **open** (listed in ``signoff/pending``). Runs are
      - attempt 1 built: edges that start smoothly (two RC sections) and D on writes alone; the
        launch table is in design note 31; the receivers' switching is now as large a part
      - ``crossing``, ``crossing_ln``, ``bounce_ln`` on both patterns
-     - open: the launch of all 21 pairs at ff in LN 8.12 to 2.53 mV against 0.8 (run AG)
+     - open: the launch of all 21 pairs at ff in LN 8.12 to 3.42 mV against 0.8 (run AG)
    * - R4-9
      - the burst benches judge only patterns whose reads flip every bit: a random sequence read
        right printed no figure

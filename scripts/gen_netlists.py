@@ -123,9 +123,9 @@ def interface():
     for t, c in [("CK_T", "CK_C"), ("LN_T", "LN_C")] + [(f"{n}_T", f"{n}_C") if n == "WE" else (f"{n}T", f"{n}C") for n, _ in regs]:
         for wire in (t, c):
             out.append(f"XR{wire} {wire}d {wire}m VSSD sky130_fd_pr__res_high_po w=0.35 l=6")
-            out.append(f"XM{wire}m {wire}m VSSD sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6")
+            out.append(f"XM{wire}m {wire}m VSSD sky130_fd_pr__cap_mim_m3_1 w=2.26 l=2.26")
             out.append(f"XR2{wire} {wire}m {wire} VSSD sky130_fd_pr__res_high_po w=0.35 l=6")
-            out.append(f"XM{wire} {wire} VSSD sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6")
+            out.append(f"XM{wire} {wire} VSSD sky130_fd_pr__cap_mim_m3_1 w=2.26 l=2.26")
     out.append("* Q receivers: rxinv on each wire, a latch, the pin driver; the wires' stubs over this domain")
     for c in range(COLS):
         out.append(f"XqiT{c} Q{c}T qiT{c} VDDD VSSD rxinv")

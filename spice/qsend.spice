@@ -12,11 +12,11 @@ XC qwd qcd LN LNB VDDL VSS lndrv
 * long because every read charges them from VDDL. The second section starts each edge smoothly
 * (design note 31).
 XRT qtd qtm VSS sky130_fd_pr__res_high_po w=0.35 l=24
-XMTm qtm VSS sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3
+XMTm qtm VSS sky130_fd_pr__cap_mim_m3_1 w=1.13 l=1.13
 XR2T qtm Q_T VSS sky130_fd_pr__res_high_po w=0.35 l=24
-XMT Q_T VSS sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3
+XMT Q_T VSS sky130_fd_pr__cap_mim_m3_1 w=1.13 l=1.13
 XRC qcd qcm VSS sky130_fd_pr__res_high_po w=0.35 l=24
-XMCm qcm VSS sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3
+XMCm qcm VSS sky130_fd_pr__cap_mim_m3_1 w=1.13 l=1.13
 XR2C qcm Q_C VSS sky130_fd_pr__res_high_po w=0.35 l=24
-XMC Q_C VSS sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3
+XMC Q_C VSS sky130_fd_pr__cap_mim_m3_1 w=1.13 l=1.13
 .ends qsend

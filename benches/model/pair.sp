@@ -55,13 +55,13 @@ XtD qn DTd lnd lnbd VDIG 0 lndrv
 XtgD q qdD VDIG 0 tgdly
 XcD qdD DCd lnd lnbd VDIG 0 lndrv
 XRDT DTd DTm 0 sky130_fd_pr__res_high_po w=0.35 l=6
-XMDTm DTm 0 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+XMDTm DTm 0 sky130_fd_pr__cap_mim_m3_1 w=2.26 l=2.26
 XR2DT DTm DT 0 sky130_fd_pr__res_high_po w=0.35 l=6
-XMDT DT 0 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+XMDT DT 0 sky130_fd_pr__cap_mim_m3_1 w=2.26 l=2.26
 XRDC DCd DCm 0 sky130_fd_pr__res_high_po w=0.35 l=6
-XMDCm DCm 0 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+XMDCm DCm 0 sky130_fd_pr__cap_mim_m3_1 w=2.26 l=2.26
 XR2DC DCm DC 0 sky130_fd_pr__res_high_po w=0.35 l=6
-XMDC DC 0 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+XMDC DC 0 sky130_fd_pr__cap_mim_m3_1 w=2.26 l=2.26
 
 * clock pair senders
 Xgi gclk 0 0 VDIG VDIG gclkn sky130_fd_sc_hd__clkinv_1
@@ -69,13 +69,13 @@ XckT gclkn CKTd lnd lnbd VDIG 0 lndrv
 XtgC gclk gclkd VDIG 0 tgdly
 XckC gclkd CKCd lnd lnbd VDIG 0 lndrv
 XRCT CKTd CKTm 0 sky130_fd_pr__res_high_po w=0.35 l=6
-XMCTm CKTm 0 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+XMCTm CKTm 0 sky130_fd_pr__cap_mim_m3_1 w=2.26 l=2.26
 XR2CT CKTm CKT 0 sky130_fd_pr__res_high_po w=0.35 l=6
-XMCT CKT 0 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+XMCT CKT 0 sky130_fd_pr__cap_mim_m3_1 w=2.26 l=2.26
 XRCC CKCd CKCm 0 sky130_fd_pr__res_high_po w=0.35 l=6
-XMCCm CKCm 0 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+XMCCm CKCm 0 sky130_fd_pr__cap_mim_m3_1 w=2.26 l=2.26
 XR2CC CKCm CKC 0 sky130_fd_pr__res_high_po w=0.35 l=6
-XMCC CKC 0 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+XMCC CKC 0 sky130_fd_pr__cap_mim_m3_1 w=2.26 l=2.26
 
 * data island: stubs, receiver (slow drivers in LN), distribution wires and a gate each
 Vssd VSSD 0 0

@@ -585,12 +585,12 @@ receiver's gate follows it, so the return current steps at the onset and the pac
 rings. The two wires of a pair do not cancel it, since their gate-drain steps (35 against 54 mV)
 and their receivers' gate charge differ with the direction.
 Attempt 1 (runs AF and AG): a second section on every wire, so that each edge starts smoothly.
-The input wires get res_high_po 0.35 x 6 um, a 2.6 x 2.6 um MIM, 0.35 x 6 um and a 2.6 x 2.6 um
-MIM, the same on both wires of a pair (scripts/gen_netlists.py). qsend's read data wires get
+The input wires got res_high_po 0.35 x 6 um, a 2.6 x 2.6 um MIM, 0.35 x 6 um and a 2.6 x 2.6 um
+MIM, the same on both wires of a pair (scripts/gen_netlists.py), and qsend's read data wires
 0.35 x 24 um and 1.3 x 1.3 um twice. bl_diff's senders and the model bench's block decks follow.
 On the 16 D pairs alone at ff the launch fell from 3.08 / 6.19 mV to 2.36 / 3.76 mV with two
-sections of 5 um and 2.26 um, and to 1.73 / 2.16 mV with 6 um and 2.6 um (run AF), which was
-kept. With every pair, R4-2's stimulus (note 32) and both senders laddered (run AG):
+sections of 5 um and 2.26 um, and to 1.73 / 2.16 mV with 6 um and 2.6 um (run AF). With every
+pair, R4-2's stimulus (note 32) and both senders laddered (run AG):
 
 | crossing_ln, ff | launch, rising / falling | Q flip | the row |
 |---|---|---|---|
@@ -599,11 +599,22 @@ kept. With every pair, R4-2's stimulus (note 32) and both senders laddered (run 
 
 crossing at ff went from 10.77 to 4.37 mV. After the change VSS has its minimum at the wires'
 onset (+0.48 ns) and its maximum at +1.70-1.77 ns, when the data receivers switch: the
-receivers' input charge is now as large a part as the onset. The receivers' mid-swing moves
-0.23-0.27 ns later in LN at ff, and access_fast at ss went from 7.88 to 8.01 ns (burst_fast,
-run AG).
-Left: a receiver whose input charge is odd about mid-swing (R4-8), and then a gentler onset.
-The launch ring of 0.8 mV and the crossing rows stay open in signoff/pending.
+receivers' input charge is now as large a part as the onset. But the two MIMs held 32 % more
+charge than the one before, and in LN the driver's weak finger sets the edge, so access_ln at
+ss went from 17.25 to 18.75 ns (CLK to act +1.12 ns, QL to Q +0.57 ns), past its 18 ns.
+Kept instead (run AG): the same total MIM as one section, 2.26 x 2.26 um twice with 0.35 x 6 um
+on the input wires and 1.13 x 1.13 um twice with 0.35 x 24 um on qsend's. At ff in LN the launch
+reads 2.62 / 3.42 mV and the Q flip 1.68 / 2.42 mV, crossing_ln 4.02 mV and crossing 5.37 mV; at ss access_ln 17.43 ns, access_fast 7.66 ns (7.88 before) and
+burst_fast's bounce 0.88 mV, with no errors.
+Attempts 2 and 3 (run AG, crossing_ln at ff, every input wire, on attempt 1's 2.6 um sections):
+three sections of 0.35 x 4 um and 2.1 x 2.1 um read 2.94 mV, and two slower sections of 0.35 x 8
+um and 2.6 x 2.6 um read 2.74 mV, against 3.08 mV. VSS's maximum stayed at 1.86-1.87 mV in all
+three, set by the Q flip and the receivers' switching, while its minimum at the onset fell from
+-1.23 to -1.06 and -0.87 mV. Neither was kept: they leave the row where it was and slow every
+crossing further.
+Left: a receiver whose input charge is odd about mid-swing (R4-8), the same for the Q
+receivers, and then a gentler onset. The launch ring of 0.8 mV and the crossing rows stay open
+in signoff/pending.
 
 ## 32. Every read moved the D pairs (R4-2)
 Seen: the 16 D registers took every enabled edge, so a read whose D pins had changed since the
@@ -619,9 +630,9 @@ model bench's pair deck clocks its data register from the write gate with 15 reg
 The crossing benches hold WE high from before their first measured edge, so that both measured
 edges are writes: the first moves every input pair, the second A and D back (a read would move
 no D pair now).
-With note 31's edges (run AG): bounce_ln_solid 1.56 mV at tt and 4.07 mV at ff (before qsend's
-second section), burst_fast at tt bounce 1.73 to 1.34 mV, access 4.33 to 4.43 ns, supply current
-403 to 385 uA, and at ss access 8.01 ns, bounce 0.80 mV, no errors.
+With note 31's first edges (run AG, 2.6 um sections): bounce_ln_solid 1.56 mV at tt and 4.07 mV
+at ff (before qsend's second section), burst_fast at tt bounce 1.73 to 1.34 mV, access 4.33 to
+4.43 ns, supply current 403 to 385 uA; bounce_ln 3.24 mV at ff and 1.17 mV at sf.
 
 ## 33. CI's CPU time: the butterfly on a circuit of its own, and the idle start back to 40 ns
 Seen: burst_fast's read butterfly swept the whole macro with its supplies at 0, and ngspice
