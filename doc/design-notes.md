@@ -9,8 +9,8 @@ f910bd8; X, the single-corner design runs (`signoff sim`) of the round after it;
 of 0c47eda; AB, CI of 870fdae; AC, the single-corner design runs of the round that cut CI's run
 time; AD, CI of 965f241; AE, CI of c43a308; AF, the single-corner design runs of the round that
 read the launch and judged any pattern; AG, those of the write clock gate and the two-section
-edges. From W on, the macro's figures are schematic with
-rsb_rail, replica_col and sae_drv extracted from their layouts.
+edges; AH, CI of ff20b95, with a few single-corner runs beside it. From W on, the macro's
+figures are schematic with rsb_rail, replica_col and sae_drv extracted from their layouts.
 
 ## 1. The one-shot did not start (ctrl, first cut)
 Seen: in a ctrl-alone run at tt the set pulse `s` (about 0.1 ns wide) rose, but `act` never
@@ -612,8 +612,12 @@ um and 2.6 x 2.6 um read 2.74 mV, against 3.08 mV. VSS's maximum stayed at 1.86-
 three, set by the Q flip and the receivers' switching, while its minimum at the onset fell from
 -1.23 to -1.06 and -0.87 mV. Neither was kept: they leave the row where it was and slow every
 crossing further.
-Left: a receiver whose input charge is odd about mid-swing (R4-8), the same for the Q
-receivers, and then a gentler onset. The launch ring of 0.8 mV and the crossing rows stay open
+A receiver switching at mid-swing (run AH, every rxinv with its pfet 0.84/0.15 and its nfet
+0.42/0.30, equal gate areas but twice the old one's) read 6.28 mV on crossing_ln at ff against
+4.02 mV: the gate charge grew with the area, and it matters more than where the receiver
+switches.
+Left: a receiver whose input charge is odd about mid-swing without more gate area (R4-8), the
+same for the Q receivers, and then a gentler onset. The launch ring of 0.8 mV and the crossing rows stay open
 in signoff/pending.
 
 ## 32. Every read moved the D pairs (R4-2)
