@@ -170,29 +170,29 @@ bench, with its last result), **open** (listed in ``signoff/pending``). Runs are
        smoothly (design note 31); next, a receiver whose input charge is odd about mid-swing
      - rows ``crossing_fast``, ``crossing_ln``, ``bounce_ln``, ``bounce_fast``
      - open: crossing_fast 10.77 to 5.37 mV and crossing_ln 8.12 to 4.02 mV at ff (runs AD and
-       AG)
+       AI)
    * - R4-2
      - the D registers load on every access, so reads move the D pairs and their distribution
        on VDDL
      - budget
      - a write clock gate from EN and WE clocks the D registers on writes alone (design note 32)
      - bounce rows, ``supply_current``, ``bounce_ln_solid``
-     - built: bounce_ln_solid at tt 2.79 to 1.56 mV, supply_current 403 to 385 uA (runs AF and
-       AG, with note 31's edges)
+     - built: bounce_ln_solid at tt 2.79 to 1.79 mV (runs AF and AI), supply_current 403 to
+       382 uA (runs AD and AI), with note 31's edges
    * - R4-3
      - the read's bounce is the rail's own recharge onset: 2.2-2.3 mV about 5 ns after CLK at
        ff in LN
      - binding
      - open: less charge per access and a slower recharge in LN
      - ``bounce_ln`` at ff and sf, the ``tau`` row
-     - open: bounce_ln 4.69 mV at ff (run AD)
+     - open: bounce_ln 4.69 mV at ff (run AD), 3.70 mV after notes 31 and 32 (run AI)
    * - R4-4
      - the weak precharge line toggles on every access in the fast speed, about 36 uA of the
        supply current
      - budget
      - open: PCB_W idle in the fast speed
      - ``supply_current``
-     - open: 403 uA at tt (run AD)
+     - open: 403 uA at tt (run AD), 382 uA with D on writes alone (run AI)
    * - R4-5
      - the read-charge budget was the wrong lever: 150 mV of split takes about 31 ps, far
        inside the wordline-off loop
@@ -208,7 +208,9 @@ bench, with its last result), **open** (listed in ``signoff/pending``). Runs are
      - open: the island's coupling taken from the macro's netlist, the read's events timed from
        SAE
      - row ``model_agreement``
-     - open: 40.8 % at tt and 58.6 % at ff (run AD)
+     - fixed: the row is met at every corner after notes 31 and 32 changed the crossings (at
+       most 27.0 %, at sf, run AH); the island's coupling is not in the estimator yet, so the
+       review's own fix is not built (design note 37)
    * - R4-7
      - the fast access at ss is lost in edge-limited drivers and a read that slows over a
        burst: 7.90 ns
@@ -216,7 +218,7 @@ bench, with its last result), **open** (listed in ``signoff/pending``). Runs are
      - open: plain fast fingers where no charge crosses the domain edge, the burst's slow-down
        removed, fewer stages before act
      - row ``access_fast``
-     - open: 7.88 ns at ss (run AD)
+     - open: 7.88 ns at ss (run AD), 7.66 ns (run AI)
    * - R4-8
      - the launch rings at the onset of the crossing edges: bounce_ln 6.19 mV at ff and 2.94 mV
        at tt on a solid pattern
@@ -233,5 +235,5 @@ bench, with its last result), **open** (listed in ``signoff/pending``). Runs are
        move, a burst whose reads move no bit fails; a solid-pattern LN burst (design note 34)
      - tests/test_burst_post.py (reads that keep some bits); rows ``bounce_ln_solid`` and
        ``burst_ln_solid_errors`` at tt and ff
-     - built: the same figures as before on run AE's outputs; bounce_ln_solid 1.56 mV at tt
-       (run AG)
+     - built: the same figures as before on run AE's outputs; bounce_ln_solid 1.79 mV at tt
+       and 4.01 mV at ff (run AI)

@@ -81,7 +81,7 @@ pictures are doc/layout_rsb_rail.png, doc/layout_replica_col.png and doc/layout_
 
 ## Results
 
-The figures are from run **AD**: `bash .ci/run` on a clean clone of commit 965f241 with an empty
+The figures are from run **AI**: `bash .ci/run` on a clean clone of commit 2555429 with an empty
 HOME, whose `signoff run` covers every configuration in signoff/. The macro's rows are
 schematic with rsb_rail, replica_col and sae_drv extracted (Magic, capacitance); the drawn
 blocks' own rows are extracted. The figures per corner are in build/signoff/cowslip/spec/table.md
@@ -89,28 +89,30 @@ after a run, and in [doc/datasheet_rows.md](doc/datasheet_rows.md).
 
 | row | limit | tt | worst (corner) and the others | from | state |
 |---|---|---|---|---|---|
-| bounce_ln, return bounce, LN | <= 2 mV | 1.85 mV | 4.69 mV (ff); sf 2.52, fs 1.38, ss 1.03 | transistors, schematic, drawn blocks extracted | unmet at ff and sf: design notes 18 and 24 |
-| bounce_fast, return bounce, fast | <= 6 mV | 1.73 mV | 4.47 mV (ff); sf 1.69, fs 1.29, ss 0.95 | transistors, schematic, drawn blocks extracted | met |
-| access_fast, CLK to Q, fast | <= 6 ns | 4.33 ns | 7.88 ns (ss); sf 6.29, fs 5.48, ff 2.84 | schematic, drawn blocks extracted | unmet at ss and sf: design note 23 |
-| access_ln, CLK to Q, LN | <= 18 ns | 8.87 ns | 17.25 ns (ss); sf 14.69, fs 10.76, ff 5.73 | schematic, drawn blocks extracted | met |
-| bitline_split, split at SAE, fast, 20 samples a corner | >= 90 mV | see table | 1359 mV (fs) | schematic, drawn blocks extracted | met (the whole swing: design note 2) |
+| bounce_ln, return bounce, LN | <= 2 mV | 1.52 mV | 3.70 mV (ff); sf 1.33, fs 1.03, ss 0.78 | transistors, schematic, drawn blocks extracted | unmet at ff: design notes 18, 24 and 31 |
+| bounce_fast, return bounce, fast | <= 6 mV | 1.41 mV | 3.37 mV (ff); sf 1.38, fs 0.99, ss 0.88 | transistors, schematic, drawn blocks extracted | met |
+| access_fast, CLK to Q, fast | <= 6 ns | 4.29 ns | 7.66 ns (ss); sf 6.17, fs 5.42, ff 2.81 | schematic, drawn blocks extracted | unmet at ss and sf: design note 23 |
+| access_ln, CLK to Q, LN | <= 18 ns | 8.90 ns | 17.43 ns (ss); sf 14.77, fs 10.75, ff 5.68 | schematic, drawn blocks extracted | met |
+| bitline_split, split at SAE, fast, 20 samples a corner | >= 90 mV | see table | 1401 mV (fs) | schematic, drawn blocks extracted | met (the whole swing: design note 2) |
 | sa_offset, SA offset sigma, 50 samples | <= 12 mV | 8.54 mV | tt only | schematic | met |
-| read_snm, read SNM at the rail's minimum | >= 120 mV | 394 mV | 306 mV (sf); ss 390, fs 399, ff 411 | schematic | met |
-| supply_current, mean VDD current, fast | <= 350 uA | 403 uA | tt only | schematic, drawn blocks extracted | unmet: design note 20 |
+| read_snm, read SNM at the rail's minimum | >= 120 mV | 394 mV | 310 mV (sf); ss 391, fs 399, ff 411 | schematic | met |
+| supply_current, mean VDD current, fast | <= 350 uA | 382 uA | tt only | schematic, drawn blocks extracted | unmet: design notes 20 and 32 |
 | march_tt, march: March C- over 4 words in d_cosim | = 1 | 1 | 1 at every corner | schematic, drawn blocks extracted | met |
 | startup, ramp, idle start, write and read | = 1 | 1 | 1 at every corner | schematic, drawn blocks extracted | met |
-| model_agreement, model against transistors, LN bounce | <= 30 % | 40.8 % | 58.6 % (ff); sf 16.1, fs 11.0, ss 3.8 | model and estimator against transistors | unmet at tt and ff: design note 25 |
-| tone_25mhz, 25 MHz line on VSS, LN (stretch) | <= -70 dBV | -78.8 dBV | -76.8 dBV (ff); fs -79.8, sf -83.9, ss -84.3 | model and estimator | met |
+| model_agreement, model against transistors, LN bounce | <= 30 % | 22.9 % | 27.0 % (sf); ss 23.2, ff 19.3, fs 2.7 | model and estimator against transistors | met: design notes 25 and 37 |
+| tone_25mhz, 25 MHz line on VSS, LN (stretch) | <= -70 dBV | -78.8 dBV | -76.8 dBV (ff); fs -79.7, sf -84.0, ss -84.3 | model and estimator | met |
 | bist_bench, march16_model: 16-word March on the model | 0 failed, = 1 | 0, 1 | no corners | model (Icarus) | met |
 | bist_reset, unknown outputs after reset | <= 0 | 0 | no corners | RTL (Icarus) | met |
 | flow_setup, flow_hold: routed controller, ss and ff, 5 % derate | >= 0 ns | 1.606, 0.075 ns | no corners | ORFS on sky130_fd_sc_hd | met |
 | flow_violations, flow_period, flow_derate | 0, <= 10 ns, >= 5 % | 0, 10, 5 | no corners | ORFS | met |
 | burst_fast_errors, burst_ln_errors (project) | <= 0 | 0 | 0 at every corner | schematic, drawn blocks extracted | met |
+| bounce_ln_solid, return bounce, LN, solid pattern (project; tt, ff) | <= 2 mV | 1.79 mV | 4.01 mV (ff) | transistors, schematic, drawn blocks extracted | unmet at ff: design notes 32 and 34 |
+| burst_ln_solid_errors (project; tt, ff) | <= 0 | 0 | 0 at ff | schematic, drawn blocks extracted | met |
 | ln_switch_errors, fast to LN and back (project; tt, ss, ff) | <= 0 | 0 | 0 at ss and ff | schematic, drawn blocks extracted | met |
-| bitline_split_ln, split at SAE, LN (project) | >= 90 mV | 1690 mV | 1463 mV (sf) | schematic, drawn blocks extracted | met |
+| bitline_split_ln, split at SAE, LN (project) | >= 90 mV | 1689 mV | 1463 mV (sf) | schematic, drawn blocks extracted | met |
 | bl_diff_reads (project) | <= 0 | 0 | 0 at every corner | schematic, drawn blocks extracted | met |
-| crossing_fast, the crossings alone, fast (project) | <= 1 mV | 5.50 mV | 10.77 mV (ff); sf 6.64, ss 4.73, fs 4.62 | schematic | unmet: design notes 18 and 28 |
-| crossing_ln, the crossings alone, LN (project) | <= 0.5 mV | 4.03 mV | 8.12 mV (ff); sf 5.16, ss 4.16, fs 2.78 | schematic | unmet: design notes 18 and 28 |
+| crossing_fast, the crossings alone, fast (project) | <= 1 mV | 2.41 mV | 5.37 mV (ff); sf 3.39, fs 2.51, ss 2.30 | schematic | unmet: design notes 18, 28 and 31 |
+| crossing_ln, the crossings alone, LN (project) | <= 0.5 mV | 1.86 mV | 4.02 mV (ff); sf 2.28, ss 1.75, fs 1.29 | schematic | unmet: design notes 18, 28 and 31 |
 | snm_cell, cell SNM on the rail less 80 mV (project) | >= 120 mV | 394 mV | 305 mV (sf) | schematic | met |
 | model_rail_tau, the estimator's rail, recharge (project) | >= 3.5 ns | 4.86 ns | 3.65 ns (ff); fs 5.03, sf 5.19, ss 6.27 | the estimator's deck, drawn rail extracted | met |
 | model_rail_droop, the estimator's rail, one 2 pC access (project) | <= 70 mV | 56.0 mV | 61.0 mV (ff); sf 56.3, fs 56.1, ss 51.2 | the estimator's deck, drawn rail extracted | met |
@@ -118,20 +120,22 @@ after a run, and in [doc/datasheet_rows.md](doc/datasheet_rows.md).
 | rbl_fall, replica_col alone (signoff/replica_col.toml) | <= 0.6 ns | 0.164 ns | 0.328 ns (ss) | extracted | met |
 | sae_delay, sae_drv alone (signoff/sae_drv.toml) | <= 0.4 ns | 0.224 ns | 0.381 ns (ss) | extracted | met |
 
-The planted faults are caught in run AD: the sense amplifier's input pair swapped
+The planted faults are caught in run AI: the sense amplifier's input pair swapped
 (tests/faults/sa_inputs_swapped.patch, row bl_diff_reads), Cd drawn one row of MIM units short
 (tests/faults/cd_row_missing.patch, row model_rail_tau), the VSS strap of Cd's bottom plates
 left off (tests/faults/rsb_rail_strap_missing.patch, LVS of rsb_rail) and the March's last
 element ending one word early (tests/faults/march_last_word.patch, row bist_bench). The three
-drawn blocks pass DRC (KLayout and Magic) and LVS in run AD.
+drawn blocks pass DRC (KLayout and Magic) and LVS in run AI.
 
-The crossing rows stand for the domain crossings alone, with every pair moving the same way
-(benches/crossing.sp and crossing_ln.sp); their figures at the crossings of the ranges are in
-design note 21. The burst benches move the data in a checkerboard, whose pairs partly cancel.
+The crossing rows stand for the domain crossings alone (benches/crossing.sp and crossing_ln.sp):
+every input pair switches one way on a write after a read, A and D switch back on a write after
+a write, and all 16 Q pairs flip. Their figures at the crossings of the ranges are in design
+note 21. The checkerboard bursts move the data pairs half each way, so they partly cancel; the
+solid-pattern LN burst (benches/burst_ln_solid.sp) moves all 16 together.
 
 ![burst_ln at ff](doc/plot_burst_ln.png)
 
-burst_ln at ff, its worst corner (run AD, transistors, schematic with the drawn blocks
+burst_ln at ff, its worst corner (run AI, transistors, schematic with the drawn blocks
 extracted; scripts/datasheet.py): the local rail and the chip-side return.
 
 
@@ -193,40 +197,39 @@ the datasheet's table and plots from a finished run.
 
 ## Run time
 
-Run AD, `bash .ci/run` on a clean clone with an empty HOME on this 8-core, 24 GB machine: 61
-minutes of wall time (set-up and tests 2.3, `signoff run` of cowslip 58.5, of the three drawn
-blocks 1.1) and 287 CPU-minutes by the run's own closing line. One whole-macro ngspice holds
-about 4.2 GB, so CI runs five at once (scripts/jobs.sh). On a 2-core machine it would take
-about 145 minutes: the aim of 200 CPU-minutes and the 120-minute limit on 2 cores are not met
-(signoff/pending, ci_cpu_minutes; design note 30). Run AE, the same on c43a308 (this
-README's figures and documents only changed), passed in 57 minutes and 270 CPU-minutes with
-the same figures.
+Run AI, `bash .ci/run` on a clean clone with an empty HOME on this 8-core, 24 GB machine: 68
+minutes of wall time (set-up and tests 1.8, `signoff run` of cowslip 65.0, of the three drawn
+blocks 1.2) and 260 CPU-minutes by the run's own closing line. A whole-macro ngspice holds 4.2
+to 5.4 GB, so CI runs four at once (scripts/jobs.sh; design note 36). On a 2-core machine it
+would take about 130 minutes: the aim of 200 CPU-minutes and the 120-minute limit on 2 cores
+are not met (signoff/pending, ci_cpu_minutes; design notes 30, 33 and 35).
 
 CI prints the minutes of every simulation by bench (scripts/run_minutes.py, from the run
-folders' file times; each ngspice runs on one thread, five at once on eight cores, so these are
-their CPU minutes). Run AD:
+folders' file times; each ngspice runs on one thread, four at once on eight cores, so these are
+their CPU minutes). Run AI:
 
-| bench | simulated | runs | minutes | one run (tt / ss / ff / fs / sf) | CI of 24de2a7 |
+| bench | simulated | runs | minutes | one run (tt / ss / ff / fs / sf) | run AD |
 |---|---|---|---|---|---|
-| march | 480 ns, with Icarus in d_cosim, bypass | 5 | 61.3 | 8.7 / 8.7 / 24.8 / 8.2 / 10.9 | 92 |
-| burst_ln | 560 ns, reltol 1e-3, breakpoints over each launch ring, bypass | 5 | 60.7 | 11.8 / 12.1 / 13.3 / 11.2 / 12.4 | 84 |
-| model | block decks, 240 ns of the whole macro in LN, the model and the estimator | 5 | 45.1 | 7.9 / 9.3 / 8.5 / 9.7 / 9.8 | 59 |
-| burst_fast | 150 ns, reltol 1e-3, bypass, then the butterfly | 5 | 32.9 | 4.5 / 6.3 / 8.7 / 5.9 / 7.5 | 51 |
-| bl_diff | 52 ns, 20 samples a corner, and the fault's 5 runs | 110 | 24.2 | about 0.2 a sample | 35 |
-| ln_switch | 520 ns (tt, ss, ff), bypass | 3 | 20.7 | 5.9 / 6.2 / 8.6 | 29 |
-| startup | 1.075 us (1 us ramp) | 5 | 13.1 | 2.1 / 2.9 / 3.5 / 2.0 / 2.5 | 14 |
-| crossing_ln | 56 ns, steps near 4 ps over the measured events | 5 | 11.2 | 2.2 to 2.3 | 31 |
-| crossing | 35 ns, steps near 4 ps over the measured events | 5 | 9.8 | 1.8 to 2.1 | 21 |
-| sa_offset | 14 transients of 3 ns, 50 samples | 50 | 1.9 | under 0.1 a sample | |
-| bist_flow, bist, bist_reset | the ORFS flow on 2 cores, Icarus | 3 | 1.1 | | |
-| model_rail | 20 ns of the estimator's rail deck, and the fault's 5 runs | 10 | 0.1 | seconds | |
-| sae_drv, replica_col, rsb_rail | their own configurations | 15 | 1.9 | | |
+| march | 480 ns, with Icarus in d_cosim, bypass | 5 | 58.3 | 8.6 / 8.6 / 22.5 / 8.4 / 10.1 | 61.3 |
+| burst_ln | 560 ns, reltol 1e-3, breakpoints over each launch ring, bypass | 5 | 55.4 | 10.6 / 10.7 / 12.6 / 10.1 / 11.4 | 60.7 |
+| model | block decks, 220 ns of the whole macro in LN, the model and the estimator | 5 | 36.5 | 6.7 / 7.3 / 7.4 / 7.2 / 7.9 | 45.1 |
+| bl_diff | 52 ns, 20 samples a corner, and the fault's 5 runs | 110 | 21.6 | about 0.2 a sample | 24.2 |
+| burst_fast | 160 ns, reltol 1e-3, bypass, then the butterfly on a circuit of its own | 5 | 18.8 | 3.6 / 3.3 / 5.3 / 3.1 / 3.6 | 32.9 |
+| ln_switch | 520 ns (tt, ss, ff), bypass | 3 | 18.5 | 5.2 / 5.4 / 7.9 | 20.7 |
+| startup | 1.075 us (1 us ramp) | 5 | 12.4 | 2.2 / 2.7 / 3.4 / 1.9 / 2.2 | 13.1 |
+| burst_ln_solid | 280 ns (tt, ff), as burst_ln | 2 | 11.8 | 5.5 / - / 6.3 / - / - | |
+| crossing_ln | 56 ns, steps near 4 ps over the measured events | 5 | 10.7 | 2.0 to 2.3 | 11.2 |
+| crossing | 35 ns, steps near 4 ps over the measured events | 5 | 8.5 | 1.6 to 1.8 | 9.8 |
+| sa_offset | 14 transients of 3 ns, 50 samples | 50 | 1.9 | under 0.1 a sample | 1.9 |
+| bist_flow, bist, bist_reset | the ORFS flow on 2 cores, Icarus | 3 | 0.9 | | 1.1 |
+| model_rail | 20 ns of the estimator's rail deck, and the fault's 5 runs | 10 | 0.1 | seconds | 0.1 |
+| sae_drv, replica_col, rsb_rail | their own configurations | 16 | 2.0 | | 1.9 |
 
-The bench minutes, with 0.9 for copying the faults' projects, add up to 285, and set-up and
-the tests take the rest. Against the CI run of 24de2a7 (428 CPU-minutes) the decks' device
-bypass, burst_fast's shorter idle start, the crossing benches' fine step only over their events
-and bl_diff's shorter run saved about 140 (design notes 27 to 29). The March at ff is still
-the longest run: it needs 2.9 times the Newton iterations of tt.
+The bench minutes, with 1.0 for copying the faults' projects, add up to 258, and set-up and
+the tests take the rest. Against run AD (287 CPU-minutes) burst_fast's butterfly on a circuit
+of its own saved about 14 and the model bench's pair deck and shorter burst about 9 (design note
+33), while the solid-pattern burst added 12. The March at ff is still the longest run: nothing
+tried made its Newton iterations cheaper without moving the wordline edges (design note 35).
 
 ## Documents
 

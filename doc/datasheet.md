@@ -70,9 +70,9 @@ extracted from their layouts (signoff reports these as "schematic"). The tone ro
 model_agreement's model half are from the real-number model and the estimator (an estimate of
 switched-capacitance current; ngspice's devices are silent in transient).
 
-See [datasheet_rows.md](datasheet_rows.md), generated from run AD (CI of 965f241). The model
-bench there ran the estimator's third attempt (design note 25) and gave model_agreement 40.8 %
-at tt and 58.6 % at ff, and 3.8 to 16.1 % at the other corners.
+See [datasheet_rows.md](datasheet_rows.md), generated from run AI (CI of 2555429). There the
+model bench gave model_agreement between 2.7 % (fs) and 27.0 % (sf), within its 30 % at every
+corner (design note 37).
 
 ## Plots
 

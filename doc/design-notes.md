@@ -9,8 +9,9 @@ f910bd8; X, the single-corner design runs (`signoff sim`) of the round after it;
 of 0c47eda; AB, CI of 870fdae; AC, the single-corner design runs of the round that cut CI's run
 time; AD, CI of 965f241; AE, CI of c43a308; AF, the single-corner design runs of the round that
 read the launch and judged any pattern; AG, those of the write clock gate and the two-section
-edges; AH, CI of ff20b95, with a few single-corner runs beside it. From W on, the macro's
-figures are schematic with rsb_rail, replica_col and sae_drv extracted from their layouts.
+edges; AH, CI of ff20b95, with a few single-corner runs beside it; AI, CI of 2555429. From W
+on, the macro's figures are schematic with rsb_rail, replica_col and sae_drv extracted from their
+layouts.
 
 ## 1. The one-shot did not start (ctrl, first cut)
 Seen: in a ctrl-alone run at tt the set pulse `s` (about 0.1 ns wide) rose, but `act` never
@@ -700,3 +701,20 @@ A coarser cap at tt moves wordline falls by 190 to 310 ps, beyond the 120 ps by 
 varies from one access to the next. Nothing was kept; the idle start stays 40 ns (DR-8).
 Left untried: fine steps of about 50 ps over each cycle's events, switched on and off over about
 1 ns, with a coarse cap elsewhere, calibrated at ss.
+
+## 36. CI ran out of memory when five bursts started together
+Seen: in run AH the five corners of burst_ln started within a second of each other, beside two
+small crossing runs of this round, and the kernel ended all five and then burst_fast at ss
+(exit code -9). A whole-macro ngspice holds 4.2 GB, and the model bench's own burst up to 5.4 GB,
+and scripts/jobs.sh allowed one simulation per 4.6 GB (five on this machine).
+Fix: one simulation per 5.4 GB, four here. Each simulation's CPU time is the same, and the wall
+time grows: run AI passed in 68 minutes and 260 CPU-minutes (287 in run AD; README, Run time).
+
+## 37. The model agrees with the transistors after this round (model_agreement)
+Seen: in run AH, with the write clock gate and the two-section edges of notes 31 and 32, the
+model bench read bounce_error_pct 22.9 % at tt, 23.2 at ss, 19.3 at ff, 2.7 at fs and 27.0 at
+sf, all within the row's 30 % (three attempts on the old circuit in note 25: 60 % at tt and
+61 % at ff). Which of the two changes moved it, and how the two VSS waveforms now compare
+beyond their peak to peak, was not measured. The cause that the review named (R4-6, the
+island's coupling through the stubs, receivers and Q wires) is not in the estimator's deck yet,
+so the agreement may not survive the next change to the crossings.
