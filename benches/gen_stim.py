@@ -129,7 +129,7 @@ def solid_ln():
 def model_ln():
     """The model bench's own short LN burst on the transistors: after 60 ns of idle, two
     checkerboard writes and their reads. The first read moves only the Q bits that differ from
-    the preset 0, so burst_post.py does not ask every bit to move on it."""
+    the preset 0, and is not timed as a burst read."""
     idle = {"en": 0, "we": 0, "a": 0, "d": 0}
     cb0, cb1 = 0x5555, 0xAAAA
     cycles = [dict(idle)]
