@@ -137,6 +137,8 @@ Xr13 VDDL VDDL WL0 VDDL VSS bitcell
 Xr14 VDDL VDDL WL0 VDDL VSS bitcell
 Xr15 VDDL VDDL WL0 VDDL VSS bitcell
 .include inc/preset_bl_diff.inc
+* bypass: every figure within 0.4 % at tt, ss and ff, 20 % less CPU (design note 38)
+.options bypass=1
 .tran 10p 52n 0 50p
 .csparam vhalf = {0.5*vdd}
 .control

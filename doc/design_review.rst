@@ -183,16 +183,20 @@ bench, with its last result), **open** (listed in ``signoff/pending``). Runs are
      - the read's bounce is the rail's own recharge onset: 2.2-2.3 mV about 5 ns after CLK at
        ff in LN
      - binding
-     - open: less charge per access and a slower recharge in LN
-     - ``bounce_ln`` at ff and sf, the ``tau`` row
+     - open: less charge per access and a slower recharge in LN; attempts 1 and 2 (an LN
+       rail: Md off and a poly resistor carrying the LN recharge) cut the step at ff from 2.2
+       to 1.0 and 1.5 mV and cost the LN access at ss 0.65 and 0.3 ns (design note 40); not
+       kept
+     - ``bounce_ln`` at ff and ss, the ``tau`` row
      - open: bounce_ln 4.69 mV at ff (run AD), 3.70 mV after notes 31 and 32 (run AI)
    * - R4-4
      - the weak precharge line toggles on every access in the fast speed, about 36 uA of the
        supply current
      - budget
-     - open: PCB_W idle in the fast speed
-     - ``supply_current``
-     - open: 403 uA at tt (run AD), 382 uA with D on writes alone (run AI)
+     - PCB_W gated by LN in ctrl, held off in the fast speed (design note 39)
+     - rows ``supply_current`` and ``supply_current_margin``
+     - built: 382 to 347.5 uA at tt (runs AI and AJ), within the 350 uA row; the 315 uA of
+       10 % margin is open
    * - R4-5
      - the read-charge budget was the wrong lever: 150 mV of split takes about 31 ps, far
        inside the wordline-off loop
@@ -200,7 +204,9 @@ bench, with its last result), **open** (listed in ``signoff/pending``). Runs are
      - the separate read-charge budget is withdrawn; an access's charge counts through
        supply_current and R4-3
      - ``supply_current`` with 10 % margin
-     - open: ``read_charge`` is still in signoff/pending
+     - withdrawn: ``read_charge`` is off signoff/pending, since a bitline pair swings fully
+       within any wordline pulse that the replica loop can time (dv_mv 1.7 V at tt, run AI);
+       each read's charge is judged through supply_current and R4-3
    * - R4-6
      - the estimator couples the island to the board only through the deep n-well junction, so
        the estimate rings about 1.5 times high at tt and ff

@@ -260,7 +260,7 @@ def column_block(data, speed, vdd):
         t_down = crossing_time(t, wl, vdd / 2, t_up, False, end)
         times[kind] = (t_ck, t_up, t_down, end)
     t_ck, t_up, t_down, end = times["read"]
-    # Every window's baseline lies before its access: during a read the precharge's weak
+    # Every window's baseline lies before its access: during an LN read the precharge's weak
     # finger feeds the falling bitline, so the level just before a window is not at rest.
     rest = (t_ck - 0.6, t_ck - 0.1)
     t_sae = crossing_time(t, sae, vdd / 2, t_up, True, end)

@@ -59,10 +59,12 @@ XE3 wepb WEP VSS VDDL VDDL VSS lndrv
 XQ0 RWL rwlb VDDL VSS inv_m
 XQ1 actbo rwlb qx VDDL VSS nand2_m
 XQ2 qx pre VDDL VSS inv_m
-* PCB_W: weak fingers, both speeds, about 200 fF
-XQ3 pre PCB_W LN LNB VDDL VSS lndrv
-XQ4 pre PCB_W LN LNB VDDL VSS lndrv
-XQ5 pre PCB_W LN LNB VDDL VSS lndrv
+* PCB_W: weak fingers, LN only, about 200 fF; held off in the fast speed (design review R4-4)
+XQ11 pre LN qw VDDL VSS nand2_m
+XQ12 qw qww VDDL VSS inv_m
+XQ3 qww PCB_W LN LNB VDDL VSS lndrv
+XQ4 qww PCB_W LN LNB VDDL VSS lndrv
+XQ5 qww PCB_W LN LNB VDDL VSS lndrv
 * PCB: strong fingers, fast speed only
 XQ6 pre LNB qz VDDL VSS nand2_m
 XQ7 qz qzz VDDL VSS inv_m

@@ -1,6 +1,6 @@
 * precharge: one column's bitline pull-ups, equaliser and keeper, on the local rail.
-* PCB drives the strong finger (fast speed only; ctrl holds it high in LN). PCB_W drives the
-* weak finger, in both speeds. Both are active low.
+* PCB drives the strong finger, PCB_W the weak one; each in one speed only (ctrl holds the
+* other high). Both are active low.
 * Peak current budget: 16 columns restore together after a write (one side of each column
 * from 0 V): fast <= ~2.5 mA for precharge of the 4 mA total, LN <= ~0.4 mA of the 0.8 mA.
 .subckt precharge BL BLB PCB PCB_W VDDL

@@ -60,7 +60,7 @@ One block a file in spice/, sizes and their reasons beside the devices.
 | rsb_rail (drawn) | VDD VDDL VSS | Md pfet 16 x 5 um, Rd res_high_po 5.73 x 0.6 um, Cd cap_mim_m3_1 17 x 30 x 30 um = 30.6 pF |
 | bitcell | BL BLB WL VDDL VSS | 6T of two bitcell_half: PD 0.84/0.15, PA 0.42/0.15, PU 0.42/0.20 |
 | array | BL[15:0] BLB[15:0] WL[15:0] VDDL VSS | 256 bit-cell instances and estimated wire loads (generated) |
-| precharge | BL BLB PCB PCB_W VDDL | strong finger (fast only), weak finger (both speeds) and a cross-coupled keeper |
+| precharge | BL BLB PCB PCB_W VDDL | strong finger (fast only), weak finger (LN only) and a cross-coupled keeper |
 | write_driver | BL BLB D_T D_C WEP VSS | nfet stacks on the island's data pair |
 | sense_amp | BL BLB SAE LN SO SOB VDDL VSS | StrongARM latch, input pair 3 x 0.5 um; LN leaves only the weak reset fingers |
 | dout_latch | SO SOB QW VDDL VSS | NAND latch at the domain edge, beside qsend |

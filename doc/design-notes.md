@@ -9,9 +9,10 @@ f910bd8; X, the single-corner design runs (`signoff sim`) of the round after it;
 of 0c47eda; AB, CI of 870fdae; AC, the single-corner design runs of the round that cut CI's run
 time; AD, CI of 965f241; AE, CI of c43a308; AF, the single-corner design runs of the round that
 read the launch and judged any pattern; AG, those of the write clock gate and the two-section
-edges; AH, CI of ff20b95, with a few single-corner runs beside it; AI, CI of 2555429. From W
-on, the macro's figures are schematic with rsb_rail, replica_col and sae_drv extracted from their
-layouts.
+edges; AH, CI of ff20b95, with a few single-corner runs beside it; AI, CI of 2555429; AJ, the
+single-corner design runs of the round that idled the weak precharge in the fast speed and tried
+an LN rail. From W on, the macro's figures are schematic with rsb_rail, replica_col and sae_drv
+extracted from their layouts.
 
 ## 1. The one-shot did not start (ctrl, first cut)
 Seen: in a ctrl-alone run at tt the set pulse `s` (about 0.1 ns wide) rose, but `act` never
@@ -718,3 +719,71 @@ sf, all within the row's 30 % (three attempts on the old circuit in note 25: 60 
 beyond their peak to peak, was not measured. The cause that the review named (R4-6, the
 island's coupling through the stubs, receivers and Q wires) is not in the estimator's deck yet,
 so the agreement may not survive the next change to the crossings.
+
+## 38. CI's CPU time: where a whole-macro transient spends it, and bl_diff with bypass
+Seen: every attempt at ci_cpu_minutes so far cut steps or settings; this round read where the
+time goes first (run AJ, single runs with `rusage all`).
+- Start-up is small: with signoff's start-up file (`ng_nomodcheck`) a whole-macro deck (5,440
+  MOSFETs, each with its own copy of the kit's binned models, 4.1 GB) takes about 20 s to expand
+  and parse; a bl_diff sample about 2.4 s of its 11 s.
+- burst_ln at tt: 11,281 accepted points (216 rejected), 35,063 Newton iterations (3.1 a point)
+  and 458 s of device loads in a 682 s transient. Each 40 ns cycle holds about 800 points, idle
+  or not: about 540 in the 15 ns after its CLK rise (28 ps apart on average: the comb and gear's
+  error control over the island's ring after each edge) and about 260 at the 100 ps cap in the
+  rest. A coarser cap over the rest would need breakpoints to hold 100 ps over the slower
+  corners' accesses (17.4 ns at ss), and each breakpoint restarts gear at first order with a
+  short step, so it was not tried.
+- The March at ff with itl4 = 3 (so that a point needing more Newton iterations would end the
+  run naming its node) ran past 15 minutes without a report and was stopped; the cause of ff's
+  10.6 iterations a point stays unknown (note 35).
+Fix, bl_diff: `.options bypass=1`. One sample at tt, ss and ff, beside other runs:
+
+| corner | dv_mv | dv_ln_mv | t_sae1 (ns) | wall s |
+|---|---|---|---|---|
+| tt | 1711.6 / 1711.3 | 1689.2 / 1689.8 | 6.9169 / 6.9160 | 17 / 13 |
+| ss | 1557.0 / 1557.0 | 1529.0 / 1529.7 | 8.9786 / 8.9773 | 17 / 13 |
+| ff | 1852.3 / 1848.6 | 1816.0 / 1816.4 | 5.9318 / 5.9330 | 17 / 16 |
+
+Every figure moves by 0.2 % or less; the bench's 110 runs took 21.6 CPU-minutes in run AI.
+
+## 39. The weak precharge line toggled on every fast access (R4-4)
+Seen: PCB_W, the weak precharge fingers' line (about 200 fF with its three lndrv), followed the
+precharge in both speeds, while in the fast speed the strong fingers on PCB restore the
+bitlines alone: about 0.36 pC from VDDL on every fast access.
+Fix: ctrl gates PCB_W's drivers with LN (`XQ11`, `XQ12`: pre and LN), as PCB's are gated with
+LNB, so PCB_W stays high in the fast speed. replica_col's strong finger already follows PCB, so
+RBL's fast restore is unchanged. Run AJ (schematic with the drawn blocks extracted):
+
+| figure | before (run AI) | after (run AJ) |
+|---|---|---|
+| supply_current, tt | 382.2 uA | 347.5 uA |
+| access_fast, tt / ss | 4.290 / 7.662 ns | 4.259 / 7.632 ns |
+| bounce_fast, ss | 0.88 mV | 0.92 mV |
+| bitline_split, tt (20 samples, least) | 1690.4 mV | 1689.9 mV |
+| burst_fast errors, tt / ss | 0 / 0 | 0 / 0 |
+
+supply_current now meets its 350 uA with 0.7 % to spare, short of the 315 uA that the recharge
+issue asks for (10 % margin).
+
+## 40. The read's recharge step at ff in LN (R4-3): attempts 1 and 2, not kept
+Seen: at ff in LN each read lifts VSS by about 2.2 mV some 5 ns after CLK: the package current
+steps to about Q/tau (0.46-0.49 mA peak) as Cd recharges through Md and Rd (tau 3.65 ns at ff).
+Both tries switch the rail by LN, so that the fast speed keeps its R: Md's gate moves from VSS
+to the island's LN level (Md off in LN), a poly resistor Rln from VDD to VDDL carries the LN
+recharge, and Rd is lengthened so that (Md + Rd) in parallel with Rln is the old R. Schematic
+rails in a copy of the macro (run AJ); the reference is the same copy with the schematic rail as
+built (`rsb_rail0`), and every figure is read on burst_ln. "launch" is VSS's peak to peak in the
+2.5 ns after CLK, "recharge" its largest rise over its level before CLK from 2.5 to 19 ns:
+
+| rail | R in LN, ss / ff | writes: launch | reads: recharge | package current peak | bounce_ln ff | bounce_ln ss | access_ln ss |
+|---|---|---|---|---|---|---|---|
+| as built | 172 / 125 ohm | 2.36-2.46 mV | 2.19-2.27 mV | 0.46-0.48 mA | 3.52 mV | 0.81 mV | 17.47 ns |
+| 1: Rln 2 x 1.06 um, Rd l = 3.23 um | 396 / 308 ohm | 2.39-2.51 mV | 0.99-1.13 mV | 0.24-0.25 mA | 2.56 mV | 0.73 mV | 18.12 ns |
+| 2: Rln 3 x 1.2 um, Rd l = 6.04 um | 275 / 215 ohm | 2.46-2.56 mV | 1.40-1.62 mV | 0.31 mA | 2.98 mV | 0.68 mV | 17.76 ns |
+
+The step falls with tau as R4-3 says, but neither try reaches the 0.7 mV aimed at, and each
+costs the LN access at ss: the slower recharge holds VDDL lower through the 17 ns access
+(attempt 1 misses the 18 ns row). The writes' launch, 2.4-2.5 mV at ff, is now as large as the
+read's step, so bounce_ln at ff would stay above 2 mV with either rail. Neither was drawn.
+Left: a slower recharge needs the LN access at ss well inside its 18 ns first (its budget is 14
+ns), or less charge per access, so that Q/tau reaches 0.25 mA at a tau that the access can bear.
