@@ -1,7 +1,7 @@
 * ln_switch: Cowslip whole macro, fast speed to low-noise and back (second review, case 1).
 * LN is set and cleared in idle cycles (EN = 0), as the datasheet tells the user; the LN
 * register runs on the ungated clock, so it takes the new speed at that idle edge and the next
-* access starts in it while A and D change with it. After 80 ns of idle: fast write of word 6 and
+* access starts in it while A and D change with it. After 60 ns of idle: fast write of word 6 and
 * its read; idle with LN set; LN write of word 9, reads of 9 and 6; idle with LN cleared; fast
 * write of word 6, reads of 6 and 9. One 40 ns period throughout. burst_post.py --errors-only
 * checks the idle state, one wordline pulse per enabled edge on its row only, every read and Q
@@ -17,7 +17,7 @@ Vbvdig VDIG 0 {vdig}
 .param vdd=1.8 vdig=1.8
 * bypass here, not in the configuration: startup's slow ramp fails with it (design note 22)
 .options bypass=1
-.tran 20p 520n 0 100p
+.tran 20p 480n 0 100p
 .control
 set num_threads=1
 save v(vss) v(vdig) v(xdut.vddl) i(vbvdd) v(clk) v(xdut.wlen) v(xdut.rbl) v(xdut.xctl.act)

@@ -84,10 +84,12 @@ let dec = 0
 let vdmv = 0
 let width_mv = 0
 let offset_mv = 0
+let tstop = 0
+let tend = 0
 * Runs: 0 the low end, 1 the high end, 2 .. nsteps+1 the halvings, then the two ends of the
 * final interval again. Each run is one decision: dec = +1 when SO ends high (BL read high),
 * -1 when SOB does. The amplifier must start reset (SO and SOB within 50 mV of VDDL) and end
-* resolved (its outputs at least half the rail apart at 3 ns).
+* resolved (its outputs at least half the rail apart at 3 ns, or at 12 ns in a repeat).
 while run < nsteps + 4
   let vd = (lo + hi) / 2
   if run = 0 | run = nsteps + 2
@@ -99,19 +101,32 @@ while run < nsteps + 4
   let half = vd / 2
   alter vdp dc = half
   alter vdn dc = half
+  let tstop = 3e-9
   tran 2p 3n
   let n = length(time)
   let rail = v(vddl)[0]
   let dout = v(so)[n-1] - v(sob)[n-1]
-  if time[n-1] < 2.999e-9
-    echo Error: sa_offset: the transient stopped early
-    let failed = 1
-  end
+  let tend = time[n-1]
   if v(so)[0] < rail - 0.05 | v(sob)[0] < rail - 0.05
     echo Error: sa_offset: SO and SOB were not both reset high before SAE
     let failed = 1
   end
   destroy all
+* Cold and slow, an input within a fraction of a mV of the offset can leave the latch near
+* balance at 3 ns (design note 41): only such a run is repeated over 12 ns.
+  if failed = 0 & tend > 2.999e-9 & abs(dout) < rail / 2
+    let tstop = 12e-9
+    echo sa_offset: an input undecided at 3 ns, run again over 12 ns
+    tran 2p 12n
+    let n = length(time)
+    let dout = v(so)[n-1] - v(sob)[n-1]
+    let tend = time[n-1]
+    destroy all
+  end
+  if tend < tstop - 1e-12
+    echo Error: sa_offset: the transient stopped early
+    let failed = 1
+  end
   if abs(dout) < rail / 2
     echo Error: sa_offset: the decision did not resolve within the run
     let failed = 1

@@ -30,7 +30,7 @@ def deck(header, netlist, stop_ns):
     """burst_ln.sp with the short stimulus, its includes made absolute."""
     text = (ROOT / "benches" / "burst_ln.sp").read_text()
     for old, new in (("inc/stim_burst_ln.inc", "inc/stim_model_ln.inc"),
-                     (".tran 10p 560n 0 100p", f".tran 10p {stop_ns:g}n 0 100p")):
+                     (".tran 10p 520n 0 100p", f".tran 10p {stop_ns:g}n 0 100p")):
         if old not in text:
             raise BenchError(f"benches/burst_ln.sp has no '{old}'")
         text = text.replace(old, new)

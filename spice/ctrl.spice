@@ -14,15 +14,14 @@ XLb2 lnbi LN VDDL VSS inv_m
 * RD: 1 for a read
 XRd web rdb VDDL VSS inv_m
 XRd2 rdb RD VDDL VSS inv_m
-* matched delay, fast in both speeds
-* Clock and address cross through the same senders and receivers, so the delay only covers the
-* registers' clock to Q. Its load is a kit MIM, so that layout draws the delay as simulated.
+* matched delay, fast in both speeds: covers the registers' clock to Q (clock and address
+* cross alike); a kit MIM load, so that it is drawn as simulated
 XD1 ck d1 VSS VDDL VDDL VSS lndrv
 XCd1 d1 VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 XD2 d1 ckd VDDL VSS inv_m
 
 * set request, a handshake: s = ckd and not(used), used = ckd and (act or used)
-* A timed set pulse could end before the latch flipped (design note 12).
+* (a timed set pulse could end before the latch flipped)
 XU1 acto used ckd usedb VDDL VSS oai21_m
 XU2 usedb used VDDL VSS inv_m
 XS1 ckd usedb sb VDDL VSS nand2_m
@@ -35,9 +34,8 @@ XA2 actb act VDDL VSS inv_m
 XA3 actb acto VDDL VSS inv_m
 XA4 acto actbo VDDL VSS inv_m
 XA5 acto actbo VDDL VSS inv_m
-* WLEN: 17 row gates and the line, about 110 fF
-* Two strong fingers in both speeds, two more in the fast speed. The wordline's own driver
-* sets its LN ramp, so a weak WLEN only cost LN access time (about 4.7 ns at ss).
+* WLEN: 17 row gates and the line, about 110 fF; two fingers strong in both speeds (the
+* wordline driver sets the LN ramp), two more in the fast speed
 XW1 actbo WLEN VSS VDDL VDDL VSS lndrv
 XW2 actbo WLEN VSS VDDL VDDL VSS lndrv
 XW3p WLEN actbo w3p VDDL sky130_fd_pr__pfet_01v8 w=1.26 l=0.25 ad=0.3654 as=0.1701 pd=3.1 ps=1.53
@@ -49,8 +47,7 @@ XW4e w4p LN VDDL VDDL sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.1701 as=0.3654 
 XW4n WLEN actbo w4n VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.0567 pd=1.42 ps=0.69
 XW4f w4n LNB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0567 as=0.1218 pd=0.69 ps=1.42
 * WEP = act and we: 16 write-driver stacks and the line, about 90 fF
-* Fast in both speeds, so that the write drivers are on before the slow LN wordline opens
-* (with WEP on its LN ramp the replica ended LN writes early: design note 14).
+* Fast in both speeds: the write drivers must be on before the LN wordline opens.
 XE0 acto we wepb VDDL VSS nand2_m
 XE1 wepb WEP VSS VDDL VDDL VSS lndrv
 XE2 wepb WEP VSS VDDL VDDL VSS lndrv

@@ -6,11 +6,8 @@ XT qwn qtd LN LNB VDDL VSS lndrv
 XG QW qwd VDDL VSS tgdly
 XC qwd qcd LN LNB VDDL VSS lndrv
 
-* edge setting: two poly resistor and MIM sections on each wire, on the sending side
-* Both wires share one shape whatever the corner; the MIMs' charge loops through the island,
-* and the interface sees only the stub and one rxinv gate. The MIMs are small and the resistors
-* long because every read charges them from VDDL. The second section starts each edge smoothly
-* (design note 31).
+* edge setting: two RC sections a wire, sending side (smooth onset, design note 31)
+* Small MIMs and long resistors: every read charges them from VDDL.
 XRT qtd qtm VSS sky130_fd_pr__res_high_po w=0.35 l=24
 XMTm qtm VSS sky130_fd_pr__cap_mim_m3_1 w=1.13 l=1.13
 XR2T qtm Q_T VSS sky130_fd_pr__res_high_po w=0.35 l=24

@@ -1,10 +1,7 @@
 * sae_drv: replica bitline to sense enable (reads only) and wordline end
 .subckt sae_drv RBL RD LN LNB SAE WL_END VDDL VSS
-* trip stage
-* A low-threshold pfet over two stacked nfets puts the switching point at 0.9 to 1.0 V at ss
-* and sf (-40 C) and 1.2 to 1.3 V at the other corners. A standard pfet left it near 0.8 V at
-* ss whatever the ratio, because both devices sit near their thresholds there. Two fingers of
-* 2.1 um share the drain.
+* trip stage: lvt pfet over two stacked nfets, trips at 0.9-1.3 V over the corners
+* (a standard pfet stayed near 0.8 V at ss); two fingers of 2.1 um share the drain
 XPt trip RBL VDDL VDDL sky130_fd_pr__pfet_01v8_lvt w=4.2 l=0.35 ad=0.588 as=1.218 pd=4.76 ps=9.56
 XNt trip RBL nt VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1176 pd=1.42 ps=1.4
 XNt2 nt RBL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1176 as=0.1218 pd=1.4 ps=1.42
@@ -15,20 +12,15 @@ XNe1 teb trip VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 XPe2 WL_END teb VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XNe2 WL_END teb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* sense enable nand
-* The pfets share their drain and the nfets their middle node, so each device carries half
-* of the shared diffusion.
+* sense enable nand (shared diffusion split between the devices)
 XPa sb trip VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.1176 as=0.2436 pd=1.12 ps=2.26
 XPb sb RD VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.1176 as=0.2436 pd=1.12 ps=2.26
 XNa sb trip n1 VSS sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.294 pd=4.78 ps=2.38
 XNb n1 RD VSS VSS sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.294 as=0.609 pd=2.38 ps=4.78
 
-* sense enable driver, strong finger
-* It acts only in the fast speed (LN = 0, LNB = 1). Each pfet stack has its enable on VDDL and
-* its switch on SAE, so the node between them waits at VDDL. Six stacks of 4.2 um keep the ss
-* delay under 0.4 ns on the extracted netlist, where four gave 0.41 ns and 8.4 um of enable
-* and switch gave 0.48 ns on the schematic. Their middle nodes are uncontacted diffusion, so
-* each stack keeps its own.
+* sense enable driver, strong finger (fast speed only); six stacks for 0.4 ns at ss, extracted
+* Enable on VDDL, switch on SAE, so the middle node waits at VDDL; each stack's middle node is
+* uncontacted diffusion of its own.
 XPl1 ps1 LN VDDL VDDL sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=0.882 as=1.218 pd=0.42 ps=4.78
 XPs1 SAE sb ps1 VDDL sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=0.588 as=0 pd=0.28 ps=0
 XPl2 ps2 LN VDDL VDDL sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=0.882 as=0.588 pd=0.42 ps=0.28
@@ -44,9 +36,7 @@ XPs6 SAE sb ps6 VDDL sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=0.588 as=0 pd=0.28 
 XNs SAE sb ns VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.2646 pd=3.1 ps=0.42
 XNl ns LNB VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.2646 as=0.3654 pd=0.42 ps=3.1
 
-* sense enable driver, weak finger
-* Always on, it alone sets SAE's rise in the low-noise speed, near 1 ns at ff into the
-* 16 sense amplifiers, and the fall there.
+* sense enable driver, weak finger: always on; alone in LN (about 1 ns at ff)
 XPw SAE sb VDDL VDDL sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XNw SAE sb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends sae_drv

@@ -553,7 +553,7 @@ def test_ln_switch_schedule_sets_ln_in_idle_cycles_only():
     assert cycles[back[0]]["we"] == 1 and ln[back[0]] == 0
 
 
-@pytest.mark.parametrize("wrong,want", [(None, 0), ((6, 3), 1), ((11, 0), 1)])
+@pytest.mark.parametrize("wrong,want", [(None, 0), ((5, 3), 1), ((10, 0), 1)])
 def test_errors_only_prints_the_count_and_exits_0(tmp_path, capsys, wrong, want):
     schedule = json.loads(LN_SWITCH.read_text())
     data = tmp_path / "burst.txt"

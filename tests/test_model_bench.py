@@ -57,7 +57,7 @@ def test_transistor_window_needs_a_burst():
 def test_transistor_deck_stops_after_the_window():
     text = transistors.deck("header.spice", "cells.spice", 220.1)
     assert ".tran 10p 220.1n 0 100p" in text and "stim_model_ln.inc" in text
-    assert "stim_burst_ln.inc" not in text and "560n" not in text
+    assert "stim_burst_ln.inc" not in text and "520n" not in text
 
 
 def fine_spans(deck):

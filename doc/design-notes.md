@@ -787,3 +787,57 @@ costs the LN access at ss: the slower recharge holds VDDL lower through the 17 n
 read's step, so bounce_ln at ff would stay above 2 mV with either rail. Neither was drawn.
 Left: a slower recharge needs the LN access at ss well inside its 18 ns first (its budget is 14
 ns), or less charge per access, so that Q/tau reaches 0.25 mA at a tau that the access can bear.
+
+## 41. The offset search did not decide at ss (sa_offset_cold)
+Seen: at ss and ss_rc_low (1.62 V, -40 C) the offset search of benches/sa_offset.sp stopped
+with "the decision did not resolve within the run" (note 21): once the bisection brings the
+input within a fraction of a mV of the offset, the cold latch is still near balance at the
+bench's 3 ns end. A latch's decision time grows as the log of one over its input, so any
+fixed window fails for some input near the offset; in the macro every read swings the bitlines
+fully (bitline_split), so this is the bench's window, not the amplifier.
+Fix: a run whose outputs are less than half the rail apart at 3 ns is repeated over 12 ns, and
+only then fails. Every other run, and so the locked row at tt, is unchanged. sa_offset_cold is
+now a project row: the offset's sigma over 20 mismatch samples at ss, at most the locked 12 mV.
+Run AJ (schematic): ss, 20 samples: sigma 8.07 mV (2 of 700 runs repeated over 12 ns); with no
+mismatch, offset_mv 0.059 mV at ss and at ss_rc_low (benches/ranges), 2 runs repeated at each.
+
+## 42. Where the fast speed's supply current goes (supply_current_margin)
+Seen: supply_current is 347.5 uA at tt after note 39, against the 315 uA of 10 % margin. A copy
+of the macro with a 0 V source in each block's VDDL (run AJ, burst_fast at tt, the same
+figures as the macro to 0.1 uA) splits it by block, as charge from VDDL per access of the
+checkerboard burst:
+
+| block | write (pC) | read (pC) | mean over the burst (uA) |
+|---|---|---|---|
+| sense amplifiers (16) | 0.03 | 1.64 | 83.6 |
+| boundary: receivers and Q senders | 0.90 | 0.59 | 74.3 |
+| ctrl: WLEN, WEP, PCB, the matched delay | 0.74 | 0.55 | 64.3 |
+| precharge (16 columns) | 0.70 | 0.53 | 61.2 |
+| replica_col and sae_drv (RBL, SAE) | 0.12 | 0.48 | 29.4 |
+| row_decoder | 0.22 | 0.20 | 20.5 |
+| data latches (16) | 0.00 | 0.27 | 13.7 |
+| array | 0.08 | -0.01 | 3.7 |
+
+The sense amplifiers take the largest share: about 0.1 pC each a read, that is about 57 fF
+swung over the rail: SO or SOB with the latch nfets' 6 um gates and the 10 fF wire to the data
+latch, and DP and DN, which both fall before the latch decides. Halving the latch nfets would
+save about a fifth of it (16 uA) and move the offset and SAE to Q; the 33 uA still missing
+needs that and one more block, each checked against sa_offset and access_fast.
+Tried, not kept (run AJ, tt): latch nfets of 3 um in place of 6 gave 335.6 uA (-12 uA), access
+4.21 ns and bounce_fast 1.31 mV, but the offset's sigma over 50 samples rose from 8.54 to 10.81
+mV against the row's 12 (the architecture designs for 8).
+
+## 43. The LN benches idled an edge more than DR-8 asks (ci_cpu_minutes)
+Seen: burst_ln and burst_ln_solid started in the fast speed and idled two 40 ns cycles, the
+first access at 100 ns, so that the LN register took LN at the first edge and the island
+settled from that switch; ln_switch idled two cycles too. DR-8 asks for 40 ns of idle.
+Fix: benches/inc/preset_ln.inc (gen_stim.py `preset(ln=1)`) starts the LN register and its
+receiver in LN, so every bench now starts in the speed of its first access, and
+gen_stim.py's `idle_cycles` gives one idle cycle at 40 ns: the first access is at 60 ns in
+burst_ln (520 ns in all, from 560), burst_ln_solid (240 from 280) and ln_switch (480 from 520;
+tests/test_burst_post.py's wrong-read case moves to the read before a read). The model bench's
+transistor burst takes burst_ln's preset too. Run AJ at tt, with the PCB_W change of note 39:
+burst_ln 1.499 mV and 8.900 ns (1.52 and 8.905 in run AI), burst_ln_solid 1.799 mV (1.79),
+model_agreement 20.8 % (22.9), ln_switch errors 0. The CPU times, 666 s, 333 s and 306 s
+beside three other runs, are within the spread of runs beside others (about 10 %); the
+idle cycles were cheap, and the saving is about 5 CPU-minutes by the simulated time.
