@@ -188,15 +188,16 @@ bench, with its last result), **open** (listed in ``signoff/pending``). Runs are
        to 1.0 and 1.5 mV and cost the LN access at ss 0.65 and 0.3 ns (design note 40); not
        kept
      - ``bounce_ln`` at ff and ss, the ``tau`` row
-     - open: bounce_ln 4.69 mV at ff (run AD), 3.70 mV after notes 31 and 32 (run AI)
+     - open: bounce_ln 4.69 mV at ff (run AD), 3.70 mV after notes 31 and 32 (run AI), 3.40 mV
+       (run AK)
    * - R4-4
      - the weak precharge line toggles on every access in the fast speed, about 36 uA of the
        supply current
      - budget
      - PCB_W gated by LN in ctrl, held off in the fast speed (design note 39)
      - rows ``supply_current`` and ``supply_current_margin``
-     - built: 382 to 347.5 uA at tt (runs AI and AJ), within the 350 uA row; the 315 uA of
-       10 % margin is open
+     - built: 382 to 347.5 uA at tt (runs AI, AJ and AK), within the 350 uA row; the 315 uA
+       of 10 % margin is open (design note 42)
    * - R4-5
      - the read-charge budget was the wrong lever: 150 mV of split takes about 31 ps, far
        inside the wordline-off loop
@@ -224,7 +225,7 @@ bench, with its last result), **open** (listed in ``signoff/pending``). Runs are
      - open: plain fast fingers where no charge crosses the domain edge, the burst's slow-down
        removed, fewer stages before act
      - row ``access_fast``
-     - open: 7.88 ns at ss (run AD), 7.66 ns (run AI)
+     - open: 7.88 ns at ss (run AD), 7.66 ns (run AI), 7.63 ns (run AK)
    * - R4-8
      - the launch rings at the onset of the crossing edges: bounce_ln 6.19 mV at ff and 2.94 mV
        at tt on a solid pattern

@@ -81,7 +81,7 @@ pictures are doc/layout_rsb_rail.png, doc/layout_replica_col.png and doc/layout_
 
 ## Results
 
-The figures are from run **AI**: `bash .ci/run` on a clean clone of commit 2555429 with an empty
+The figures are from run **AK**: `bash .ci/run` on a clean clone of commit f300020 with an empty
 HOME, whose `signoff run` covers every configuration in signoff/. The macro's rows are
 schematic with rsb_rail, replica_col and sae_drv extracted (Magic, capacitance); the drawn
 blocks' own rows are extracted. The figures per corner are in build/signoff/cowslip/spec/table.md
@@ -89,27 +89,29 @@ after a run, and in [doc/datasheet_rows.md](doc/datasheet_rows.md).
 
 | row | limit | tt | worst (corner) and the others | from | state |
 |---|---|---|---|---|---|
-| bounce_ln, return bounce, LN | <= 2 mV | 1.52 mV | 3.70 mV (ff); sf 1.33, fs 1.03, ss 0.78 | transistors, schematic, drawn blocks extracted | unmet at ff: design notes 18, 24 and 31 |
-| bounce_fast, return bounce, fast | <= 6 mV | 1.41 mV | 3.37 mV (ff); sf 1.38, fs 0.99, ss 0.88 | transistors, schematic, drawn blocks extracted | met |
-| access_fast, CLK to Q, fast | <= 6 ns | 4.29 ns | 7.66 ns (ss); sf 6.17, fs 5.42, ff 2.81 | schematic, drawn blocks extracted | unmet at ss and sf: design note 23 |
-| access_ln, CLK to Q, LN | <= 18 ns | 8.90 ns | 17.43 ns (ss); sf 14.77, fs 10.75, ff 5.68 | schematic, drawn blocks extracted | met |
-| bitline_split, split at SAE, fast, 20 samples a corner | >= 90 mV | see table | 1401 mV (fs) | schematic, drawn blocks extracted | met (the whole swing: design note 2) |
+| bounce_ln, return bounce, LN | <= 2 mV | 1.50 mV | 3.40 mV (ff); sf 1.33, fs 1.03, ss 0.79 | transistors, schematic, drawn blocks extracted | unmet at ff: design notes 18, 24, 31 and 40 |
+| bounce_fast, return bounce, fast | <= 6 mV | 1.42 mV | 3.35 mV (ff); sf 1.41, fs 0.97, ss 0.92 | transistors, schematic, drawn blocks extracted | met |
+| access_fast, CLK to Q, fast | <= 6 ns | 4.26 ns | 7.63 ns (ss); sf 6.15, fs 5.40, ff 2.80 | schematic, drawn blocks extracted | unmet at ss and sf: design note 23 |
+| access_ln, CLK to Q, LN | <= 18 ns | 8.90 ns | 17.42 ns (ss); sf 14.78, fs 10.76, ff 5.73 | schematic, drawn blocks extracted | met |
+| bitline_split, split at SAE, fast, 20 samples a corner | >= 90 mV | see table | 1389 mV (fs) | schematic, drawn blocks extracted | met (the whole swing: design note 2) |
 | sa_offset, SA offset sigma, 50 samples | <= 12 mV | 8.54 mV | tt only | schematic | met |
-| read_snm, read SNM at the rail's minimum | >= 120 mV | 394 mV | 310 mV (sf); ss 391, fs 399, ff 411 | schematic | met |
-| supply_current, mean VDD current, fast | <= 350 uA | 382 uA | tt only | schematic, drawn blocks extracted | unmet: design notes 20 and 32 |
+| sa_offset_cold, SA offset sigma at ss, 20 samples (project) | <= 12 mV | | 8.07 mV (ss only) | schematic | met: design note 41 |
+| read_snm, read SNM at the rail's minimum | >= 120 mV | 395 mV | 311 mV (sf); ss 393, fs 401, ff 412 | schematic | met |
+| supply_current, mean VDD current, fast | <= 350 uA | 347.5 uA | tt only | schematic, drawn blocks extracted | met: design note 39 |
+| supply_current_margin, the same with 10 % margin (project) | <= 315 uA | 347.5 uA | tt only | schematic, drawn blocks extracted | unmet: design notes 39 and 42 |
 | march_tt, march: March C- over 4 words in d_cosim | = 1 | 1 | 1 at every corner | schematic, drawn blocks extracted | met |
 | startup, ramp, idle start, write and read | = 1 | 1 | 1 at every corner | schematic, drawn blocks extracted | met |
-| model_agreement, model against transistors, LN bounce | <= 30 % | 22.9 % | 27.0 % (sf); ss 23.2, ff 19.3, fs 2.7 | model and estimator against transistors | met: design notes 25 and 37 |
-| tone_25mhz, 25 MHz line on VSS, LN (stretch) | <= -70 dBV | -78.8 dBV | -76.8 dBV (ff); fs -79.7, sf -84.0, ss -84.3 | model and estimator | met |
+| model_agreement, model against transistors, LN bounce | <= 30 % | 20.8 % | 26.7 % (sf); ss 23.6, ff 20.1, fs 5.5 | model and estimator against transistors | met: design notes 25 and 37 |
+| tone_25mhz, 25 MHz line on VSS, LN (stretch) | <= -70 dBV | -79.0 dBV | -76.6 dBV (ff); fs -80.0, sf -83.9, ss -84.4 | model and estimator | met |
 | bist_bench, march16_model: 16-word March on the model | 0 failed, = 1 | 0, 1 | no corners | model (Icarus) | met |
 | bist_reset, unknown outputs after reset | <= 0 | 0 | no corners | RTL (Icarus) | met |
 | flow_setup, flow_hold: routed controller, ss and ff, 5 % derate | >= 0 ns | 1.606, 0.075 ns | no corners | ORFS on sky130_fd_sc_hd | met |
 | flow_violations, flow_period, flow_derate | 0, <= 10 ns, >= 5 % | 0, 10, 5 | no corners | ORFS | met |
 | burst_fast_errors, burst_ln_errors (project) | <= 0 | 0 | 0 at every corner | schematic, drawn blocks extracted | met |
-| bounce_ln_solid, return bounce, LN, solid pattern (project; tt, ff) | <= 2 mV | 1.79 mV | 4.01 mV (ff) | transistors, schematic, drawn blocks extracted | unmet at ff: design notes 32 and 34 |
+| bounce_ln_solid, return bounce, LN, solid pattern (project; tt, ff) | <= 2 mV | 1.80 mV | 4.22 mV (ff) | transistors, schematic, drawn blocks extracted | unmet at ff: design notes 32 and 34 |
 | burst_ln_solid_errors (project; tt, ff) | <= 0 | 0 | 0 at ff | schematic, drawn blocks extracted | met |
 | ln_switch_errors, fast to LN and back (project; tt, ss, ff) | <= 0 | 0 | 0 at ss and ff | schematic, drawn blocks extracted | met |
-| bitline_split_ln, split at SAE, LN (project) | >= 90 mV | 1689 mV | 1463 mV (sf) | schematic, drawn blocks extracted | met |
+| bitline_split_ln, split at SAE, LN (project) | >= 90 mV | 1690 mV | 1463 mV (sf) | schematic, drawn blocks extracted | met |
 | bl_diff_reads (project) | <= 0 | 0 | 0 at every corner | schematic, drawn blocks extracted | met |
 | crossing_fast, the crossings alone, fast (project) | <= 1 mV | 2.41 mV | 5.37 mV (ff); sf 3.39, fs 2.51, ss 2.30 | schematic | unmet: design notes 18, 28 and 31 |
 | crossing_ln, the crossings alone, LN (project) | <= 0.5 mV | 1.86 mV | 4.02 mV (ff); sf 2.28, ss 1.75, fs 1.29 | schematic | unmet: design notes 18, 28 and 31 |
@@ -120,12 +122,12 @@ after a run, and in [doc/datasheet_rows.md](doc/datasheet_rows.md).
 | rbl_fall, replica_col alone (signoff/replica_col.toml) | <= 0.6 ns | 0.164 ns | 0.328 ns (ss) | extracted | met |
 | sae_delay, sae_drv alone (signoff/sae_drv.toml) | <= 0.4 ns | 0.224 ns | 0.381 ns (ss) | extracted | met |
 
-The planted faults are caught in run AI: the sense amplifier's input pair swapped
+The planted faults are caught in run AK: the sense amplifier's input pair swapped
 (tests/faults/sa_inputs_swapped.patch, row bl_diff_reads), Cd drawn one row of MIM units short
 (tests/faults/cd_row_missing.patch, row model_rail_tau), the VSS strap of Cd's bottom plates
 left off (tests/faults/rsb_rail_strap_missing.patch, LVS of rsb_rail) and the March's last
 element ending one word early (tests/faults/march_last_word.patch, row bist_bench). The three
-drawn blocks pass DRC (KLayout and Magic) and LVS in run AI.
+drawn blocks pass DRC (KLayout and Magic) and LVS in run AK.
 
 The crossing rows stand for the domain crossings alone (benches/crossing.sp and crossing_ln.sp):
 every input pair switches one way on a write after a read, A and D switch back on a write after
@@ -135,7 +137,7 @@ solid-pattern LN burst (benches/burst_ln_solid.sp) moves all 16 together.
 
 ![burst_ln at ff](doc/plot_burst_ln.png)
 
-burst_ln at ff, its worst corner (run AI, transistors, schematic with the drawn blocks
+burst_ln at ff, its worst corner (run AK, transistors, schematic with the drawn blocks
 extracted; scripts/datasheet.py): the local rail and the chip-side return.
 
 
@@ -197,39 +199,39 @@ the datasheet's table and plots from a finished run.
 
 ## Run time
 
-Run AI, `bash .ci/run` on a clean clone with an empty HOME on this 8-core, 24 GB machine: 68
-minutes of wall time (set-up and tests 1.8, `signoff run` of cowslip 65.0, of the three drawn
-blocks 1.2) and 260 CPU-minutes by the run's own closing line. A whole-macro ngspice holds 4.2
+Run AK, `bash .ci/run` on a clean clone with an empty HOME on this 8-core, 24 GB machine: 66
+minutes of wall time (set-up and tests 2.0, `signoff run` of cowslip 62.2, of the three drawn
+blocks 1.2) and 248.9 CPU-minutes by the run's own closing line. A whole-macro ngspice holds 4.2
 to 5.4 GB, so CI runs four at once (scripts/jobs.sh; design note 36). On a 2-core machine it
-would take about 130 minutes: the aim of 200 CPU-minutes and the 120-minute limit on 2 cores
-are not met (signoff/pending, ci_cpu_minutes; design notes 30, 33 and 35).
+would take about 125 minutes: the aim of 200 CPU-minutes and the 120-minute limit on 2 cores
+are not met (signoff/pending, ci_cpu_minutes; design notes 30, 33, 35, 38 and 43).
 
 CI prints the minutes of every simulation by bench (scripts/run_minutes.py, from the run
 folders' file times; each ngspice runs on one thread, four at once on eight cores, so these are
-their CPU minutes). Run AI:
+their CPU minutes). Run AK:
 
-| bench | simulated | runs | minutes | one run (tt / ss / ff / fs / sf) | run AD |
+| bench | simulated | runs | minutes | one run (tt / ss / ff / fs / sf) | run AI |
 |---|---|---|---|---|---|
-| march | 480 ns, with Icarus in d_cosim, bypass | 5 | 58.3 | 8.6 / 8.6 / 22.5 / 8.4 / 10.1 | 61.3 |
-| burst_ln | 560 ns, reltol 1e-3, breakpoints over each launch ring, bypass | 5 | 55.4 | 10.6 / 10.7 / 12.6 / 10.1 / 11.4 | 60.7 |
-| model | block decks, 220 ns of the whole macro in LN, the model and the estimator | 5 | 36.5 | 6.7 / 7.3 / 7.4 / 7.2 / 7.9 | 45.1 |
-| bl_diff | 52 ns, 20 samples a corner, and the fault's 5 runs | 110 | 21.6 | about 0.2 a sample | 24.2 |
-| burst_fast | 160 ns, reltol 1e-3, bypass, then the butterfly on a circuit of its own | 5 | 18.8 | 3.6 / 3.3 / 5.3 / 3.1 / 3.6 | 32.9 |
-| ln_switch | 520 ns (tt, ss, ff), bypass | 3 | 18.5 | 5.2 / 5.4 / 7.9 | 20.7 |
-| startup | 1.075 us (1 us ramp) | 5 | 12.4 | 2.2 / 2.7 / 3.4 / 1.9 / 2.2 | 13.1 |
-| burst_ln_solid | 280 ns (tt, ff), as burst_ln | 2 | 11.8 | 5.5 / - / 6.3 / - / - | |
-| crossing_ln | 56 ns, steps near 4 ps over the measured events | 5 | 10.7 | 2.0 to 2.3 | 11.2 |
-| crossing | 35 ns, steps near 4 ps over the measured events | 5 | 8.5 | 1.6 to 1.8 | 9.8 |
-| sa_offset | 14 transients of 3 ns, 50 samples | 50 | 1.9 | under 0.1 a sample | 1.9 |
-| bist_flow, bist, bist_reset | the ORFS flow on 2 cores, Icarus | 3 | 0.9 | | 1.1 |
-| model_rail | 20 ns of the estimator's rail deck, and the fault's 5 runs | 10 | 0.1 | seconds | 0.1 |
-| sae_drv, replica_col, rsb_rail | their own configurations | 16 | 2.0 | | 1.9 |
+| burst_ln | 520 ns, reltol 1e-3, breakpoints over each launch ring, bypass | 5 | 55.6 | 10.7 / 11.0 / 12.8 / 10.2 / 11.0 | 55.4 |
+| march | 480 ns, with Icarus in d_cosim, bypass | 5 | 52.3 | 8.0 / 7.9 / 20.2 / 7.3 / 9.0 | 58.3 |
+| model | block decks, 220 ns of the whole macro in LN, the model and the estimator | 5 | 36.2 | 6.8 / 7.1 / 7.8 / 7.1 / 7.4 | 36.5 |
+| burst_fast | 160 ns, reltol 1e-3, bypass, then the butterfly on a circuit of its own | 5 | 19.3 | 3.8 / 3.4 / 5.3 / 3.2 / 3.7 | 18.8 |
+| ln_switch | 480 ns (tt, ss, ff), bypass | 3 | 17.4 | 4.9 / 4.9 / 7.6 / - / - | 18.5 |
+| bl_diff | 52 ns, bypass, 20 samples a corner | 105 | 16.8 | about 0.16 a sample | 21.6 with the fault's runs |
+| crossing_ln | 56 ns, steps near 4 ps over the measured events | 5 | 11.5 | 2.3 / 2.1 / 2.4 / 2.3 / 2.3 | 10.7 |
+| startup | 1.075 us (1 us ramp) | 5 | 10.9 | 1.9 / 2.1 / 2.9 / 1.8 / 2.2 | 12.4 |
+| burst_ln_solid | 240 ns (tt, ff), as burst_ln | 2 | 10.3 | 4.8 / - / 5.5 / - / - | 11.8 |
+| crossing | 35 ns, steps near 4 ps over the measured events | 5 | 8.3 | 1.6 / 1.7 / 1.7 / 1.7 / 1.6 | 8.5 |
+| sa_offset | 14 transients of 3 ns (a repeat over 12 ns where undecided), 50 samples at tt and 20 at ss | 70 | 2.6 | 0.1 at most | 1.9 |
+| the faults' runs | bl_diff with the swapped pair, the rail fault, the March fault | 14 | 2.5 | | |
+| bist_flow, bist, bist_reset | the ORFS flow on 2 cores, Icarus | 3 | 0.9 | | 0.9 |
+| model_rail, butterfly | seconds each | 10 | 0.0 | | 0.1 |
+| sae_drv, replica_col, rsb_rail | their own configurations | 16 | 1.9 | | 2.0 |
 
-The bench minutes, with 1.0 for copying the faults' projects, add up to 258, and set-up and
-the tests take the rest. Against run AD (287 CPU-minutes) burst_fast's butterfly on a circuit
-of its own saved about 14 and the model bench's pair deck and shorter burst about 9 (design note
-33), while the solid-pattern burst added 12. The March at ff is still the longest run: nothing
-tried made its Newton iterations cheaper without moving the wordline edges (design note 35).
+The cowslip benches add up to 244.9 minutes, and set-up and the tests take the rest. Against run
+AI, bl_diff's bypass and the LN benches' shorter idle start (design notes 38 and 43) took off
+about 6 minutes, the March at ff took 20.2 minutes instead of 22.5 (runs beside others vary by
+about 10 %), and the cold offset row added 0.7.
 
 ## Documents
 

@@ -70,9 +70,9 @@ extracted from their layouts (signoff reports these as "schematic"). The tone ro
 model_agreement's model half are from the real-number model and the estimator (an estimate of
 switched-capacitance current; ngspice's devices are silent in transient).
 
-See [datasheet_rows.md](datasheet_rows.md), generated from run AI (CI of 2555429). There the
-model bench gave model_agreement between 2.7 % (fs) and 27.0 % (sf), within its 30 % at every
-corner (design note 37).
+See [datasheet_rows.md](datasheet_rows.md), generated from run AK (CI of f300020). There the
+model bench gave model_agreement between 5.5 % (fs) and 26.7 % (sf), within its 30 % at every
+corner (design note 37), and supply_current 347.5 uA at tt, within its 350 uA (design note 39).
 
 ## Plots
 

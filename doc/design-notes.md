@@ -11,7 +11,7 @@ time; AD, CI of 965f241; AE, CI of c43a308; AF, the single-corner design runs of
 read the launch and judged any pattern; AG, those of the write clock gate and the two-section
 edges; AH, CI of ff20b95, with a few single-corner runs beside it; AI, CI of 2555429; AJ, the
 single-corner design runs of the round that idled the weak precharge in the fast speed and tried
-an LN rail. From W on, the macro's figures are schematic with rsb_rail, replica_col and sae_drv
+an LN rail; AK, CI of f300020. From W on, the macro's figures are schematic with rsb_rail, replica_col and sae_drv
 extracted from their layouts.
 
 ## 1. The one-shot did not start (ctrl, first cut)
@@ -841,3 +841,6 @@ burst_ln 1.499 mV and 8.900 ns (1.52 and 8.905 in run AI), burst_ln_solid 1.799 
 model_agreement 20.8 % (22.9), ln_switch errors 0. The CPU times, 666 s, 333 s and 306 s
 beside three other runs, are within the spread of runs beside others (about 10 %); the
 idle cycles were cheap, and the saving is about 5 CPU-minutes by the simulated time.
+Run AK, CI of f300020 with notes 38 to 43, passed in 66 minutes and 248.9 CPU-minutes (260 in
+run AI). bounce_ln at ff read 3.40 mV (3.70 in run AI) and bounce_ln_solid at ff 4.22 mV
+(4.01); which of notes 39 and 43 moved each was not measured.
