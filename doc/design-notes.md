@@ -787,6 +787,17 @@ costs the LN access at ss: the slower recharge holds VDDL lower through the 17 n
 read's step, so bounce_ln at ff would stay above 2 mV with either rail. Neither was drawn.
 Left: a slower recharge needs the LN access at ss well inside its 18 ns first (its budget is 14
 ns), or less charge per access, so that Q/tau reaches 0.25 mA at a tau that the access can bear.
+Where the LN access at ss goes (the same runs' waveforms, the four burst reads, bit 0; each
+stage from the half-rail crossing of one signal to the next):
+
+| rail | CLK to act | act to WLEN | WLEN to WL | WL to RBL trip | RBL to QL | QL to Q | VDDL at CLK |
+|---|---|---|---|---|---|---|---|
+| as built | 6.09-6.12 ns | 1.07-1.08 | 2.65-2.69 | 2.61-2.66 | 2.05-2.13 | 2.76-2.86 | 1.608-1.617 V |
+| 1 | 6.13-6.18 ns | 1.10-1.13 | 2.74-2.86 | 2.70-2.84 | 2.11-2.20 | 2.91-2.95 | 1.584-1.602 V |
+
+The two crossings (the clock and inputs in, about 6.1 ns with ctrl's receivers and matched
+delay, and Q out, about 2.8 ns) take half of the 17.4 ns; attempt 1's 25-30 mV lower VDDL slows
+every stage by 2-6 %.
 
 ## 41. The offset search did not decide at ss (sa_offset_cold)
 Seen: at ss and ss_rc_low (1.62 V, -40 C) the offset search of benches/sa_offset.sp stopped
