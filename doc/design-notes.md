@@ -855,3 +855,19 @@ idle cycles were cheap, and the saving is about 5 CPU-minutes by the simulated t
 Run AK, CI of f300020 with notes 38 to 43, passed in 66 minutes and 248.9 CPU-minutes (260 in
 run AI). bounce_ln at ff read 3.40 mV (3.70 in run AI) and bounce_ln_solid at ff 4.22 mV
 (4.01); which of notes 39 and 43 moved each was not measured.
+
+## 44. Where the fast access at ss goes (access_fast, R4-7)
+Seen: access_fast is 7.63 ns at ss against 6 (run AK). By stage, from run AJ's burst_fast at ss
+(the four burst reads, bit 0, half-rail crossings as in note 40's table):
+
+| read | CLK to act | act to WLEN | WLEN to WL | WL to RBL trip | RBL to QL | QL to Q | VDDL at CLK |
+|---|---|---|---|---|---|---|---|
+| 1 | 3.01 ns | 0.74 | 0.72 | 0.67 | 0.68 | 1.40 | 1.581 V |
+| 4 | 3.06 ns | 0.78 | 0.76 | 0.72 | 0.94 | 1.37 | 1.552 V |
+
+Against the architecture's budget at ss (register, crossing and ctrl 1.4 ns; decode and WL 0.9;
+bitline to SAE 1.0; SA and latch 0.5; Q crossing and driver 1.0), the way in takes 1.6 ns too
+much and the way out 0.4; the core is within its budget. VDDL at CLK falls by 29 mV over the
+burst (the rail's drop under 289 uA at ss, against 1.62 V at rest), and the last read's RBL to
+QL is 0.26 ns slower than the first's. A lower rail resistance in the fast speed alone would
+give some of that back; the LN rail of note 40 is the same switch the other way round.
