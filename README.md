@@ -129,6 +129,10 @@ left off (tests/faults/rsb_rail_strap_missing.patch, LVS of rsb_rail) and the Ma
 element ending one word early (tests/faults/march_last_word.patch, row bist_bench). The three
 drawn blocks pass DRC (KLayout and Magic) and LVS in run AK.
 
+At ff the LN bounce rows are set by a read's recharge step about 5 ns after CLK, which CI's
+bursts integrate at their 100 ps cap: with fine steps over it, bounce_ln_solid at ff reads
+4.56 mV against the 4.22 printed (design note 45). Both rows are unmet either way.
+
 The crossing rows stand for the domain crossings alone (benches/crossing.sp and crossing_ln.sp):
 every input pair switches one way on a write after a read, A and D switch back on a write after
 a write, and all 16 Q pairs flip. Their figures at the crossings of the ranges are in design

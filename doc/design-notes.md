@@ -871,3 +871,27 @@ much and the way out 0.4; the core is within its budget. VDDL at CLK falls by 29
 burst (the rail's drop under 289 uA at ss, against 1.62 V at rest), and the last read's RBL to
 QL is 0.26 ns slower than the first's. A lower rail resistance in the fast speed alone would
 give some of that back; the LN rail of note 40 is the same switch the other way round.
+
+## 45. CI's step reads the read's recharge step low (bounce_ln, bounce_ln_solid)
+Seen: bounce_ln_solid at ff read 4.01 mV in run AI and 4.22 in run AK. With note 39's ctrl and
+the old start (two idle cycles, LN taken at the first edge) it reads 3.90 mV, so note 43's
+start moved it by +8 % (burst_ln at ff: 3.37 with the old start, 3.40 in run AK). In both the
+window's peak to peak runs from a write's launch (-1.72 mV, identical in both) to the last
+read's recharge step some 5.5 ns after CLK: +2.17 mV with the old start and +2.50 with the new,
+although that read's droop (56.7 and 56.8 mV) and package current peak (0.450 and 0.451 mA)
+are the same. The comb of breakpoints covers only -0.1 to +1.6 ns about each CLK rise, so the
+step is integrated at the 100 ps cap, and where those steps fall sets how much of its GHz ring
+survives.
+Check (run AJ, ff): the same two decks with the comb extended to -0.1 to +8 ns:
+
+| start | comb to 1.6 ns (CI) | comb to 8 ns | last read's step, CI / 8 ns | CPU s, CI / 8 ns |
+|---|---|---|---|---|
+| two idle cycles, LN at the first edge | 3.896 mV | 4.541 mV | +2.17 / +2.82 mV | 359 / 820 |
+| one idle cycle, LN preset (run AK's deck) | 4.223 mV | 4.560 mV | +2.50 / +2.83 mV | 333 / 708 |
+
+With fine steps over the step the two starts agree within 0.4 %, and CI's figures read 7 to
+14 % low at ff. Whether 20 ps has converged over the step is not checked (a 5 ps cap over the
+read is the next check, as note 24 made for the launch). The rows are unmet either way; the
+benches' comb must cover the recharge step before a bounce row that the step sets can be
+called met, at about twice the LN bursts' CPU time. Not changed yet: CI's figures for
+bounce_ln and bounce_ln_solid stand with this note beside them.
