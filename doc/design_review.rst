@@ -189,7 +189,7 @@ bench, with its last result), **open** (listed in ``signoff/pending``). Runs are
        kept
      - ``bounce_ln`` at ff and ss, the ``tau`` row
      - open: bounce_ln 4.69 mV at ff (run AD), 3.70 mV after notes 31 and 32 (run AI), 3.40 mV
-       (run AK)
+       (run AK); CI's 100 ps cap reads the step 7-14 % low at ff (design note 45)
    * - R4-4
      - the weak precharge line toggles on every access in the fast speed, about 36 uA of the
        supply current
