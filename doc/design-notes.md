@@ -890,8 +890,8 @@ Check (run AJ, ff): the same two decks with the comb extended to -0.1 to +8 ns:
 | one idle cycle, LN preset (run AK's deck) | 4.223 mV | 4.560 mV | +2.50 / +2.83 mV | 333 / 708 |
 
 With fine steps over the step the two starts agree within 0.4 %, and CI's figures read 7 to
-14 % low at ff. Whether 20 ps has converged over the step is not checked (a 5 ps cap over the
-read is the next check, as note 24 made for the launch). The rows are unmet either way; the
+14 % low at ff. Breakpoints every 10 ps over the same 8 ns (run AK's deck) read 4.543 mV, the
+last read's step +2.84 mV (1,229 s): 20 ps has converged there to 0.4 %. The rows are unmet either way; the
 benches' comb must cover the recharge step before a bounce row that the step sets can be
 called met, at about twice the LN bursts' CPU time. Not changed yet: CI's figures for
 bounce_ln and bounce_ln_solid stand with this note beside them.
