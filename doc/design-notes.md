@@ -891,7 +891,8 @@ Check (run AJ, ff): the same two decks with the comb extended to -0.1 to +8 ns:
 
 With fine steps over the step the two starts agree within 0.4 %, and CI's figures read 7 to
 14 % low at ff. Breakpoints every 10 ps over the same 8 ns (run AK's deck) read 4.543 mV, the
-last read's step +2.84 mV (1,229 s): 20 ps has converged there to 0.4 %. The rows are unmet either way; the
+last read's step +2.84 mV (1,229 s), and every 5 ps 4.613 mV (2,363 s; its access and mean
+current moved by 1 % too): 20 ps is within 1.5 % of the finest. The rows are unmet either way; the
 benches' comb must cover the recharge step before a bounce row that the step sets can be
 called met, at about twice the LN bursts' CPU time. Not changed yet: CI's figures for
 bounce_ln and bounce_ln_solid stand with this note beside them.
