@@ -170,9 +170,9 @@ def ln_switch():
 def preset(ln=0):
     """The start state of the whole-macro benches (instance xdut): every bit cell holds 0, every
     data latch 0, ctrl idle, the Q receivers agree with the data latches, and the LN register
-    and its receiver in the fast speed (preset.inc) or in LN (ln = 1, preset_ln.inc). An operating point that
-    ngspice cannot settle leaves latches metastable, so each latch node is held to its level
-    through 100 ohm during the operating point and let go between 0.5 and 1 ns.
+    and its receiver in the fast speed (preset.inc) or in LN (ln = 1, preset_ln.inc). An
+    operating point that ngspice cannot settle leaves latches metastable, so each latch node is
+    held to its level through 100 ohm during the operating point and let go between 0.5 and 1 ns.
     Not .ic: in every load of the operating point ngspice scans each .ic node's row over all
     ~30,000 nodes, which took 1.4 s a load and about 300 s an operating point here."""
     nodes = []
