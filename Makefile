@@ -72,7 +72,7 @@ test: setup
 # sa_offset still run once, without mismatch). About one whole-macro run, the March's.
 # Needs PDK_ROOT, ngspice and signoff. Logs and figures in build/tt.
 
-TT_BENCHES := march burst_fast burst_ln ln_switch bl_diff sa_offset startup butterfly crossing crossing_ln model model_rail bist bist_reset bist_flow
+TT_BENCHES := march burst_fast burst_ln ln_switch write_read bl_diff sa_offset startup butterfly crossing crossing_ln model model_rail bist bist_reset bist_flow
 
 tt: setup
 	PATH=$(VENV_BIN):$$PATH signoff sim signoff/cowslip.toml $(TT_BENCHES) --corner tt --samples 0 \

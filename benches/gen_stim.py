@@ -19,8 +19,14 @@ ROWS = 16
 EDGE = 0.15e-9          # source edge into the kit buffers
 LAUNCH = 0.3e-9         # inputs move this long after CLK rises (a flop's clock to output)
 IDLE_START = 40e-9      # idle before a burst's first access (design review DR-8)
-COMB_STEP = 20e-12      # breakpoint spacing over the launch ring
-COMB_SPAN = (0.1e-9, 1.6e-9)   # before and after each CLK rise
+COMB_STEP = 20e-12      # breakpoint spacing over the island's ring
+COMB_LAUNCH = [(-0.1e-9, 1.6e-9)]      # about a CLK rise: the input launch
+# About a burst access's CLK rise, to past the last event that rings the island at the slowest
+# corner (ss): the island's receivers on a write (about 5.4 ns); on a read, from its SAE at the
+# fastest corner (ff, 4.7 ns) to the Q crossing at the slowest (17.4 ns)
+COMB_ACCESS = {"write": [(-0.1e-9, 7.0e-9)], "read": [(-0.1e-9, 1.6e-9), (4.7e-9, 18.5e-9)]}
+# About an enabled CLK rise of startup, to past ctrl's set at the slowest corner (act 3.1 ns at ss)
+COMB_SET = [(-0.1e-9, 4.5e-9)]
 
 
 def pwl(times_levels, name):
@@ -46,11 +52,13 @@ def rise(k, period):
     return (k + 0.5) * period
 
 
-def write(name, period, ln, cycles, notes, clock_from=0, comb=False):
+def write(name, period, ln, cycles, notes, clock_from=0, comb=None):
     """cycles: one dict per CLK edge k: en, we, a, d (the values launched after edge k-1,
     so that edge k samples them), and ln where the speed changes (default: ln for every
     cycle). The clock is held low before clock_from (an edge index). comb: breakpoints every
-    COMB_STEP over COMB_SPAN after each CLK rise, where the island rings on the launch."""
+    COMB_STEP about the CLK rises of the measured cycles, over the events of each access from
+    the first burst edge to the last and over the launch of the idle cycle in which A and D move
+    ("access"), or over ctrl's set after each enabled CLK rise ("enabled")."""
     pins = {"EN": [c["en"] for c in cycles], "WE": [c["we"] for c in cycles], "LN": [c.get("ln", ln) for c in cycles]}
     for b in range(ABITS):
         pins[f"A{b}"] = [(c["a"] >> b) & 1 for c in cycles]
@@ -69,15 +77,30 @@ def write(name, period, ln, cycles, notes, clock_from=0, comb=False):
     for b in range(COLS):
         lines.append(f"Xl{b} Q{b} 0 0 VDIG VDIG ql{b} sky130_fd_sc_hd__inv_1")
     if comb:
-        lines.append("* breakpoints over the launch ring after each CLK rise (a PWL on its own node): gear with")
-        lines.append("* a 100 ps cap read this deck's bounce 11 % low against a 5 ps cap everywhere (design note 24)")
+        if comb == "enabled":
+            lines.append("* breakpoints over each access (a PWL on its own node): a step of 0.3 ns across ctrl's")
+            lines.append("* clock edge settled its set and used latches the wrong way (design note 50)")
+        else:
+            lines.append("* breakpoints over the island's ring after CLK rises (a PWL on its own node):")
+            lines.append("* gear with a 100 ps cap reads the ring low (design notes 24 and 49)")
         points, level = ["0 0"], 0
+        burst = [k for k, c in enumerate(cycles) if c.get("burst")]
         for k in range(clock_from, len(cycles)):
-            t = rise(k, period) - COMB_SPAN[0]
-            while t <= rise(k, period) + COMB_SPAN[1] + 1e-15:
-                level ^= 1
-                points.append("%.4fn %g" % (t * 1e9, level * 1e-3))
-                t += COMB_STEP
+            cycle = cycles[k]
+            if comb == "enabled" and cycle["en"]:
+                windows = COMB_SET
+            elif comb == "access" and burst and burst[0] <= k <= burst[-1] and cycle["en"]:
+                windows = COMB_ACCESS["write" if cycle["we"] else "read"]
+            elif comb == "access" and cycle.get("role") == "idle_toggle":
+                windows = COMB_LAUNCH
+            else:
+                continue
+            for start, stop in windows:
+                t = rise(k, period) + start
+                while t <= rise(k, period) + stop + 1e-15:
+                    level ^= 1
+                    points.append("%.4fn %g" % (t * 1e9, level * 1e-3))
+                    t += COMB_STEP
         lines.append("Vcomb s_comb 0 PWL(" + " ".join(points) + ")")
         lines.append("Rcomb s_comb 0 1k")
     folder = Path(__file__).resolve().parent / "inc"
@@ -94,7 +117,7 @@ def idle_cycles(period):
     return max(1, math.ceil(IDLE_START / period - 0.5))
 
 
-def burst(name, period, ln, comb=False):
+def burst(name, period, ln, comb=None):
     idle = {"en": 0, "we": 0, "a": 0, "d": 0}
     cb0, cb1 = 0x5555, 0xAAAA
     idle_first = idle_cycles(period)
@@ -125,7 +148,7 @@ def solid_ln():
     cycles.append({"en": 1, "we": 0, "a": 1, "d": 0, "role": "read", "burst": 1, "q": 0})
     cycles.append(dict(idle, role="tail"))
     write("burst_ln_solid", 40e-9, 1, cycles, f"idle {idle_cycles(40e-9)} cycles; write word 0 FFFF and word 1 0000; "
-          "read words 0 and 1", comb=True)
+          "read words 0 and 1", comb="access")
 
 
 def model_ln():
@@ -141,7 +164,7 @@ def model_ln():
     cycles.append({"en": 1, "we": 0, "a": 1, "d": cb0, "role": "read", "burst": 1, "q": cb1})
     cycles.append(dict(idle, role="tail"))
     write("model_ln", 40e-9, 1, cycles, "idle 1 cycle; write words 0 and 1 checkerboard; read words 0 and 1",
-          comb=True)
+          comb="access")
 
 
 def ln_switch():
@@ -165,6 +188,21 @@ def ln_switch():
     write("ln_switch", 40e-9, 0, cycles, f"idle {idle_cycles(40e-9)} cycles; fast: write word 6 (3C3C), read it; idle with LN "
           "set; LN: write word 9 (C3C3), read 9, read 6; idle with LN cleared; fast: write word 6 "
           "(5A5A), read 6, read 9")
+
+
+def write_read():
+    """A read right after a write of the same word, fast speed (design review R5-5), then a
+    second word and a read of the first again."""
+    idle = {"en": 0, "we": 0, "a": 0, "d": 0}
+    cycles = [dict(idle) for _ in range(idle_cycles(10e-9))]
+    cycles += [{"en": 1, "we": 1, "a": 3, "d": 0xA5A5, "role": "write"},
+               {"en": 1, "we": 0, "a": 3, "d": 0, "role": "read", "q": 0xA5A5},
+               {"en": 1, "we": 1, "a": 12, "d": 0x5A5A, "role": "write"},
+               {"en": 1, "we": 0, "a": 12, "d": 0, "role": "read", "q": 0x5A5A},
+               {"en": 1, "we": 0, "a": 3, "d": 0, "role": "read", "q": 0xA5A5},
+               dict(idle, role="tail")]
+    write("write_read", 10e-9, 0, cycles, f"idle {idle_cycles(10e-9)} cycles; write word 3 (A5A5), read it; "
+          "write word 12 (5A5A), read it; read word 3")
 
 
 def preset(ln=0):
@@ -289,7 +327,7 @@ def startup():
     cycles.append({"en": 1, "we": 0, "a": 3, "d": 0x5A5A, "role": "read", "q": 0xA5A5})
     cycles.append(dict(idle, role="tail"))
     write("startup", 10e-9, 0, cycles, "supply ramp over 1 us with the clock low; 40 ns idle; "
-          "write word 3 (A5A5); read word 3", clock_from=104)
+          "write word 3 (A5A5); read word 3", clock_from=104, comb="enabled")
 
 
 if __name__ == "__main__":
@@ -299,7 +337,8 @@ if __name__ == "__main__":
     preset(ln=1)
     bl_diff_preset()
     burst("burst_fast", 10e-9, 0)
-    burst("burst_ln", 40e-9, 1, comb=True)
+    burst("burst_ln", 40e-9, 1, comb="access")
     solid_ln()
     model_ln()
     ln_switch()
+    write_read()

@@ -3,7 +3,8 @@ Cowslip design review
 
 One row per finding of the plan's review (DR-1 to DR-13), of the second review of the plan
 (R2-1), of the review of the first cut (R3-1 to R3-8) and of the review of the drawn core
-(R4-1 to R4-9). Severity is the finding's effect if
+(R4-1 to R4-9) and of the review of the fourth landing's rail and bounce figures (R5-1 to
+R5-5). Severity is the finding's effect if
 left: **binding** (a locked row fails), **function** (wrong data or a lost access),
 **budget** (a plan figure that could not hold) or **method** (a figure that could not be
 trusted). State: **fixed** (the named run shows it), **built** (the fix is in the circuit or
@@ -244,3 +245,42 @@ bench, with its last result), **open** (listed in ``signoff/pending``). Runs are
        ``burst_ln_solid_errors`` at tt and ff
      - built: the same figures as before on run AE's outputs; bounce_ln_solid 1.79 mV at tt
        and 4.01 mV at ff (run AI)
+   * - R5-1
+     - the rail is one pole between the load and the package, so the package current steps
+       with VDDL: each read lifts VSS 2.1-2.5 mV at ff in LN
+     - binding
+     - Cm, 18 MIM units (32.4 pF) on Md's drain, drawn beside Cd (design note 47); a MOS
+       capacitor under Cd was dropped, since its noise in the macro was device bypass (note 46)
+     - ``bounce_ln`` at every corner, the rail's part read from the waveform (note 47), ``tau``,
+       ``model_rail_tau``, ``startup``, ``supply_current``; DRC and LVS of rsb_rail
+     - built: the reads' step is gone; the rail's part at ff is 0.45-0.70 mV against 0.5 (run
+       AL); bounce_ln is now set by the crossings (note 48)
+   * - R5-2
+     - the LN bursts' comb covered the input launch only, so the Q crossing was integrated at
+       the 100 ps cap
+     - method
+     - breakpoints every 20 ps to +7 ns after each burst write and +18.5 ns after each burst
+       read (design note 49)
+     - the bounce rows; the check against a 5 ps step at ff and ss in note 49
+     - built: within 1.0 % of the 5 ps step at ff (run AL)
+   * - R5-3
+     - the datasheet gave the limits as the access time
+     - method
+     - the timing table's access lines are generated from the run, with the worst corner and
+       "unmet" where a row misses (scripts/datasheet.py)
+     - tests/test_datasheet.py; doc/datasheet.md against the run
+     - built
+   * - R5-4
+     - CI's CPU time does not fit a 2-core machine
+     - budget
+     - open: every new fine step is to be paid for elsewhere
+     - CI's closing line; ``ci_cpu_minutes`` in signoff/pending
+     - open
+   * - R5-5
+     - with the pole, startup at ss lost the read after the write
+     - method
+     - the cause was the bench's 1 ns step cap across ctrl's set and used latches (design note
+       50): breakpoints every 20 ps over each access of startup; the circuit is unchanged
+     - ``startup`` at every corner; ``write_read`` (a write and a read of the same word, fast,
+       at ss and sf)
+     - fixed: write_read errors 0 at ss and sf (run AL)

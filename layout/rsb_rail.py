@@ -1,4 +1,4 @@
-"""rsb_rail layout: the header Md, the resistor Rd and the 17-unit MIM reservoir Cd."""
+"""rsb_rail layout: the header Md, the resistor Rd, the MIM reservoir Cd and the MIM pole Cm on Md's drain."""
 import argparse
 import pathlib
 
@@ -37,8 +37,10 @@ GATE_L = 0.15
 GATE_PITCH = 0.48
 END_DIFF = 0.31
 
-# Cd in six columns by three rows of slots, the first of them holding Md and Rd
+# Cm in the left columns, Cd in six columns by three rows of slots to their right; the first
+# slot of Cd's columns holds Md and Rd
 CAP_UNITS = 17
+CM_COLUMNS = 6
 CAP_SIDE = 30.0
 SLOT = 31.2
 COLUMNS = 6
@@ -160,36 +162,45 @@ def resistor(cell, x, y):
 def draw():
     library = gdstk.Library("rsb_rail")
     cell = library.new_cell("rsb_rail")
-    width, height = COLUMNS * SLOT, ROWS * SLOT
+    width, height = (CM_COLUMNS + COLUMNS) * SLOT, ROWS * SLOT
+    left = CM_COLUMNS * SLOT
     rect(cell, BOUNDARY, 0, 0, width, height)
 
-    # Md and Rd in the first slot, VDDL rising from Rd's far pad to the metal 4 sheet
-    vddm_bus, vdd_bus = header(cell, 5.0, 14.0)
+    # Md and Rd in the first slot of Cd's columns: VDDM rises from Rd's near pad to the Cm
+    # sheet, VDDL from its far pad to the Cd sheet
+    vddm_bus, vdd_bus = header(cell, left + 5.0, 14.0)
     rd_x = vddm_bus[2] + 1.5
-    far_pad = resistor(cell, rd_x, (vddm_bus[1] + vddm_bus[3]) / 2)[1]
+    near_pad, far_pad = resistor(cell, rd_x, (vddm_bus[1] + vddm_bus[3]) / 2)
+    via_stack(cell, *near_pad, 4)
     via_stack(cell, *far_pad, 4)
 
-    # Cd units: top plate (capm) up to the sheet, bottom plate in the metal 3 sheet
-    slots = [(i, j) for j in range(ROWS) for i in range(COLUMNS) if (i, j) != (0, 0)]
-    assert len(slots) == CAP_UNITS
-    for i, j in slots:
+    # MIM units: top plate (capm) up to its metal 4 sheet, bottom plate in the metal 3 sheet
+    cd_slots = [(CM_COLUMNS + i, j) for j in range(ROWS) for i in range(COLUMNS) if (i, j) != (0, 0)]
+    cm_slots = [(i, j) for j in range(ROWS) for i in range(CM_COLUMNS)]
+    assert len(cd_slots) == CAP_UNITS
+    for i, j in cd_slots + cm_slots:
         x0, y0 = i * SLOT + 0.6, j * SLOT + 0.6
         rect(cell, CAPM, x0, y0, x0 + CAP_SIDE, y0 + CAP_SIDE)
         cuts(cell, VIA3, x0 + 0.5, y0 + 0.5, x0 + CAP_SIDE - 0.5, y0 + CAP_SIDE - 0.5, 0.2, 1.0)
 
-    # VSS sheet (metal 3) around the VDDL riser, VDDL sheet (metal 4) over everything
-    keep_out = (far_pad[0] - 1.0, far_pad[1] - 1.0, far_pad[2] + 1.0, far_pad[3] + 1.0)
+    # VSS sheet (metal 3) around the two risers
+    keep_out = (near_pad[0] - 1.0, near_pad[1] - 1.0, far_pad[2] + 1.0, far_pad[3] + 1.0)
     edge = (0.1, 0.1, width - 0.1, height - 0.1)
     rect(cell, MET3, edge[0], edge[1], keep_out[0], edge[3])
     rect(cell, MET3, keep_out[2], edge[1], edge[2], edge[3])
     rect(cell, MET3, keep_out[0], edge[1], keep_out[2], keep_out[1])
     rect(cell, MET3, keep_out[0], keep_out[3], keep_out[2], edge[3])
-    rect(cell, MET4, 0.3, 0.3, width - 0.3, height - 0.3)
+
+    # metal 4: the VDDM sheet over Cm and the near half of Md's slot, the VDDL sheet over the rest
+    rect(cell, MET4, 0.3, 0.3, left, height - 0.3)
+    rect(cell, MET4, 0.3, 0.3, near_pad[2], SLOT)
+    rect(cell, MET4, left + 0.45, SLOT + 0.45, width - 0.3, height - 0.3)
+    rect(cell, MET4, far_pad[0], 0.3, width - 0.3, SLOT + 0.45)
 
     # ports
     labels = [("VDD", MET1, (vdd_bus[0] + 0.3, (vdd_bus[1] + vdd_bus[3]) / 2)),
-              ("VSS", MET3, (SLOT + 0.3, SLOT / 2)),
-              ("VDDL", MET4, (SLOT / 2, SLOT + 0.3))]
+              ("VSS", MET3, (left + SLOT + 0.3, SLOT / 2)),
+              ("VDDL", MET4, (left + SLOT / 2, SLOT + 0.6))]
     for text, layer, origin in labels:
         cell.add(gdstk.Label(text, origin, layer=LABEL[layer][0], texttype=LABEL[layer][1]))
     return library
@@ -202,8 +213,8 @@ def png(library, path):
     import matplotlib.pyplot as plt
     from matplotlib.patches import Patch
 
-    layers = [("met3 (VSS sheet)", MET3, "#4a7fd0"), ("capm (Cd)", CAPM, "#d08a2a"),
-              ("met4 (VDDL sheet)", MET4, "#7a5fb0"), ("nwell", NWELL, "#9c9c3a"),
+    layers = [("met3 (VSS sheet)", MET3, "#4a7fd0"), ("capm (Cm, Cd)", CAPM, "#d08a2a"),
+              ("met4 (VDDM and VDDL sheets)", MET4, "#7a5fb0"), ("nwell", NWELL, "#9c9c3a"),
               ("diff and tap", DIFF, "#3aa050"), ("tap", TAP, "#3aa050"),
               ("poly", POLY, "#c03030"), ("rpm (Rd)", RPM, "#e070c0"), ("li", LI, "#708090"),
               ("met1", MET1, "#3050a0")]
@@ -226,8 +237,8 @@ def png(library, path):
     (x0, y0), (x1, y1) = cell.bounding_box()
     whole.set_xlim(x0, x1)
     whole.set_ylim(y0, y1)
-    whole.set_title("rsb_rail, 17 MIM units and the slot of Md and Rd", fontsize=9)
-    slot.set_xlim(2, 22)
+    whole.set_title(f"rsb_rail: Cm ({CM_COLUMNS * ROWS} MIM units, left), Cd ({CAP_UNITS} units) and the slot of Md and Rd", fontsize=9)
+    slot.set_xlim(CM_COLUMNS * SLOT + 2, CM_COLUMNS * SLOT + 22)
     slot.set_ylim(8, 22)
     slot.set_title("Md (left) and Rd (right), below the sheets", fontsize=9)
     handles = [Patch(color=colour, label=name) for name, layer, colour in layers if layer != TAP]

@@ -7,7 +7,9 @@ that return: at most 2 mV peak to peak in its low-noise speed (LN, 25 MHz) and 6
 speed (100 MHz). It gets there with a reduced-supply-bounce local rail: a series device Md and
 a poly resistor Rd feed a 30 pF MIM reservoir Cd, whose bottom plate is the macro's local
 ground, so each access is fed from Cd on chip and the package carries only the smoothed
-recharge (tau = (Ron + Rd) * Cd, about 4.9 ns at tt).
+recharge (tau = (Ron + Rd) * Cd, about 5 ns at tt). A second MIM capacitor Cm (33 pF) on Md's
+drain makes the package current follow VDDL through (Ron || Rd) * Cm, so a fast step of VDDL
+never reaches the supply pin as a current step.
 
 The local rail and the core form an island (VSS, VDDL, Cd) that reaches the board at high
 frequency only through the VSS package, so any charge that crosses between the controller's
@@ -25,9 +27,9 @@ wire loads. What is not met or not built stands in [signoff/pending](signoff/pen
 ```
  board -1.2 ohm-1.5 nH- VDD --+                                   VDDD  VSSD (controller's domain)
  board -1.2 ohm-1.5 nH- VSS --+-----------+              +--------+-----+----------------------+
-                  rsb_rail    | Md-Rd-+- VDDL            | interface: latch clock gate, input  |<- CLK EN WE LN
-                  (drawn)     |       Cd  |              | registers, senders with RC edges,   |<- A[3:0] D[15:0]
-                              | VSS --+---+              | Q receivers, kit buffers; deep      |-> Q[15:0]
+                  rsb_rail    | Md+-Rd+- VDDL            | interface: latch clock gate, input  |<- CLK EN WE LN
+                  (drawn)     |   Cm  Cd  |              | registers, senders with RC edges,   |<- A[3:0] D[15:0]
+                              | VSS+---+---+             | Q receivers, kit buffers; deep      |-> Q[15:0]
                               +-----------+ VDDL / VSS   | n-well on VSSD                      |
                                           |              +--------+-------------^--------------+
                                           |       complementary   | CK WE LN A D | Q pairs
@@ -57,7 +59,7 @@ One block a file in spice/, sizes and their reasons beside the devices.
 
 | block | ports | what it is |
 |---|---|---|
-| rsb_rail (drawn) | VDD VDDL VSS | Md pfet 16 x 5 um, Rd res_high_po 5.73 x 0.6 um, Cd cap_mim_m3_1 17 x 30 x 30 um = 30.6 pF |
+| rsb_rail (drawn) | VDD VDDL VSS | Md pfet 16 x 5 um, Rd res_high_po 5.73 x 0.6 um, Cd cap_mim_m3_1 17 x 30 x 30 um = 30.6 pF, Cm on Md's drain 18 x 30 x 30 um = 32.4 pF |
 | bitcell | BL BLB WL VDDL VSS | 6T of two bitcell_half: PD 0.84/0.15, PA 0.42/0.15, PU 0.42/0.20 |
 | array | BL[15:0] BLB[15:0] WL[15:0] VDDL VSS | 256 bit-cell instances and estimated wire loads (generated) |
 | precharge | BL BLB PCB PCB_W VDDL | strong finger (fast only), weak finger (LN only) and a cross-coupled keeper |

@@ -11,7 +11,8 @@ time; AD, CI of 965f241; AE, CI of c43a308; AF, the single-corner design runs of
 read the launch and judged any pattern; AG, those of the write clock gate and the two-section
 edges; AH, CI of ff20b95, with a few single-corner runs beside it; AI, CI of 2555429; AJ, the
 single-corner design runs of the round that idled the weak precharge in the fast speed and tried
-an LN rail; AK, CI of f300020. From W on, the macro's figures are schematic with rsb_rail, replica_col and sae_drv
+an LN rail; AK, CI of f300020; AL, the single-corner design runs of the round that gave the rail its second
+pole. From W on, the macro's figures are schematic with rsb_rail, replica_col and sae_drv
 extracted from their layouts.
 
 ## 1. The one-shot did not start (ctrl, first cut)
@@ -896,3 +897,231 @@ current moved by 1 % too): 20 ps is within 1.5 % of the finest. The rows are unm
 benches' comb must cover the recharge step before a bounce row that the step sets can be
 called met, at about twice the LN bursts' CPU time. Not changed yet: CI's figures for
 bounce_ln and bounce_ln_solid stand with this note beside them.
+
+## 46. A MOS capacitor on the rail rang only in the macro's run: device bypass
+Seen: a MOS capacitor on Md's drain (90 nfets of 20 x 4 um) made VSS move by 1.5-2 mV and VDDL
+sag 10 mV in an idle cycle of burst_ln where 20 ps breakpoints were set, and raised the mean
+current from 117 to 138 uA, while the rail and the package alone with the same capacitor and
+comb stayed quiet (design review R5-1).
+Cause: `.options bypass=1`, which the whole-macro decks set (note 22). With bypass ngspice reuses a device's last evaluation while its terminal voltages move
+less than the tolerances, so a large gate capacitance loses the charge of the small steps. The
+rail, the package, the same capacitor (one kit nfet of 20 x 4 um, m = 90) and a steady 100 uA
+load at ff, 150 ns (run AL):
+
+| bypass | comb of 20 ps breakpoints | VSS peak to peak | mean VDD current |
+|---|---|---|---|
+| 0 | none | 2e-12 V | 100.0 uA |
+| 0 | over 22 ns of each 40 ns | 1.2 uV | 100.0 uA |
+| 1 | none | 0.85 mV | 95.0 uA |
+| 1 | over 22 ns of each 40 ns | 3.12 mV | 112.0 uA |
+
+The circuit is quiet and the error is the simulator's. A MIM capacitor of 60 pF in the same
+place left burst_ln's idle cycle at 0.002 mV at ff with bypass on (run AL, note 47). Fix: the second pole is a MIM capacitor
+(note 47), which bypass does not touch (a linear element), so that every bench keeps bypass and
+its CPU time. A MOS capacitor under Cd would cost no area but needs bypass off in every
+whole-macro bench (about 20 % more CPU time, note 22).
+
+## 47. The rail's second pole (R5-1): Cm on Md's drain
+Seen: with Md and Rd a plain resistance from VDD to VDDL, every fast step of VDDL reached the
+VDD pin at once as a current step of dV/R, and 1.5 nH times its slope lifted VSS: +2.1-2.5 mV
+at ff in LN when a read's data latches and Q senders pull VDDL down about 25 mV in 0.2 ns, and
++1.2 mV at each write's start (design review R5-1).
+Fix: a MIM capacitor Cm from Md's drain (VDDM) to VSS, so that the package current follows
+VDDL through (Md || Rd) * Cm. Three rails were tried on burst_ln and burst_ln_solid at ff (run
+AL, breakpoints every 20 ps from -0.1 to +8 ns about each CLK rise, which at ff covers every
+access's events; note 49). The rail's part is VSS averaged over 1 ns, which removes the
+island's 5-11 GHz ring and keeps the recharge; "launch" and "read" are the sharp lobes that
+ride on it:
+
+| rail | Md / Rd at ff | checkerboard: bounce, launch, read | rail's part, checkerboard / solid | solid: bounce |
+|---|---|---|---|---|
+| A: Cm 60 pF (33 units), schematic | 34 / 106 ohm | 2.42 mV, -1.34, +1.08 mV | 0.49-0.55 / 0.45-0.62 mV | 4.17 mV |
+| B: Cm 30 pF (17 units), Md 8 fingers, Rd 8 um wide, schematic | 68 / 76 ohm | 2.49 mV, -1.32, +1.17 mV | 0.51-0.53 / 0.45-0.61 mV | 4.02 mV |
+| C: Cm 33 pF (18 units), drawn and extracted | 34 / 106 ohm | | - / 0.53-0.70 mV | 4.23 mV |
+
+Without Cm the same comb read burst_ln_solid at ff at 4.56 mV with the reads' step at +2.8 mV
+(note 45), and the review's 20 ps comb to +22 ns read burst_ln at 3.63 mV. With any of the three
+the fast step is gone: what is left of the rail is a hump of 0.45-0.70 mV that follows the
+recharge current (0.31-0.43 mA peak through the package's 1.2 ohm gives 0.37-0.52 mV of it), and
+the lobes of the writes' launch and of the reads' Q crossing set the figure (note 48). A and B
+differ by less than 0.05 mV in the rail's part; B's smaller Md makes Md most of R at the slow
+corners (Md 105 ohm at ss against 52), which would raise the DC drop at ss past its 50 mV.
+Kept: C, the 18 units of 30 x 30 um in six columns to the left of Cd (layout/rsb_rail.py), which
+doubles the rail's area (35,044 um2) against A's 2.7 times for 0.08 mV more at the solid
+pattern's first write. rsb_rail passes DRC and LVS (run AL); tau at ff rose from 3.65 to 4.01
+ns (signoff/rsb_rail.toml), and the estimator's rail gives droop 58.7 mV and tau 4.02 ns at ff
+(model_rail). With C at CI's settings, burst_ln reads 0.59 mV at ss and 1.17 mV at sf (0.79 and
+1.33 in run AK) with access_ln 17.41 and 14.68 ns (17.42 and 14.78). The rail's part is still
+above its 0.5 mV budget on the solid pattern's first write (0.70 mV, droop 70 mV), where the
+recharge current itself, not its step, makes it.
+
+## 48. Where the crossings ring the island, pair by pair (crossing_ln at ff; R4-1, R4-8)
+Seen: with Cm in the rail (note 47), crossing_ln reads 4.46 mV at ff (run AL, crossing_ln at ff, schematic
+with the rail extracted), against 4.02 mV in run AK. Copies were run of the deck that save every
+crossing wire, the senders' and receivers' inner nodes of pairs D0, D8, A0, WE, CK and Q0, and the
+current in a 0 V source at the far end of every wire (into the island for the input pairs, out of
+it for the Q pairs). The first measured edge is a write after a read, so every input pair moves as
+the registers go to 1. The second is a write after a write, where A and D go back to 0 and WE stays.
+The deck's read data source flips the 16 Q pairs 4.72 ns after each CLK. Times are after CLK's
+half-rail crossing at the pin, which comes 0.08 ns after the source's edge. The island rings at
+11.4 GHz (88 ps a period). Each wire's phase is read from its own edge. Its onset is when it has
+moved 1 mV, and it stays at its onset until its step peaks. The step is its excursion against the
+coming edge (the sender's gate-drain overlap, passed by the two RC sections), and the wire leaves
+its rail when it comes back through its start level. After that the phase is the fraction of its
+swing, and mid-swing is 40 to 60 %.
+
+| pairs | onset | step, rising / falling wire | leaves its rail | mid-swing |
+|---|---|---|---|---|
+| CK | +0.13-0.14 ns | -22 / +43 mV at +0.20 ns | +0.25 ns | +0.95-1.16 ns |
+| WE, A | +0.27-0.30 ns | -22 to -25 / +27 to +44 mV at +0.32-0.34 ns | +0.38-0.41 ns | +1.08-1.30 ns |
+| D | +0.30-0.32 ns | -22 to -25 / +27 to +44 mV at +0.34-0.37 ns | +0.40-0.42 ns | +1.10-1.32 ns |
+| Q | +4.75-4.81 ns | -26 to -29 / +32 to +55 mV at +4.82-4.85 ns | +4.86-4.91 ns | +5.25-5.37 ns |
+
+The island's receivers switch at +1.12 ns (CK) and +1.26-1.37 ns (the rest), their latches at
++1.22-1.42 ns. On the Q side the controller's receivers switch at +5.35-5.46 ns, their latches at
++5.44-5.47 ns, and the Q pins at +5.50-5.54 ns.
+
+VSS's lobes above 0.2 mV with every pair moving (run AL), and where each group is at that moment:
+
+| event | lobe | CK | WE | A | D | Q | reading |
+|---|---|---|---|---|---|---|---|
+| launch, to 1 | +0.31 ns, +0.68 mV | edge 5 % | onset | onset | onset | still | D, A onset |
+| | +0.34 ns, -0.70 mV | edge 7 % | step | step | onset | still | D onset, A step |
+| | +0.42 ns, -1.24 mV | edge 13 % | 2-3 % | 2-3 % | leaving its rail | still | D leaves the rail |
+| | +0.46 ns, +0.75 mV | edge 15 % | 5-6 % | 5-6 % | 4-5 % | still | ring |
+| launch, to 0 | +0.35 ns, +1.62 mV | edge 8 % | still | step | step | still | D, A step |
+| | +0.39 ns, -2.54 mV | edge 11 % | still | 2-3 % | leaving its rail | still | D leaves the rail |
+| | +0.44 ns, +1.89 mV | edge 14 % | still | 4-7 % | 3-5 % | still | ring |
+| input mid-swing | +1.23 ns, +0.22 mV | 53-63 % | mid-swing | mid-swing | mid-swing | still | small |
+| island receivers, to 1 | +1.51 ns, -1.30 mV | 63-74 % | 58-68 % | 58-68 % | 57-68 % | still | D receivers and latches |
+| | +1.55 ns, +1.60 mV | 65-76 % | 60-70 % | 60-70 % | 59-70 % | still | D receivers and latches |
+| island receivers, to 0 | +1.49 ns, -1.15 mV | 63-74 % | still | 58-69 % | 57-68 % | still | D receivers and latches |
+| | +1.53 ns, +1.52 mV | 64-75 % | still | 60-71 % | 59-70 % | still | D receivers and latches |
+| Q launch, cycle 1 | +4.82 ns, -0.69 mV | settled | settled | settled | settled | step at its peak | Q step |
+| | +4.87 ns, +1.88 mV | settled | settled | settled | settled | leaving its rail | Q leaves the rail |
+| | +4.96 ns, +0.89 mV | settled | settled | settled | settled | 10-15 % | ring |
+| Q launch, cycle 2 | +4.83 ns, +1.21 mV | settled | still | settled | settled | onset | Q onset |
+| | +4.92 ns, +1.43 mV | settled | still | settled | settled | 3 %, just off its rail | Q leaves the rail |
+| Q mid-swing, cycle 1 | +5.47 ns, +1.01 mV | settled | settled | settled | settled | 58-67 % | Q receivers and latch |
+| | +5.54 ns, +0.88 mV | settled | settled | settled | settled | 63-71 % | Q receivers and latch |
+| Q mid-swing, cycle 2 | +5.49 ns, +1.06 mV | settled | still | settled | settled | 58-66 % | Q receivers and latch |
+| | +5.57 ns, +1.04 mV | settled | still | settled | settled | 63-70 % | Q receivers and latch |
+| clock fall | +8.31 ns, +0.22 mV | 3-5 % into its fall | settled | settled | settled | settled | CK's fall (0.08 mV alone) on the recharge level |
+
+Only the largest lobes of each event are listed. The rest of each ring decays over 0.3-0.5 ns.
+From +2 to +8 ns VSS sits 0.15-0.4 mV up while the package carries 0.19-0.24 mA, which recharges
+Cd after the island's drivers (mostly the D drivers, slow in LN) have charged their lines. The Q
+events ride on that level in run AL.
+
+With one group held still (the same deck, its source inputs tied low, the read data source held, or
+EN held low for "Q alone", which also stills CK and WE):
+
+| pairs moving | p-p | max | min | launch to 1 | receivers to 1 | launch to 0 | Q launch | Q mid-swing |
+|---|---|---|---|---|---|---|---|---|
+| all | 4.46 mV | +1.91 (+0.44, to 0) | -2.55 (+0.39, to 0) | -1.24 / +0.75 | -1.31 / +1.60 | -2.55 / +1.91 | -0.74 / +1.89 | -0.49 / +1.06 |
+| no D | 2.66 mV | +1.76 (+4.87) | -0.90 (+4.92) | -0.30 / +0.21 | -0.31 / +0.46 | -0.59 / +0.46 | -0.90 / +1.76 | -0.69 / +1.06 |
+| no A | 4.22 mV | +1.87 (+4.87) | -2.35 (+0.40, to 0) | -1.11 / +0.69 | -1.18 / +1.41 | -2.35 / +1.76 | -0.77 / +1.87 | -0.54 / +1.06 |
+| no Q | 4.46 mV | +1.90 (+0.44, to 0) | -2.56 (+0.39, to 0) | -1.24 / +0.73 | -1.32 / +1.58 | -2.56 / +1.90 | none | none |
+| CK and WE | 0.19 mV | +0.11 (+1.54) | -0.08 (+0.19) | -0.08 / +0.05 | -0.06 / +0.11 | -0.08 / +0.05 | none | none |
+| Q alone | 2.67 mV | +1.72 (+4.87) | -0.95 (+4.92) | none | none | none | -0.95 / +1.72 | -0.74 / +1.04 |
+| D, CK and WE | 4.11 mV | +1.75 (+0.44, to 0) | -2.36 (+0.40, to 0) | -1.11 / +0.67 | -1.18 / +1.39 | -2.36 / +1.75 | none | none |
+| A, CK and WE | 1.05 mV | +0.46 (+1.54) | -0.60 (+0.37, to 0) | -0.32 / +0.20 | -0.32 / +0.46 | -0.60 / +0.45 | none | none |
+
+The event columns give VSS's minimum and maximum in mV inside each event's window, and in the Q
+columns each extreme is the larger of the two cycles'. "None" means within the recharge level
+(0.2 mV or less). The extremes add up nearly pair by pair: a moving D or A pair gives about
+0.15 mV of the launch's
+minimum to 0 and 0.07 mV of its minimum to 1. Run with the window's sine and cosine at 60 GHz in
+place of 30 GHz, the whole deck read 4.61 mV (+3 %), and every listed extreme moved by 0.1 mV or
+less.
+
+Cause: the three events of a write and a read are set by the pair group that moves at that moment,
+in the phase where its net current into the island changes fastest.
+- The launch is the D pairs' (16 of the 21 input pairs carry 2.36 of the 2.55 mV) at their onset.
+  VSS's largest lobe comes within 20 ps of the D wires leaving their rails after the step
+  (+0.39 ns against +0.40 to 0, +0.42 against +0.41-0.42 to 1). From +0.31 to +0.41 ns (to 0) the
+  D group's net current goes from -11 to +19 to -23 uA, the doublet of the two wires' unequal
+  steps (14-23 ps apart) followed by the edge's own net, in about one period of the ring. At the
+  wires' mid-swing VSS stays within 0.22 mV. The net is of one sign in both directions (-17 and
+  -23 uA at the peak, -3.9 and -4.3 fC in the first nanosecond), as R4-1 found. At +0.6 ns both
+  wires load the island with about 1.4 fF each while the falling wire moves 27 to 29 % faster
+  (1.46 against 1.13 V/ns), so through the launch the net follows the sender's pull-down against
+  its pull-up, which the edge's RC includes, more than the receiver's gate charge.
+- The read's first bump (5.14 ns in the macro, where the data latches flip about 0.3 ns later than
+  this deck's source) is the Q pairs' at their onset. Q alone gives +1.72 / -0.95 mV, and VSS
+  peaks at +4.87 ns as the Q wires leave their rails, while the Q group's net current swings
+  from -11 uA (+4.82 ns, the step) to +24 uA (+4.89 ns). The Q wires reach
+  mid-swing 0.4-0.5 ns later. Here too the falling wire is the faster (3.1 against 2.4 V/ns), but
+  the island drives these wires, so the net charge flows into the island and the first lobe is
+  positive.
+- The read's second bump (5.8 ns in the macro) is the Q pairs' at the controller's receivers,
+  0.1-0.2 ns after the wires' mid-swing. The two receivers of a pair switch 70 ps apart (+5.35
+  and +5.42 ns), and the Q group's net current swings from -10 uA to +16 uA (+5.42 to +5.54 ns)
+  as each receiver's gate charge changes in turn.
+The same holds on the island's side of the input pairs: a fourth event at +1.49-1.55 ns, -1.31 /
++1.60 mV, as large as the launch to 1, comes when the D pairs' receivers and latches switch,
+0.2-0.4 ns after the wires' mid-swing. The two receivers of a pair switch 90 ps apart (+1.28 and
++1.37 ns for D0 going to 1, with the wires at 0.95 and 0.75 V), and the D wires' currents step as
+each receiver and then the latch moves. Without the D pairs it falls to -0.31 / +0.46 mV. In the macro it is the writes' lobe at +1.62-1.64 ns at ff
+(+1.25 to +1.35 mV on the solid pattern, note 49).
+
+## 49. The LN bursts' fine steps cover every access's events (R5-2)
+Seen: the LN bursts set breakpoints every 20 ps from -0.1 to +1.6 ns about each CLK rise (note
+24), which covers the input launch only. With the rail's pole (note 47) the reads' Q crossing
+sets half the figure, and CI's 100 ps cap damps its ring: at ff it reads +0.87 mV of that
+lobe against +2.01 mV with a 5 ps step over the whole run.
+Check (run AL, burst_ln_solid at ff with rail C of note 47, drawn and extracted; the same deck
+under each setting):
+
+| integration | bounce_mv | writes' launch | reads' Q lobe | access | difference |
+|---|---|---|---|---|---|
+| 5 ps step cap over the whole run (reference) | 4.299 mV | -2.28 mV | +2.01 mV | 5.723 ns | |
+| 20 ps comb to +22 ns after each burst CLK rise | 4.255 mV | -2.22 | +2.03 | 5.738 | -1.0 % |
+| 20 ps comb to +8 ns after every CLK rise | 4.227 mV | -2.21 | +2.02 | 5.739 | -1.7 % |
+| 20 ps to +1.6 ns, then 40 ps to +18.5 (reads) and +4 ns (writes) | 3.982 mV | -2.19 | +1.79 | 5.732 | -7.4 % |
+| CI's comb, 20 ps to +1.6 ns | 3.868 mV | -2.18 | +0.87 | 5.652 | -10.0 % |
+| a 6 GHz sine on 1 pF from +1.6 to +22 ns (crossing.inc's method) | 3.851 mV | -2.18 | +1.61 | 5.730 | -10.4 % |
+| no comb, 25 ps step cap | 2.697 mV | -1.54 | +1.16 | 5.759 | -37 % |
+
+Only breakpoints every 20 ps over the events hold the figure within 3 %. The events move with
+the corner: at ss the island's receivers ring the island about 5.4 ns after a write's CLK and
+the Q crossing about 17.4 ns after a read's (burst_ln at ss, run AL), against 1.6 and 5.1-5.8
+ns at ff.
+Fix: gen_stim.py's comb "access" sets breakpoints every 20 ps about each CLK rise of the
+measured window: -0.1 to +7.0 ns on a write; -0.1 to +1.6 ns and +4.7 to +18.5 ns on a read
+(from SAE at ff to past the Q crossing at ss; every read lobe above 0.3 mV in run AL's burst_ln
+at ff, sf and ss falls inside these windows, and tt and fs lie between ff and sf); the launch alone on the idle cycle in which A and D move. Edges outside the measured
+window get none. burst_ln, burst_ln_solid and the model bench's own transistor burst use it.
+Each 20 ps breakpoint restarts gear with a step of about 2 ps, so the comb costs about 10 CPU
+seconds a nanosecond of the whole macro: burst_ln now holds 92 ns of comb a corner against 22.
+
+## 50. startup lost the read after the write at ss with 60 pF on VDDM: the bench's 1 ns cap (R5-5)
+Seen: with a 60 pF Cm, startup at ss (fast speed, 10 ns period, a write of word 3 and then its
+read) gave one wordline pulse for two enabled edges and Q all 0; without Cm it passed, and VDDL
+and RBL differed by at most 1 mV until the read's CLK (design review R5-5).
+Cause: the bench's step cap of 1 ns. At the read's edge the clock pair reached ctrl normally
+(the receiver's output at 0.8 V 1.63 ns after CLK, ck at 2.07, ckd at 2.81), and then one step of
+about 340 ps took ckd from 0.76 to 1.55 V. ctrl's used latch (used = ckd and (acto or used)) is
+bistable while ckd is high and act low, and the Newton solve at the end of that step settled it at
+used = 1.37 V with s = 0 and act = 0, so the one-shot never set. In a run with a 50 ps cap the set
+path takes about 280 ps from ckd to act, s rises before used moves, and used stays within 0.1 V of
+0 until act is high. With Cm the island is quieter (VSS 0.04 against 0.16 mV peak to peak about
+the edge), so gear's error control let the steps grow toward the cap. Runs at ss with the rail as
+a schematic (run AL):
+
+| Cm | bench | steps across ckd's edge | result |
+|---|---|---|---|
+| none | 1 ns cap | 213, 231 ps | passes |
+| 33 pF | 1 ns cap | 265, 251 ps | passes |
+| 33 pF, VDD 1.64 V | 1 ns cap | 303 ps (ckd 0.79 to 1.55 V) | passes, with act already at 1.38 V |
+| 60 pF | 1 ns cap | 220, then 340 ps | fails |
+| 60 pF, VDD 1.70 V | 1 ns cap | 208-232 ps | passes |
+| 60 pF | 100 ps cap, or 50 ps | | passes |
+| 60 pF | 25 ps breakpoints from 1044 to 1066 ns | | passes |
+
+Every other whole-macro bench caps its step at 50-100 ps; startup alone used 1 ns, and it passed
+or failed by where its steps fell. The circuit is not changed. Fix: gen_stim.py's comb "enabled"
+sets breakpoints every 20 ps from -0.1 to +4.5 ns about each enabled CLK rise of startup (the
+write and the read; ctrl sets act 3.1 ns after CLK at ss), and the 1 ns cap holds over the ramp. The review's case, a write and a read
+of the same word right after it in the fast speed, is also the bench write_read (10 ns period,
+50 ps cap), a project row at ss and sf: errors 0 at both with rail C (run AL).
