@@ -262,7 +262,8 @@ bench, with its last result), **open** (listed in ``signoff/pending``). Runs are
      - breakpoints every 20 ps to +7 ns after each burst write and +18.5 ns after each burst
        read (design note 49)
      - the bounce rows; the check against a 5 ps step at ff and ss in note 49
-     - built: within 1.0 % of the 5 ps step at ff (run AL)
+     - built: within 1.0 % of the 5 ps step at ff (run AL); the check at ss is open, its
+       reference run was stopped by the machine's memory (note 49)
    * - R5-3
      - the datasheet gave the limits as the access time
      - method

@@ -131,9 +131,10 @@ left off (tests/faults/rsb_rail_strap_missing.patch, LVS of rsb_rail) and the Ma
 element ending one word early (tests/faults/march_last_word.patch, row bist_bench). The three
 drawn blocks pass DRC (KLayout and Magic) and LVS in run AK.
 
-At ff the LN bounce rows are set by a read's recharge step about 5 ns after CLK, which CI's
-bursts integrate at their 100 ps cap: with fine steps over it, bounce_ln_solid at ff reads
-4.56 mV against the 4.22 printed (design note 45). Both rows are unmet either way.
+With the rail's second pole the reads' recharge step is gone (design note 47), and at ff the LN
+bounce rows are set by the crossings: each write's launch of the D pairs and each read's Q
+crossing (design note 48). The LN bursts set breakpoints every 20 ps over every event of each
+measured access at every corner, which reads within 1 % of a 5 ps step at ff (design note 49).
 
 The crossing rows stand for the domain crossings alone (benches/crossing.sp and crossing_ln.sp):
 every input pair switches one way on a write after a read, A and D switch back on a write after

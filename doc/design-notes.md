@@ -12,7 +12,7 @@ read the launch and judged any pattern; AG, those of the write clock gate and th
 edges; AH, CI of ff20b95, with a few single-corner runs beside it; AI, CI of 2555429; AJ, the
 single-corner design runs of the round that idled the weak precharge in the fast speed and tried
 an LN rail; AK, CI of f300020; AL, the single-corner design runs of the round that gave the rail its second
-pole. From W on, the macro's figures are schematic with rsb_rail, replica_col and sae_drv
+pole; AM, CI of f2a7b73. From W on, the macro's figures are schematic with rsb_rail, replica_col and sae_drv
 extracted from their layouts.
 
 ## 1. The one-shot did not start (ctrl, first cut)
@@ -1083,7 +1083,11 @@ under each setting):
 | a 6 GHz sine on 1 pF from +1.6 to +22 ns (crossing.inc's method) | 3.851 mV | -2.18 | +1.61 | 5.730 | -10.4 % |
 | no comb, 25 ps step cap | 2.697 mV | -1.54 | +1.16 | 5.759 | -37 % |
 
-Only breakpoints every 20 ps over the events hold the figure within 3 %. The events move with
+Only breakpoints every 20 ps over the events hold the figure within 3 %. At ss the same deck
+with the 20 ps comb of the fix read 1.994 mV (the island's receivers at 5.3 ns on the writes,
+-0.84 mV, and the Q crossing at 17.6 ns on the reads, +1.08 mV); its reference with a 5 ps step
+was stopped by the machine's memory after 45 minutes beside four other runs, so the check at ss
+is still to be made. The events move with
 the corner: at ss the island's receivers ring the island about 5.4 ns after a write's CLK and
 the Q crossing about 17.4 ns after a read's (burst_ln at ss, run AL), against 1.6 and 5.1-5.8
 ns at ff.
@@ -1094,6 +1098,10 @@ at ff, sf and ss falls inside these windows, and tt and fs lie between ff and sf
 window get none. burst_ln, burst_ln_solid and the model bench's own transistor burst use it.
 Each 20 ps breakpoint restarts gear with a step of about 2 ps, so the comb costs about 10 CPU
 seconds a nanosecond of the whole macro: burst_ln now holds 92 ns of comb a corner against 22.
+The model bench needed it too: with rail C and the launch comb its transistor burst read 0.996
+mV at sf against the estimate's 1.372 (model_agreement 37.8 %, past its 30 %), since its reads'
+Q crossing at 12.6-14.8 ns was integrated at the 100 ps cap. With the comb of the fix
+(run AL): tt 8.9 %, ss 21.4 %, ff 4.7 %, fs 5.7 %, sf 23.7 % (transistors 1.797 mV at sf).
 
 ## 50. startup lost the read after the write at ss with 60 pF on VDDM: the bench's 1 ns cap (R5-5)
 Seen: with a 60 pF Cm, startup at ss (fast speed, 10 ns period, a write of word 3 and then its
