@@ -78,8 +78,8 @@ def write(name, period, ln, cycles, notes, clock_from=0, comb=None):
         lines.append(f"Xl{b} Q{b} 0 0 VDIG VDIG ql{b} sky130_fd_sc_hd__inv_1")
     if comb:
         if comb == "enabled":
-            lines.append("* breakpoints over each access (a PWL on its own node): a step of 0.3 ns across ctrl's")
-            lines.append("* clock edge settled its set and used latches the wrong way (design note 50)")
+            lines.append("* breakpoints over ctrl's set after each enabled CLK rise (a PWL on its own node): a")
+            lines.append("* step of 0.3 ns across ctrl's clock edge settled its set and used latches the wrong way (design note 50)")
         else:
             lines.append("* breakpoints over the island's ring after CLK rises (a PWL on its own node):")
             lines.append("* gear with a 100 ps cap reads the ring low (design notes 24 and 49)")
