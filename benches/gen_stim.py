@@ -25,6 +25,10 @@ COMB_LAUNCH = [(-0.1e-9, 1.6e-9)]      # about a CLK rise: the input launch
 # corner (ss): the island's receivers on a write (about 5.4 ns); on a read, from its SAE at the
 # fastest corner (ff, 4.7 ns) to the Q crossing at the slowest (17.4 ns)
 COMB_ACCESS = {"write": [(-0.1e-9, 7.0e-9)], "read": [(-0.1e-9, 1.6e-9), (4.7e-9, 18.5e-9)]}
+# The same over the events of tt and ff alone, since burst_ln at five corners cannot carry the
+# whole comb within CI's time: the writes' receivers (+1.6 ns at ff, +4.2 at sf) and the Q crossing
+# to past the access at tt (8.9 ns)
+COMB_ACCESS_TT_FF = {"write": [(-0.1e-9, 3.5e-9)], "read": [(-0.1e-9, 1.6e-9), (4.7e-9, 10.0e-9)]}
 # About an enabled CLK rise of startup, to past ctrl's set at the slowest corner (act 3.1 ns at ss)
 COMB_SET = [(-0.1e-9, 4.5e-9)]
 
@@ -58,7 +62,8 @@ def write(name, period, ln, cycles, notes, clock_from=0, comb=None):
     cycle). The clock is held low before clock_from (an edge index). comb: breakpoints every
     COMB_STEP about the CLK rises of the measured cycles, over the events of each access from
     the first burst edge to the last and over the launch of the idle cycle in which A and D move
-    ("access"), or over ctrl's set after each enabled CLK rise ("enabled")."""
+    ("access", or "access_tt_ff" over the events of tt and ff alone), or over ctrl's set after
+    each enabled CLK rise ("enabled")."""
     pins = {"EN": [c["en"] for c in cycles], "WE": [c["we"] for c in cycles], "LN": [c.get("ln", ln) for c in cycles]}
     for b in range(ABITS):
         pins[f"A{b}"] = [(c["a"] >> b) & 1 for c in cycles]
@@ -89,9 +94,9 @@ def write(name, period, ln, cycles, notes, clock_from=0, comb=None):
             cycle = cycles[k]
             if comb == "enabled" and cycle["en"]:
                 windows = COMB_SET
-            elif comb == "access" and burst and burst[0] <= k <= burst[-1] and cycle["en"]:
-                windows = COMB_ACCESS["write" if cycle["we"] else "read"]
-            elif comb == "access" and cycle.get("role") == "idle_toggle":
+            elif comb in ("access", "access_tt_ff") and burst and burst[0] <= k <= burst[-1] and cycle["en"]:
+                windows = (COMB_ACCESS if comb == "access" else COMB_ACCESS_TT_FF)["write" if cycle["we"] else "read"]
+            elif comb in ("access", "access_tt_ff") and cycle.get("role") == "idle_toggle":
                 windows = COMB_LAUNCH
             else:
                 continue
@@ -337,7 +342,7 @@ if __name__ == "__main__":
     preset(ln=1)
     bl_diff_preset()
     burst("burst_fast", 10e-9, 0)
-    burst("burst_ln", 40e-9, 1, comb="access")
+    burst("burst_ln", 40e-9, 1, comb="access_tt_ff")
     solid_ln()
     model_ln()
     ln_switch()

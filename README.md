@@ -133,8 +133,10 @@ drawn blocks pass DRC (KLayout and Magic) and LVS in run AK.
 
 With the rail's second pole the reads' recharge step is gone (design note 47), and at ff the LN
 bounce rows are set by the crossings: each write's launch of the D pairs and each read's Q
-crossing (design note 48). The LN bursts set breakpoints every 20 ps over every event of each
-measured access at every corner, which reads within 1 % of a 5 ps step at ff (design note 49).
+crossing (design note 48). burst_ln_solid and the model bench's burst set breakpoints every
+20 ps over every event of each measured access at every corner, which reads within 1 % of a 5 ps
+step at ff; burst_ln sets them over the events of tt and ff alone, so its figures at ss, sf and
+fs read the Q crossing low (design note 49).
 
 The crossing rows stand for the domain crossings alone (benches/crossing.sp and crossing_ln.sp):
 every input pair switches one way on a write after a read, A and D switch back on a write after

@@ -1095,9 +1095,15 @@ Fix: gen_stim.py's comb "access" sets breakpoints every 20 ps about each CLK ris
 measured window: -0.1 to +7.0 ns on a write; -0.1 to +1.6 ns and +4.7 to +18.5 ns on a read
 (from SAE at ff to past the Q crossing at ss; every read lobe above 0.3 mV in run AL's burst_ln
 at ff, sf and ss falls inside these windows, and tt and fs lie between ff and sf); the launch alone on the idle cycle in which A and D move. Edges outside the measured
-window get none. burst_ln, burst_ln_solid and the model bench's own transistor burst use it.
-Each 20 ps breakpoint restarts gear with a step of about 2 ps, so the comb costs about 10 CPU
-seconds a nanosecond of the whole macro: burst_ln now holds 92 ns of comb a corner against 22.
+window get none. burst_ln_solid and the model bench's own transistor burst use it.
+Each 20 ps breakpoint restarts gear with a step of about 2 ps, so the comb costs 10-20 CPU
+seconds a nanosecond of the whole macro. burst_ln with it (92 ns of comb a corner against 22)
+ran 28 CPU-minutes a corner and still had not finished in CI beside three others (run AM, stopped),
+which would put CI past its 120 minutes. So burst_ln takes comb "access_tt_ff" (44 ns a corner):
+-0.1 to +3.5 ns on a write, -0.1 to +1.6 and +4.7 to +10 ns on a read, which covers every event
+at ff, where the row is furthest from its limit, and at tt; at ss, sf and fs its Q crossing is
+still integrated at the 100 ps cap and reads low. With the whole comb burst_ln read 2.52 mV at
+ff (run AL).
 The model bench needed it too: with rail C and the launch comb its transistor burst read 0.996
 mV at sf against the estimate's 1.372 (model_agreement 37.8 %, past its 30 %), since its reads'
 Q crossing at 12.6-14.8 ns was integrated at the 100 ps cap. With the comb of the fix
