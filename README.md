@@ -84,7 +84,10 @@ pictures are doc/layout_rsb_rail.png, doc/layout_replica_col.png and doc/layout_
 ## Results
 
 The figures are from run **AK**: `bash .ci/run` on a clean clone of commit f300020 with an empty
-HOME, whose `signoff run` covers every configuration in signoff/. The macro's rows are
+HOME, whose `signoff run` covers every configuration in signoff/. Since then rsb_rail has its
+second pole and the LN bursts finer steps: run AL's single-corner figures for them are in design
+notes 47 to 50 (bounce_ln at ff 2.52 mV, bounce_ln_solid at ff 4.23 mV, model_agreement 4.7 to
+23.7 %, rsb_rail's tau at ff 4.01 ns), and this table is remade from the next CI run. The macro's rows are
 schematic with rsb_rail, replica_col and sae_drv extracted (Magic, capacitance); the drawn
 blocks' own rows are extracted. The figures per corner are in build/signoff/cowslip/spec/table.md
 after a run, and in [doc/datasheet_rows.md](doc/datasheet_rows.md).
@@ -213,7 +216,10 @@ minutes of wall time (set-up and tests 2.0, `signoff run` of cowslip 62.2, of th
 blocks 1.2) and 248.9 CPU-minutes by the run's own closing line. A whole-macro ngspice holds 4.2
 to 5.4 GB, so CI runs four at once (scripts/jobs.sh; design note 36). On a 2-core machine it
 would take about 125 minutes: the aim of 200 CPU-minutes and the 120-minute limit on 2 cores
-are not met (signoff/pending, ci_cpu_minutes; design notes 30, 33, 35, 38 and 43).
+are not met (signoff/pending, ci_cpu_minutes; design notes 30, 33, 35, 38 and 43). Since run AK
+the LN bursts, the model bench's burst and startup carry breakpoints every 20 ps over their
+accesses' events, and write_read is a new bench (design notes 49 and 50): more CPU time, which
+the next CI run measures.
 
 CI prints the minutes of every simulation by bench (scripts/run_minutes.py, from the run
 folders' file times; each ngspice runs on one thread, four at once on eight cores, so these are

@@ -12,7 +12,7 @@ read the launch and judged any pattern; AG, those of the write clock gate and th
 edges; AH, CI of ff20b95, with a few single-corner runs beside it; AI, CI of 2555429; AJ, the
 single-corner design runs of the round that idled the weak precharge in the fast speed and tried
 an LN rail; AK, CI of f300020; AL, the single-corner design runs of the round that gave the rail its second
-pole; AM, CI of f2a7b73, stopped in its first benches; AN, CI of c73d2d1 with the commits after it. From W on, the macro's figures are schematic with rsb_rail, replica_col and sae_drv
+pole; AM, CI of f2a7b73, stopped in its first benches; AN, CI of a0e72f9. From W on, the macro's figures are schematic with rsb_rail, replica_col and sae_drv
 extracted from their layouts.
 
 ## 1. The one-shot did not start (ctrl, first cut)
