@@ -5,7 +5,7 @@ sit on the return that the bandgap and the LDO amplifiers share, so its headline
 bounce that it leaves on the VSS pin. The array and its periphery run from a local rail VDDL:
 a header Md and a res_high_po resistor Rd from VDD charge the MIM reservoir Cd, whose bottom
 plate is VSS. Each access draws its charge from Cd on chip, and the package carries only the
-recharge. A pin selects the fast speed (10 ns cycle) or the low-noise speed (LN, 40 ns cycle),
+recharge, smoothed by a second MIM capacitor Cm on Md's drain. A pin selects the fast speed (10 ns cycle) or the low-noise speed (LN, 40 ns cycle),
 in which the wordline, precharge and the pin crossings are slew-limited.
 
 The pins and the controller's domain cross into the VDDL/VSS island as complementary pairs at
