@@ -905,8 +905,8 @@ current from 117 to 138 uA, while the rail and the package alone with the same c
 comb stayed quiet (design review R5-1).
 Cause: `.options bypass=1`, which the whole-macro decks set (note 22). With bypass ngspice reuses a device's last evaluation while its terminal voltages move
 less than the tolerances, so a large gate capacitance loses the charge of the small steps. The
-rail, the package, the same capacitor (one kit nfet of 20 x 4 um, m = 90) and a steady 100 uA
-load at ff, 150 ns (run AL):
+rail as a schematic, the package, the same capacitor (one kit nfet of 20 x 4 um, m = 90) and a
+steady 100 uA load at ff, 150 ns (run AL):
 
 | bypass | comb of 20 ps breakpoints | VSS peak to peak | mean VDD current |
 |---|---|---|---|
