@@ -222,7 +222,9 @@ would take about 125 minutes: the aim of 200 CPU-minutes and the 120-minute limi
 are not met (signoff/pending, ci_cpu_minutes; design notes 30, 33, 35, 38 and 43). Since run AK
 the LN bursts, the model bench's burst and startup carry breakpoints every 20 ps over their
 accesses' events, and write_read is a new bench (design notes 49 and 50): more CPU time, which
-the next CI run measures.
+the next CI run measures. In run AN burst_ln took about 19 minutes a corner beside three other
+runs (11 to 13 in run AK), and `signoff run` of cowslip was still running after 48 minutes, with
+the model bench, the March and the shorter benches left.
 
 CI prints the minutes of every simulation by bench (scripts/run_minutes.py, from the run
 folders' file times; each ngspice runs on one thread, four at once on eight cores, so these are
