@@ -87,7 +87,7 @@ The figures are from run **AK**: `bash .ci/run` on a clean clone of commit f3000
 HOME, whose `signoff run` covers every configuration in signoff/. Since then rsb_rail has its
 second pole and the LN bursts finer steps: run AL's single-corner figures for them are in design
 notes 47 to 50 (bounce_ln_solid at ff 4.23 mV, model_agreement 4.7 to 23.7 %, rsb_rail's tau
-at ff 4.01 ns). Run AN, the CI of a0e72f9, read bounce_ln at 0.82 mV at tt, 0.59 at ss, 2.53 at
+at ff 4.01 ns). Run AN, the CI of a0e72f9 (schematic with the three drawn blocks extracted), read bounce_ln at 0.82 mV at tt, 0.59 at ss, 2.53 at
 ff and 0.71 at fs, with the LN access at ss 17.49 ns, and burst_fast bounce_fast at 1.01 mV at tt
 and 2.37 at ff, access_fast at 7.63 ns at ss and supply_current at 345.0 uA at tt. This table is
 remade from the next whole CI run. The macro's rows are
