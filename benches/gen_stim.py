@@ -25,9 +25,10 @@ COMB_LAUNCH = [(-0.1e-9, 1.6e-9)]      # about a CLK rise: the input launch
 # corner (ss): the island's receivers on a write (about 5.4 ns); on a read, from its SAE at the
 # fastest corner (ff, 4.7 ns) to the Q crossing at the slowest (17.4 ns)
 COMB_ACCESS = {"write": [(-0.1e-9, 7.0e-9)], "read": [(-0.1e-9, 1.6e-9), (4.7e-9, 18.5e-9)]}
-# The same over the events of tt and ff alone, since burst_ln at five corners cannot carry the
-# whole comb within CI's time: the writes' receivers (+1.6 ns at ff, +4.2 at sf) and the Q crossing
-# to past the access at tt (8.9 ns)
+# The same over the events of tt and ff alone: the writes' receivers (+1.6 ns at ff, +4.2 at sf)
+# and the Q crossing to past the access at tt (8.9 ns). burst_ln_solid runs at tt and ff only, and
+# the model bench takes it there; burst_ln takes it at every corner, since five corners of the
+# whole comb do not fit CI's time
 COMB_ACCESS_TT_FF = {"write": [(-0.1e-9, 3.5e-9)], "read": [(-0.1e-9, 1.6e-9), (4.7e-9, 10.0e-9)]}
 # About an enabled CLK rise of startup, to past ctrl's set at the slowest corner (act 3.1 ns at ss)
 COMB_SET = [(-0.1e-9, 4.5e-9)]
@@ -153,7 +154,7 @@ def solid_ln():
     cycles.append({"en": 1, "we": 0, "a": 1, "d": 0, "role": "read", "burst": 1, "q": 0})
     cycles.append(dict(idle, role="tail"))
     write("burst_ln_solid", 40e-9, 1, cycles, f"idle {idle_cycles(40e-9)} cycles; write word 0 FFFF and word 1 0000; "
-          "read words 0 and 1", comb="access")
+          "read words 0 and 1", comb="access_tt_ff")
 
 
 def model_ln():
@@ -168,8 +169,9 @@ def model_ln():
     cycles.append({"en": 1, "we": 0, "a": 0, "d": cb1, "role": "read", "q": cb0})
     cycles.append({"en": 1, "we": 0, "a": 1, "d": cb0, "role": "read", "burst": 1, "q": cb1})
     cycles.append(dict(idle, role="tail"))
-    write("model_ln", 40e-9, 1, cycles, "idle 1 cycle; write words 0 and 1 checkerboard; read words 0 and 1",
-          comb="access")
+    notes = "idle 1 cycle; write words 0 and 1 checkerboard; read words 0 and 1"
+    write("model_ln", 40e-9, 1, cycles, notes, comb="access")
+    write("model_ln_tt_ff", 40e-9, 1, cycles, notes, comb="access_tt_ff")
 
 
 def ln_switch():

@@ -259,13 +259,14 @@ bench, with its last result), **open** (listed in ``signoff/pending``). Runs are
      - the LN bursts' comb covered the input launch only, so the Q crossing was integrated at
        the 100 ps cap
      - method
-     - breakpoints every 20 ps over every event of each measured access at every corner in
-       burst_ln_solid and the model's burst, and over those of tt and ff in burst_ln, whose
-       whole comb does not fit CI's time (design note 49)
-     - the bounce rows; the check against a 5 ps step at ff and ss in note 49
-     - open: within 1.0 % of the 5 ps step at ff (run AL); burst_ln's Q crossing at ss, sf
-       and fs is still at the 100 ps cap; the check at ss is not made, its reference run was
-       stopped by the machine's memory (note 49)
+     - breakpoints every 20 ps over every event of each measured access at each corner a bench
+       runs: the model's burst at ss, sf and fs; the events of tt and ff in burst_ln_solid (tt
+       and ff), the model's burst at tt and ff, and burst_ln, whose whole comb does not fit CI's
+       time (design notes 49 and 51)
+     - the bounce rows; the check against a 5 ps step at ff and ss in notes 49 and 51
+     - open: the comb is within 1.5 % of the 5 ps step at ff and 0.3 % at ss (runs AL and AO);
+       burst_ln's Q crossing at ss, sf and fs is still at the 100 ps cap; three cheaper
+       integrations did not hold at ss (note 51)
    * - R5-3
      - the datasheet gave the limits as the access time
      - method

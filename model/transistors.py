@@ -26,10 +26,16 @@ def schedule():
     return json.loads((ROOT / "benches" / "inc" / "stim_model_ln.json").read_text())
 
 
-def deck(header, netlist, stop_ns):
+def stimulus(process):
+    """The short stimulus whose fine steps cover the events of the run's process corner: those
+    of tt and ff alone there, every corner's elsewhere (benches/gen_stim.py)."""
+    return "stim_model_ln_tt_ff.inc" if process in ("tt", "ff") else "stim_model_ln.inc"
+
+
+def deck(header, netlist, stop_ns, process=""):
     """burst_ln.sp with the short stimulus, its includes made absolute."""
     text = (ROOT / "benches" / "burst_ln.sp").read_text()
-    for old, new in (("inc/stim_burst_ln.inc", "inc/stim_model_ln.inc"),
+    for old, new in (("inc/stim_burst_ln.inc", "inc/" + stimulus(process)),
                      (".tran 10p 520n 0 100p", f".tran 10p {stop_ns:g}n 0 100p")):
         if old not in text:
             raise BenchError(f"benches/burst_ln.sp has no '{old}'")
@@ -62,7 +68,8 @@ def run(workdir):
     (workdir / ".spiceinit").write_text(SPICEINIT)
     # The run stops just after the burst window, since the tail cycle's edge and its comb hold
     # no figure and no check.
-    (workdir / "transistors.sp").write_text(deck(header, netlist, (t1 + STOP_AFTER) * 1e9))
+    (workdir / "transistors.sp").write_text(deck(header, netlist, (t1 + STOP_AFTER) * 1e9,
+                                                 os.environ.get("SIGNOFF_PROCESS", "")))
     with open(workdir / "transistors.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", "transistors.sp"], cwd=workdir, stdout=log,
                               stderr=subprocess.STDOUT, env=dict(os.environ, HOME=str(workdir)))

@@ -12,6 +12,8 @@ import blocks  # noqa: E402
 import transistors  # noqa: E402
 from estimator import EstimateError  # noqa: E402
 
+ROOT = Path(__file__).resolve().parent.parent
+
 
 def test_error_in_either_direction():
     assert bench.error_pct(3.0, 2.0) == pytest.approx(50.0)
@@ -58,6 +60,38 @@ def test_transistor_deck_stops_after_the_window():
     text = transistors.deck("header.spice", "cells.spice", 220.1)
     assert ".tran 10p 220.1n 0 100p" in text and "stim_model_ln.inc" in text
     assert "stim_burst_ln.inc" not in text and "520n" not in text
+
+
+@pytest.mark.parametrize("process, stim", [("tt", "stim_model_ln_tt_ff.inc"), ("ff", "stim_model_ln_tt_ff.inc"),
+                                           ("ss", "stim_model_ln.inc"), ("sf", "stim_model_ln.inc"),
+                                           ("fs", "stim_model_ln.inc"), ("", "stim_model_ln.inc")])
+def test_transistor_deck_takes_its_corners_comb(process, stim):
+    text = transistors.deck("header.spice", "cells.spice", 220.1, process)
+    assert f"/benches/inc/{stim}" in text
+    other = {"stim_model_ln.inc", "stim_model_ln_tt_ff.inc"} - {stim}
+    assert not any(f"/{name}" in text for name in other)
+
+
+def comb_spans(inc):
+    """The spans in ns over which a stimulus's Vcomb source sets breakpoints (gaps over 0.1 ns end a span)."""
+    line = next(line for line in inc.read_text().splitlines() if line.startswith("Vcomb "))
+    words = line[line.index("PWL(") + 4:line.rindex(")")].split()
+    times = [float(words[k].rstrip("n")) for k in range(2, len(words), 2)]
+    spans, start = [], times[0]
+    for a, b in zip(times, times[1:]):
+        if b - a > 0.1:
+            spans.append((start, a))
+            start = b
+    return spans + [(start, times[-1])]
+
+
+def test_tt_ff_comb_is_the_whole_combs_shorter_part():
+    inc = ROOT / "benches" / "inc"
+    whole, tt_ff = comb_spans(inc / "stim_model_ln.inc"), comb_spans(inc / "stim_model_ln_tt_ff.inc")
+    # both start at each access's CLK rise - 0.1 ns; the tt/ff windows lie within the whole comb's
+    assert [a for a, _ in tt_ff][:2] == [a for a, _ in whole][:2]
+    assert all(any(a >= c - 1e-9 and b <= d + 1e-9 for c, d in whole) for a, b in tt_ff)
+    assert sum(b - a for a, b in tt_ff) < 0.6 * sum(b - a for a, b in whole)
 
 
 def fine_spans(deck):

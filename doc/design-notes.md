@@ -12,7 +12,8 @@ read the launch and judged any pattern; AG, those of the write clock gate and th
 edges; AH, CI of ff20b95, with a few single-corner runs beside it; AI, CI of 2555429; AJ, the
 single-corner design runs of the round that idled the weak precharge in the fast speed and tried
 an LN rail; AK, CI of f300020; AL, the single-corner design runs of the round that gave the rail its second
-pole; AM, CI of f2a7b73, stopped in its first benches; AN, CI of a0e72f9. From W on, the macro's figures are schematic with rsb_rail, replica_col and sae_drv
+pole; AM, CI of f2a7b73, stopped in its first benches; AN, CI of a0e72f9; AO, the single-corner design
+runs of the round that checked the fine steps at ss and cut CI's time again. From W on, the macro's figures are schematic with rsb_rail, replica_col and sae_drv
 extracted from their layouts.
 
 ## 1. The one-shot did not start (ctrl, first cut)
@@ -1139,3 +1140,37 @@ sets breakpoints every 20 ps from -0.1 to +4.5 ns about each enabled CLK rise of
 write and the read; ctrl sets act 3.1 ns after CLK at ss), and the 1 ns cap holds over the ramp. The review's case, a write and a read
 of the same word right after it in the fast speed, is also the bench write_read (10 ns period,
 50 ps cap), a project row at ss and sf: errors 0 at both with rail C (run AL).
+
+## 51. The fine steps checked at ss, and three cheaper integrations that did not hold (R5-2, ci_cpu_minutes)
+Seen: CI of a0e72f9 did not end within 120 minutes: it had used 465 CPU-minutes after 117
+minutes, with the March, the shorter benches and burst_ln_solid still to come. The LN bursts'
+breakpoints over every access (note 49) cost 10 to 20 CPU-seconds for each nanosecond they
+cover, and the model bench's own burst took 19 minutes a corner with them (run AN). burst_fast
+at tt took 5.8 to 6.5 CPU-minutes this round with three other runs beside it or one
+(3.8 in run AK), and 5.8 with the rail of c57efb1, so Cm is not the cause.
+Check (run AO, burst_ln_solid with rail C drawn and extracted; the 5 ps reference at ss is new,
+the one at ff is note 49's):
+
+| integration | ff | CPU-min | ss | CPU-min |
+|---|---|---|---|---|
+| 5 ps step cap over the whole run (reference) | 4.299 mV | 57 | 1.999 mV | about 75 |
+| 20 ps comb over every access (note 49's fix) | 4.234 mV, -1.5 % | 19.5 | 1.994 mV, -0.3 % (run AL) | |
+| gear's truncation tolerance trtol = 1, no comb, 100 ps cap | 4.173 mV, -2.9 % | 8.4 | 1.702 mV, -15 % | 8.3 |
+| trtol = 0.3, no comb | 4.414 mV, +2.7 % | 12.4 | 1.898 mV, -5.1 % | 11.6 |
+| trtol = 0.3, no comb, 500 ps cap | 4.411 mV, +2.6 % | 11.2 | | |
+| trapezoidal, 20 ps cap | 3.638 mV, -15 % | 19.3 | | |
+| comb gated by the circuit (XSPICE d_osc and a bridge at 25 GHz while a pair moved or SAE switched, held 1.5 ns) | stopped after 25 min | | stopped after 25 min | |
+
+The comb of note 49 holds within 3 % at both corners: R5-2's check is made. Gear's error control
+alone reads the p-p within 3 % at ff only by two errors that cancel (at trtol = 1 the writes'
+launch +5 %, the reads' Q lobe -22 %), and at ss it reads the Q crossing at 17.4 ns 11-16 % low.
+The gate followed each corner's events, but the D and Q pairs move for several nanoseconds in
+LN, so it set breakpoints over more time than the fixed windows do. A whole-macro step costs
+about 23 ms a Newton iteration here (5,449 transistors, each with its own copy of the kit's
+model), and about 50 s of every run is the netlist's set-up and operating point.
+Fix: the fine steps stay as note 49 set them, and are shortened only where a bench runs at fewer
+corners: burst_ln_solid (tt and ff) and the model bench's burst at tt and ff take the windows of
+tt and ff (comb "access_tt_ff", which covers every event there); at ss, sf and fs the model bench
+keeps the whole comb. scripts/jobs.sh allows one simulation per 4.5 GB (five here): every
+whole-macro run measured this round held 4.19 to 4.21 GB (burst_fast, burst_ln_solid, the March).
+
