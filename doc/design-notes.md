@@ -1172,5 +1172,9 @@ Fix: the fine steps stay as note 49 set them, and are shortened only where a ben
 corners: burst_ln_solid (tt and ff) and the model bench's burst at tt and ff take the windows of
 tt and ff (comb "access_tt_ff", which covers every event there); at ss, sf and fs the model bench
 keeps the whole comb. scripts/jobs.sh allows one simulation per 4.5 GB (five here): every
-whole-macro run measured this round held 4.19 to 4.21 GB (burst_fast, burst_ln_solid, the March).
+whole-macro run measured this round held 4.19 to 4.22 GB (burst_fast, burst_ln_solid, the March,
+the model bench at tt).
+The March at ff took 36 CPU-minutes (run AO): 7,109 steps at about 12 Newton iterations each
+(84,057), 786 rejected; without bypass the iterations were the same over its first 150 ns and the
+run 29 % slower. The cause of the iterations is not found.
 
