@@ -226,7 +226,7 @@ bench, with its last result), **open** (listed in ``signoff/pending``). Runs are
      - open: plain fast fingers where no charge crosses the domain edge, the burst's slow-down
        removed, fewer stages before act
      - row ``access_fast``
-     - open: 7.88 ns at ss (run AD), 7.66 ns (run AI), 7.63 ns (run AK)
+     - open: 7.88 ns at ss (run AD), 7.66 ns (run AI), 7.63 ns (runs AK and AP)
    * - R4-8
      - the launch rings at the onset of the crossing edges: bounce_ln 6.19 mV at ff and 2.94 mV
        at tt on a solid pattern
@@ -264,7 +264,8 @@ bench, with its last result), **open** (listed in ``signoff/pending``). Runs are
        and ff), the model's burst at tt and ff, and burst_ln, whose whole comb does not fit CI's
        time (design notes 49 and 51)
      - the bounce rows; the check against a 5 ps step at ff and ss in notes 49 and 51
-     - open: the comb is within 1.5 % of the 5 ps step at ff and 0.3 % at ss (runs AL and AO);
+     - open: the comb is within 1.5 % of the 5 ps step at ff and 0.3 % at ss (runs AL and AO;
+       CI passes with it in run AP);
        burst_ln's Q crossing at ss, sf and fs is still at the 100 ps cap; three cheaper
        integrations did not hold at ss (note 51)
    * - R5-3

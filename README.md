@@ -83,66 +83,62 @@ pictures are doc/layout_rsb_rail.png, doc/layout_replica_col.png and doc/layout_
 
 ## Results
 
-The figures are from run **AK**: `bash .ci/run` on a clean clone of commit f300020 with an empty
-HOME, whose `signoff run` covers every configuration in signoff/. Since then rsb_rail has its
-second pole and the LN bursts finer steps: run AL's single-corner figures for them are in design
-notes 47 to 50 (bounce_ln_solid at ff 4.23 mV, model_agreement 4.7 to 23.7 %, rsb_rail's tau
-at ff 4.01 ns). Run AN, the CI of a0e72f9 (schematic with the three drawn blocks extracted), read bounce_ln at 0.82 mV at tt, 0.59 at ss, 2.53 at
-ff and 0.71 at fs, with the LN access at ss 17.49 ns, and burst_fast bounce_fast at 1.01 mV at tt
-and 2.37 at ff, access_fast at 7.63 ns at ss and supply_current at 345.0 uA at tt. This table is
-remade from the next whole CI run. The macro's rows are
-schematic with rsb_rail, replica_col and sae_drv extracted (Magic, capacitance); the drawn
-blocks' own rows are extracted. The figures per corner are in build/signoff/cowslip/spec/table.md
-after a run, and in [doc/datasheet_rows.md](doc/datasheet_rows.md).
+The figures are from run **AP**: `bash .ci/run` on a clean clone of commit d68a127 with an empty
+HOME, whose `signoff run` covers every configuration in signoff/ (it passed, with the open rows
+below on signoff/pending). The macro's rows are schematic with rsb_rail, replica_col and sae_drv
+extracted (Magic, capacitance); the drawn blocks' own rows are extracted. The figures per corner
+are in build/signoff/cowslip/spec/table.md after a run, and in
+[doc/datasheet_rows.md](doc/datasheet_rows.md).
 
 | row | limit | tt | worst (corner) and the others | from | state |
 |---|---|---|---|---|---|
-| bounce_ln, return bounce, LN | <= 2 mV | 1.50 mV | 3.40 mV (ff); sf 1.33, fs 1.03, ss 0.79 | transistors, schematic, drawn blocks extracted | unmet at ff: design notes 18, 24, 31 and 40 |
-| bounce_fast, return bounce, fast | <= 6 mV | 1.42 mV | 3.35 mV (ff); sf 1.41, fs 0.97, ss 0.92 | transistors, schematic, drawn blocks extracted | met |
-| access_fast, CLK to Q, fast | <= 6 ns | 4.26 ns | 7.63 ns (ss); sf 6.15, fs 5.40, ff 2.80 | schematic, drawn blocks extracted | unmet at ss and sf: design note 23 |
-| access_ln, CLK to Q, LN | <= 18 ns | 8.90 ns | 17.42 ns (ss); sf 14.78, fs 10.76, ff 5.73 | schematic, drawn blocks extracted | met |
-| bitline_split, split at SAE, fast, 20 samples a corner | >= 90 mV | see table | 1389 mV (fs) | schematic, drawn blocks extracted | met (the whole swing: design note 2) |
+| bounce_ln, return bounce, LN | <= 2 mV | 0.82 mV | 2.53 mV (ff); sf 1.08, fs 0.71, ss 0.59 | transistors, schematic, drawn blocks extracted | unmet at ff: design notes 47 to 49 |
+| bounce_fast, return bounce, fast | <= 6 mV | 1.01 mV | 2.37 mV (ff); sf 0.95, fs 0.79, ss 0.63 | transistors, schematic, drawn blocks extracted | met |
+| access_fast, CLK to Q, fast | <= 6 ns | 4.27 ns | 7.63 ns (ss); sf 6.15, fs 5.41, ff 2.82 | schematic, drawn blocks extracted | unmet at ss and sf: design notes 23 and 44 |
+| access_ln, CLK to Q, LN | <= 18 ns | 8.97 ns | 17.49 ns (ss); sf 14.85, fs 10.82, ff 5.72 | schematic, drawn blocks extracted | met |
+| bitline_split, split at SAE, fast, 20 samples a corner | >= 90 mV | 1675 mV (lowest sample) | 1347 mV (fs); ss 1552, sf 1519, ff 1801 | schematic, drawn blocks extracted | met (the whole swing: design note 2) |
 | sa_offset, SA offset sigma, 50 samples | <= 12 mV | 8.54 mV | tt only | schematic | met |
 | sa_offset_cold, SA offset sigma at ss, 20 samples (project) | <= 12 mV | | 8.07 mV (ss only) | schematic | met: design note 41 |
-| read_snm, read SNM at the rail's minimum | >= 120 mV | 395 mV | 311 mV (sf); ss 393, fs 401, ff 412 | schematic | met |
-| supply_current, mean VDD current, fast | <= 350 uA | 347.5 uA | tt only | schematic, drawn blocks extracted | met: design note 39 |
-| supply_current_margin, the same with 10 % margin (project) | <= 315 uA | 347.5 uA | tt only | schematic, drawn blocks extracted | unmet: design notes 39 and 42 |
+| read_snm, read SNM at the rail's minimum | >= 120 mV | 396 mV | 312 mV (sf); ss 393, fs 401, ff 412 | schematic | met |
+| supply_current, mean VDD current, fast | <= 350 uA | 345.0 uA | tt only | schematic, drawn blocks extracted | met: design note 39 |
+| supply_current_margin, the same with 10 % margin (project) | <= 315 uA | 345.0 uA | tt only | schematic, drawn blocks extracted | unmet: design notes 39 and 42 |
 | march_tt, march: March C- over 4 words in d_cosim | = 1 | 1 | 1 at every corner | schematic, drawn blocks extracted | met |
 | startup, ramp, idle start, write and read | = 1 | 1 | 1 at every corner | schematic, drawn blocks extracted | met |
-| model_agreement, model against transistors, LN bounce | <= 30 % | 20.8 % | 26.7 % (sf); ss 23.6, ff 20.1, fs 5.5 | model and estimator against transistors | met: design notes 25 and 37 |
-| tone_25mhz, 25 MHz line on VSS, LN (stretch) | <= -70 dBV | -79.0 dBV | -76.6 dBV (ff); fs -80.0, sf -83.9, ss -84.4 | model and estimator | met |
+| model_agreement, model against transistors, LN bounce | <= 30 % | 8.1 % | 23.7 % (sf); ss 21.4, fs 5.7, ff 4.7 | model and estimator against transistors | met: design notes 37 and 49 |
+| tone_25mhz, 25 MHz line on VSS, LN (stretch) | <= -70 dBV | -79.4 dBV | -76.9 dBV (ff); fs -80.5, sf -84.6, ss -85.1 | model and estimator | met |
 | bist_bench, march16_model: 16-word March on the model | 0 failed, = 1 | 0, 1 | no corners | model (Icarus) | met |
 | bist_reset, unknown outputs after reset | <= 0 | 0 | no corners | RTL (Icarus) | met |
 | flow_setup, flow_hold: routed controller, ss and ff, 5 % derate | >= 0 ns | 1.606, 0.075 ns | no corners | ORFS on sky130_fd_sc_hd | met |
 | flow_violations, flow_period, flow_derate | 0, <= 10 ns, >= 5 % | 0, 10, 5 | no corners | ORFS | met |
 | burst_fast_errors, burst_ln_errors (project) | <= 0 | 0 | 0 at every corner | schematic, drawn blocks extracted | met |
-| bounce_ln_solid, return bounce, LN, solid pattern (project; tt, ff) | <= 2 mV | 1.80 mV | 4.22 mV (ff) | transistors, schematic, drawn blocks extracted | unmet at ff: design notes 32 and 34 |
+| bounce_ln_solid, return bounce, LN, solid pattern (project; tt, ff) | <= 2 mV | 1.75 mV | 4.21 mV (ff) | transistors, schematic, drawn blocks extracted | unmet at ff: design notes 47 to 49 |
 | burst_ln_solid_errors (project; tt, ff) | <= 0 | 0 | 0 at ff | schematic, drawn blocks extracted | met |
 | ln_switch_errors, fast to LN and back (project; tt, ss, ff) | <= 0 | 0 | 0 at ss and ff | schematic, drawn blocks extracted | met |
-| bitline_split_ln, split at SAE, LN (project) | >= 90 mV | 1690 mV | 1463 mV (sf) | schematic, drawn blocks extracted | met |
+| bitline_split_ln, split at SAE, LN (project) | >= 90 mV | 1692 mV | 1471 mV (sf) | schematic, drawn blocks extracted | met |
 | bl_diff_reads (project) | <= 0 | 0 | 0 at every corner | schematic, drawn blocks extracted | met |
-| crossing_fast, the crossings alone, fast (project) | <= 1 mV | 2.41 mV | 5.37 mV (ff); sf 3.39, fs 2.51, ss 2.30 | schematic | unmet: design notes 18, 28 and 31 |
-| crossing_ln, the crossings alone, LN (project) | <= 0.5 mV | 1.86 mV | 4.02 mV (ff); sf 2.28, ss 1.75, fs 1.29 | schematic | unmet: design notes 18, 28 and 31 |
+| crossing_fast, the crossings alone, fast (project) | <= 1 mV | 2.56 mV | 5.85 mV (ff); sf 2.69, fs 2.28, ss 1.80 | schematic | unmet: design notes 18, 28, 31 and 48 |
+| crossing_ln, the crossings alone, LN (project) | <= 0.5 mV | 1.83 mV | 4.46 mV (ff); sf 1.98, ss 1.58, fs 1.29 | schematic | unmet: design notes 18, 28, 31 and 48 |
 | snm_cell, cell SNM on the rail less 80 mV (project) | >= 120 mV | 394 mV | 305 mV (sf) | schematic | met |
-| model_rail_tau, the estimator's rail, recharge (project) | >= 3.5 ns | 4.86 ns | 3.65 ns (ff); fs 5.03, sf 5.19, ss 6.27 | the estimator's deck, drawn rail extracted | met |
-| model_rail_droop, the estimator's rail, one 2 pC access (project) | <= 70 mV | 56.0 mV | 61.0 mV (ff); sf 56.3, fs 56.1, ss 51.2 | the estimator's deck, drawn rail extracted | met |
+| model_rail_tau, the estimator's rail, recharge (project) | >= 3.5 ns | 5.37 ns | 4.02 ns (ff); fs 5.59, sf 5.95, ss 6.99 | the estimator's deck, drawn rail extracted | met |
+| model_rail_droop, the estimator's rail, one 2 pC access (project) | <= 70 mV | 54.2 mV | 58.7 mV (ff); fs 54.4, sf 54.1, ss 49.7 | the estimator's deck, drawn rail extracted | met |
 | tau, rsb_rail alone (signoff/rsb_rail.toml) | >= 3.5 ns | 4.86 ns | 3.65 ns (ff) | extracted | met |
 | rbl_fall, replica_col alone (signoff/replica_col.toml) | <= 0.6 ns | 0.164 ns | 0.328 ns (ss) | extracted | met |
 | sae_delay, sae_drv alone (signoff/sae_drv.toml) | <= 0.4 ns | 0.224 ns | 0.381 ns (ss) | extracted | met |
 
-The planted faults are caught in run AK: the sense amplifier's input pair swapped
+The planted faults are caught in run AP: the sense amplifier's input pair swapped
 (tests/faults/sa_inputs_swapped.patch, row bl_diff_reads), Cd drawn one row of MIM units short
 (tests/faults/cd_row_missing.patch, row model_rail_tau), the VSS strap of Cd's bottom plates
 left off (tests/faults/rsb_rail_strap_missing.patch, LVS of rsb_rail) and the March's last
 element ending one word early (tests/faults/march_last_word.patch, row bist_bench). The three
-drawn blocks pass DRC (KLayout and Magic) and LVS in run AK.
+drawn blocks pass DRC (KLayout and Magic) and LVS in run AP.
 
 With the rail's second pole the reads' recharge step is gone (design note 47), and at ff the LN
 bounce rows are set by the crossings: each write's launch of the D pairs and each read's Q
-crossing (design note 48). burst_ln_solid and the model bench's burst set breakpoints every
-20 ps over every event of each measured access at every corner, which reads within 1 % of a 5 ps
-step at ff; burst_ln sets them over the events of tt and ff alone, so its figures at ss, sf and
-fs read the Q crossing low (design note 49).
+crossing (design note 48). The LN bursts set breakpoints every 20 ps over the events of each
+measured access at the corners they run, which reads within 1.5 % of a 5 ps step at ff and
+0.3 % at ss (design notes 49 and 51): the model bench's burst at every corner, burst_ln_solid at
+tt and ff. burst_ln sets them over the events of tt and ff alone, so its figures at ss, sf and fs
+read the Q crossing low.
 
 The crossing rows stand for the domain crossings alone (benches/crossing.sp and crossing_ln.sp):
 every input pair switches one way on a write after a read, A and D switch back on a write after
@@ -152,7 +148,7 @@ solid-pattern LN burst (benches/burst_ln_solid.sp) moves all 16 together.
 
 ![burst_ln at ff](doc/plot_burst_ln.png)
 
-burst_ln at ff, its worst corner (run AK, transistors, schematic with the drawn blocks
+burst_ln at ff, its worst corner (run AP, transistors, schematic with the drawn blocks
 extracted; scripts/datasheet.py): the local rail and the chip-side return.
 
 
@@ -214,44 +210,41 @@ the datasheet's table and plots from a finished run.
 
 ## Run time
 
-Run AK, `bash .ci/run` on a clean clone with an empty HOME on this 8-core, 24 GB machine: 66
-minutes of wall time (set-up and tests 2.0, `signoff run` of cowslip 62.2, of the three drawn
-blocks 1.2) and 248.9 CPU-minutes by the run's own closing line. A whole-macro ngspice holds 4.2
-to 5.4 GB, so CI runs four at once (scripts/jobs.sh; design note 36). On a 2-core machine it
-would take about 125 minutes: the aim of 200 CPU-minutes and the 120-minute limit on 2 cores
-are not met (signoff/pending, ci_cpu_minutes; design notes 30, 33, 35, 38 and 43). Since run AK
-the LN bursts, the model bench's burst and startup carry breakpoints every 20 ps over their
-accesses' events, and write_read is a new bench (design notes 49 and 50): more CPU time, which
-the next CI run measures. In run AN burst_ln took about 19 minutes a corner beside three other
-runs (11 to 13 in run AK), and `signoff run` of cowslip was still running after 48 minutes, with
-the model bench, the March and the shorter benches left.
+Run AP, `bash .ci/run` on a clean clone with an empty HOME on this 8-core, 24 GB machine: 103.5
+minutes of wall time (set-up and tests 3.0, `signoff run` of cowslip 98.9, of the three drawn
+blocks 1.6) and 485.3 CPU-minutes by the run's own closing line. A whole-macro ngspice holds 4.2
+GB, so CI runs five at once (scripts/jobs.sh; design notes 36 and 51). On a 2-core machine it
+would take about four hours: the aim of 200 CPU-minutes is not met, and the 120-minute limit is
+met on eight cores with 16 minutes to spare (signoff/pending, ci_cpu_minutes). Against run AK
+(248.9 CPU-minutes) the LN bursts' breakpoints over every access's events (design notes 49 and
+51), startup's over ctrl's set (note 50) and write_read are new, and the same decks ran about
+1.5 times slower on this round's machine (burst_fast at tt 5.8 to 6.5 minutes against 3.8).
 
 CI prints the minutes of every simulation by bench (scripts/run_minutes.py, from the run
-folders' file times; each ngspice runs on one thread, four at once on eight cores, so these are
-their CPU minutes). Run AK:
+folders' file times; each ngspice runs on one thread, five at once on eight cores, so these are
+their CPU minutes). Run AP:
 
-| bench | simulated | runs | minutes | one run (tt / ss / ff / fs / sf) | run AI |
+| bench | simulated | runs | minutes | one run (tt / ss / ff / fs / sf) | run AK |
 |---|---|---|---|---|---|
-| burst_ln | 520 ns, reltol 1e-3, breakpoints over each launch ring, bypass | 5 | 55.6 | 10.7 / 11.0 / 12.8 / 10.2 / 11.0 | 55.4 |
-| march | 480 ns, with Icarus in d_cosim, bypass | 5 | 52.3 | 8.0 / 7.9 / 20.2 / 7.3 / 9.0 | 58.3 |
-| model | block decks, 220 ns of the whole macro in LN, the model and the estimator | 5 | 36.2 | 6.8 / 7.1 / 7.8 / 7.1 / 7.4 | 36.5 |
-| burst_fast | 160 ns, reltol 1e-3, bypass, then the butterfly on a circuit of its own | 5 | 19.3 | 3.8 / 3.4 / 5.3 / 3.2 / 3.7 | 18.8 |
-| ln_switch | 480 ns (tt, ss, ff), bypass | 3 | 17.4 | 4.9 / 4.9 / 7.6 / - / - | 18.5 |
-| bl_diff | 52 ns, bypass, 20 samples a corner | 105 | 16.8 | about 0.16 a sample | 21.6 with the fault's runs |
-| crossing_ln | 56 ns, steps near 4 ps over the measured events | 5 | 11.5 | 2.3 / 2.1 / 2.4 / 2.3 / 2.3 | 10.7 |
-| startup | 1.075 us (1 us ramp) | 5 | 10.9 | 1.9 / 2.1 / 2.9 / 1.8 / 2.2 | 12.4 |
-| burst_ln_solid | 240 ns (tt, ff), as burst_ln | 2 | 10.3 | 4.8 / - / 5.5 / - / - | 11.8 |
-| crossing | 35 ns, steps near 4 ps over the measured events | 5 | 8.3 | 1.6 / 1.7 / 1.7 / 1.7 / 1.6 | 8.5 |
-| sa_offset | 14 transients of 3 ns (a repeat over 12 ns where undecided), 50 samples at tt and 20 at ss | 70 | 2.6 | 0.1 at most | 1.9 |
-| the faults' runs | bl_diff with the swapped pair, the rail fault, the March fault | 14 | 2.5 | | |
-| bist_flow, bist, bist_reset | the ORFS flow on 2 cores, Icarus | 3 | 0.9 | | 0.9 |
-| model_rail, butterfly | seconds each | 10 | 0.0 | | 0.1 |
-| sae_drv, replica_col, rsb_rail | their own configurations | 16 | 1.9 | | 2.0 |
+| burst_ln | 520 ns, reltol 1e-3, breakpoints over the events of tt and ff, bypass | 5 | 98.9 | 19.5 / 19.1 / 21.7 / 19.0 / 19.6 | 55.6 |
+| model | block decks, 220 ns of the whole macro in LN with breakpoints over the corner's events, the model and the estimator | 5 | 97.4 | 14.5 / 22.2 / 16.3 / 21.9 / 22.6 | 36.2 |
+| march | 480 ns, with Icarus in d_cosim, bypass | 5 | 87.1 | 13.4 / 13.1 / 35.0 / 11.2 / 14.2 | 52.3 |
+| ln_switch | 480 ns (tt, ss, ff), bypass | 3 | 32.0 | 8.6 / 8.8 / 14.5 / - / - | 17.4 |
+| startup | 1.075 us (1 us ramp), breakpoints over ctrl's set | 5 | 29.9 | 6.2 / 6.5 / 6.2 / 5.2 / 5.5 | 10.9 |
+| bl_diff | 52 ns, bypass, 20 samples a corner | 105 | 27.4 | about 0.26 a sample | 16.8 |
+| burst_fast | 160 ns, reltol 1e-3, bypass, then the butterfly on a circuit of its own | 5 | 26.1 | 5.0 / 4.4 / 7.0 / 4.3 / 5.2 | 19.3 |
+| burst_ln_solid | 240 ns (tt, ff), as burst_ln | 2 | 24.5 | 11.4 / - / 13.1 / - / - | 10.3 |
+| crossing_ln | 56 ns, steps near 4 ps over the measured events | 5 | 18.2 | 3.8 / 3.6 / 3.8 / 3.3 / 3.8 | 11.5 |
+| crossing | 35 ns, steps near 4 ps over the measured events | 5 | 18.0 | 3.7 / 3.9 / 3.7 / 3.5 / 3.2 | 8.3 |
+| write_read | 105 ns (ss, sf), 50 ps cap | 2 | 10.4 | - / 5.0 / - / - / 5.3 | - |
+| sa_offset | 14 transients of 3 ns (a repeat over 12 ns where undecided), 50 samples at tt and 20 at ss | 70 | 3.9 | 0.1 at most | 2.6 |
+| the faults' runs | bl_diff with the swapped pair, the rail fault, the March fault | 14 | 3.9 | | 2.5 |
+| bist_flow, bist, bist_reset | the ORFS flow on 2 cores, Icarus | 3 | 1.4 | | 0.9 |
+| model_rail, butterfly | seconds each | 10 | 0.1 | | 0.0 |
+| sae_drv, replica_col, rsb_rail | their own configurations | 16 | 2.5 | | 1.9 |
 
-The cowslip benches add up to 244.9 minutes, and set-up and the tests take the rest. Against run
-AI, bl_diff's bypass and the LN benches' shorter idle start (design notes 38 and 43) took off
-about 6 minutes, the March at ff took 20.2 minutes instead of 22.5 (runs beside others vary by
-about 10 %), and the cold offset row added 0.7.
+The cowslip benches add up to 479.3 minutes. The March at ff alone takes 35 minutes, at about 12
+Newton iterations a step (design note 51).
 
 ## Documents
 

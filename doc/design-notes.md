@@ -13,7 +13,7 @@ edges; AH, CI of ff20b95, with a few single-corner runs beside it; AI, CI of 255
 single-corner design runs of the round that idled the weak precharge in the fast speed and tried
 an LN rail; AK, CI of f300020; AL, the single-corner design runs of the round that gave the rail its second
 pole; AM, CI of f2a7b73, stopped in its first benches; AN, CI of a0e72f9; AO, the single-corner design
-runs of the round that checked the fine steps at ss and cut CI's time again. From W on, the macro's figures are schematic with rsb_rail, replica_col and sae_drv
+runs of the round that checked the fine steps at ss and cut CI's time again; AP, CI of d68a127. From W on, the macro's figures are schematic with rsb_rail, replica_col and sae_drv
 extracted from their layouts.
 
 ## 1. The one-shot did not start (ctrl, first cut)
@@ -1174,6 +1174,10 @@ tt and ff (comb "access_tt_ff", which covers every event there); at ss, sf and f
 keeps the whole comb. scripts/jobs.sh allows one simulation per 4.5 GB (five here): every
 whole-macro run measured this round held 4.19 to 4.22 GB (burst_fast, burst_ln_solid, the March,
 the model bench at tt).
+In run AP (CI of d68a127) burst_ln_solid read 4.214 mV at ff with the windows of tt and ff
+(4.234 with the whole comb, run AO) in 13.1 CPU-minutes, and the model bench took 14.5 and 16.3
+CPU-minutes at tt and ff (23.0 at tt in run AO and 24.4 at ff in run AN with the whole comb),
+with model_agreement 8.1 and 4.7 % (8.9 and 4.7 with the whole comb). CI passed in 103.5 minutes of wall time and 485.3 CPU-minutes.
 The March at ff took 36 CPU-minutes (run AO): 7,109 steps at about 12 Newton iterations each
 (84,057), 786 rejected; without bypass the iterations were the same over its first 150 ns and the
 run 29 % slower. The cause of the iterations is not found.
