@@ -3,8 +3,7 @@
 # models are copied for every transistor; design notes 36 and 51), so one per 4.5 GB of memory,
 # at most the cores. Seven at once (five bursts beside two small runs) ran out of memory on 24 GB.
 set -euo pipefail
-mem_gb=$(awk '/^MemTotal:/ { printf "%d", $2 / 1048576 }' /proc/meminfo)
-jobs=$(( mem_gb * 10 / 45 ))
+jobs=$(awk '/^MemTotal:/ { printf "%d", $2 / (4.5 * 1048576) }' /proc/meminfo)
 cores=$(nproc)
 [ "$jobs" -le "$cores" ] || jobs=$cores
 [ "$jobs" -ge 1 ] || jobs=1
