@@ -57,14 +57,14 @@ def rise(k, period):
     return (k + 0.5) * period
 
 
-def write(name, period, ln, cycles, notes, clock_from=0, comb=None):
+def write(name, period, ln, cycles, notes, clock_from=0, comb=None, schedule_file=True):
     """cycles: one dict per CLK edge k: en, we, a, d (the values launched after edge k-1,
     so that edge k samples them), and ln where the speed changes (default: ln for every
     cycle). The clock is held low before clock_from (an edge index). comb: breakpoints every
     COMB_STEP about the CLK rises of the measured cycles, over the events of each access from
     the first burst edge to the last and over the launch of the idle cycle in which A and D move
     ("access", or "access_tt_ff" over the events of tt and ff alone), or over ctrl's set after
-    each enabled CLK rise ("enabled")."""
+    each enabled CLK rise ("enabled"). schedule_file: also write stim_NAME.json."""
     pins = {"EN": [c["en"] for c in cycles], "WE": [c["we"] for c in cycles], "LN": [c.get("ln", ln) for c in cycles]}
     for b in range(ABITS):
         pins[f"A{b}"] = [(c["a"] >> b) & 1 for c in cycles]
@@ -113,7 +113,8 @@ def write(name, period, ln, cycles, notes, clock_from=0, comb=None):
     (folder / f"stim_{name}.inc").write_text("\n".join(lines) + "\n")
     schedule = {"period": period, "ln": ln, "clock_from": clock_from, "launch": LAUNCH, "cycles": cycles, "notes": notes,
                 "generated_by": "benches/gen_stim.py"}
-    (folder / f"stim_{name}.json").write_text(json.dumps(schedule, indent=1) + "\n")
+    if schedule_file:
+        (folder / f"stim_{name}.json").write_text(json.dumps(schedule, indent=1) + "\n")
 
 
 def idle_cycles(period):
@@ -171,7 +172,8 @@ def model_ln():
     cycles.append(dict(idle, role="tail"))
     notes = "idle 1 cycle; write words 0 and 1 checkerboard; read words 0 and 1"
     write("model_ln", 40e-9, 1, cycles, notes, comb="access")
-    write("model_ln_tt_ff", 40e-9, 1, cycles, notes, comb="access_tt_ff")
+    # the same schedule: stim_model_ln.json serves both
+    write("model_ln_tt_ff", 40e-9, 1, cycles, notes, comb="access_tt_ff", schedule_file=False)
 
 
 def ln_switch():
