@@ -21,7 +21,7 @@ Vbvdig VDIG 0 {vdig}
 .tran 10p 160n 0 100p
 .control
 set num_threads=1
-save v(vss) v(vdig) v(xdut.vddl) i(vbvdd) v(clk) v(xdut.wlen) v(xdut.rbl) v(xdut.xctl.act)
+save v(vss) v(vdig) v(xdut.vddl) i(vbvdd) i(vsddd) v(clk) v(xdut.wlen) v(xdut.rbl) v(xdut.xctl.act)
 save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 save v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 save v(xdut.wl0) v(xdut.wl1) v(xdut.wl2) v(xdut.wl3) v(xdut.wl4) v(xdut.wl5) v(xdut.wl6) v(xdut.wl7)
@@ -32,7 +32,7 @@ run
 set wr_singlescale
 set wr_vecnames
 linearize
-wrdata burst.txt v(vss) v(vdig) v(xdut.vddl) i(vbvdd) v(clk) v(xdut.wlen) v(xdut.rbl) v(xdut.xctl.act) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xdut.wl0) v(xdut.wl1) v(xdut.wl2) v(xdut.wl3) v(xdut.wl4) v(xdut.wl5) v(xdut.wl6) v(xdut.wl7) v(xdut.wl8) v(xdut.wl9) v(xdut.wl10) v(xdut.wl11) v(xdut.wl12) v(xdut.wl13) v(xdut.wl14) v(xdut.wl15) v(xdut.xdl0.ql) v(xdut.xdl1.ql) v(xdut.xdl2.ql) v(xdut.xdl3.ql) v(xdut.xdl4.ql) v(xdut.xdl5.ql) v(xdut.xdl6.ql) v(xdut.xdl7.ql) v(xdut.xdl8.ql) v(xdut.xdl9.ql) v(xdut.xdl10.ql) v(xdut.xdl11.ql) v(xdut.xdl12.ql) v(xdut.xdl13.ql) v(xdut.xdl14.ql) v(xdut.xdl15.ql)
+wrdata burst.txt v(vss) v(vdig) v(xdut.vddl) i(vbvdd) i(vsddd) v(clk) v(xdut.wlen) v(xdut.rbl) v(xdut.xctl.act) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xdut.wl0) v(xdut.wl1) v(xdut.wl2) v(xdut.wl3) v(xdut.wl4) v(xdut.wl5) v(xdut.wl6) v(xdut.wl7) v(xdut.wl8) v(xdut.wl9) v(xdut.wl10) v(xdut.wl11) v(xdut.wl12) v(xdut.wl13) v(xdut.wl14) v(xdut.wl15) v(xdut.xdl0.ql) v(xdut.xdl1.ql) v(xdut.xdl2.ql) v(xdut.xdl3.ql) v(xdut.xdl4.ql) v(xdut.xdl5.ql) v(xdut.xdl6.ql) v(xdut.xdl7.ql) v(xdut.xdl8.ql) v(xdut.xdl9.ql) v(xdut.xdl10.ql) v(xdut.xdl11.ql) v(xdut.xdl12.ql) v(xdut.xdl13.ql) v(xdut.xdl14.ql) v(xdut.xdl15.ql)
 * read SNM at the rail's minimum over the checkerboard writes (edges 7 to 10), on the bit cell
 * alone: sourcing a circuit of its own (benches/butterfly_circuit.py) leaves the macro out of the
 * sweep, whose every point otherwise re-solved the whole macro with gmin stepping (4 s a point at ff).

@@ -12,8 +12,9 @@ the addressed row and none elsewhere, every Q bit at each read against the word 
 schedule last wrote at that address, and Q held across writes. Only when N is 0 does it print
 the figures: bounce_mv (peak to peak of the chip-side VSS over the burst), idle_bounce_mv (the
 idle cycle in which A and D move, where the schedule has one), t_access_ns (CLK pin at half swing to the last crossing of
-half swing by a Q bit that moves, slowest bit of the slowest burst read) and i_vdd_ua (mean
-current into the VDD pin over the burst). Otherwise it exits 1. A read that keeps every bit
+half swing by a Q bit that moves, slowest bit of the slowest burst read), i_vdd_ua (mean
+current into the VDD pin over the burst) and i_supply_ua (the same into VDD and the macro's own
+VDDD pin together). Otherwise it exits 1. A read that keeps every bit
 gives no access time, and a burst whose reads move no Q bit at all is an error.
 With --errors-only (ln_switch, whose schedule has no burst) it prints errors alone and exits
 0 once the data could be read, so that the row judges the count.
@@ -240,7 +241,9 @@ def check(data, schedule, with_figures=True):
         slowest, label = worst(accesses)
         figures["t_access_ns"] = 1e9 * slowest
         notes.append(f"slowest read bit: {label}")
+        # i(vbvdd) flows into the board source, i(vsddd) into the macro's own VDDD pin
         figures["i_vdd_ua"] = -1e6 * mean(t, need(data, "i(vbvdd)"), t0, t1)
+        figures["i_supply_ua"] = figures["i_vdd_ua"] + 1e6 * mean(t, need(data, "i(vsddd)"), t0, t1)
     return errors, notes, figures
 
 

@@ -17,7 +17,7 @@ Vbvdd bvdd 0 {vdd}
 Vbvdig VDIG 0 {vdig}
 Vclk clkin 0 PULSE(0 {vdig} 4.925n 0.15n 0.15n 4.85n 10n)
 Vrst rstn 0 PWL(0 0 40n 0 40.15n {vdig})
-Xbist clkin rstn VDIG 0 CLK EN WE LN A0 A1 A2 A3
+Xbist clkin rstn VDDD VSSD CLK EN WE LN A0 A1 A2 A3
 + D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
 + Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 DONE FAIL march_driver
 .tran 10p 480n 0 100p

@@ -12,7 +12,7 @@ Known answers:
   CLK rise. The figures must come out as built: errors = 0, t_access_ns = DELAY (or the one
   slower moving bit, or a kept bit that crosses half swing and comes back), bounce_mv and
   idle_bounce_mv = twice the sine amplitude placed in each window, i_vdd_ua = the known mean
-  of the supply current pulses. A read that keeps every bit gives no access time.
+  of the supply current pulses, i_supply_ua = that and the VDDD pin's known mean together. A read that keeps every bit gives no access time.
   A wrong Q bit (moving or kept), Q not held across a write, a missing or extra wordline
   pulse, a non-idle start and a burst whose reads move no bit must each count errors and
   print no figure. The right word is the one the schedule wrote, not the read's own q.
@@ -46,6 +46,8 @@ BOUNCE_V = 0.040               # sine amplitude on v(vss) over the burst window
 IDLE_V = 0.007                 # sine amplitude on v(vss) in the idle cycle
 I_BASE = 100e-6                # steady current out of the VDD supply
 I_PULSE = 3e-3                 # height of the current pulse of every cycle
+I_DBASE = 40e-6                # steady current into the macro's own VDDD pin
+I_DPULSE = 1.1e-3              # height of its pulse at every CLK rise, 0.5 ns long
 
 
 def near(value, want, rel=0.01):
@@ -139,6 +141,8 @@ def make_table(schedule, step=STEP, delay=DELAY, slow=(), ring=None, wrong=None,
     d["v(vss)"] = vss
     # i(vbvdd): current out of the supply is negative in ngspice; a 2 ns pulse each cycle
     d["i(vbvdd)"] = -(I_BASE + pulses(t, [(e + 0.2e-9, e + 2.2e-9) for e in edge], I_PULSE))
+    # i(vsddd): the 0 V source at the macro's VDDD pin, positive into the macro
+    d["i(vsddd)"] = I_DBASE + pulses(t, [(e, e + 0.5e-9) for e in edge], I_DPULSE)
     return d
 
 
@@ -151,7 +155,16 @@ def expected_i_vdd_ua(schedule):
     return 1e6 * (I_BASE + len(burst) * I_PULSE * 2e-9 / (t1 - t0))
 
 
-ORDER = (["time", "v(vss)", "v(vdig)", "v(xdut.vddl)", "i(vbvdd)", "v(clk)", "v(xdut.wlen)",
+def expected_i_supply_ua(schedule):
+    """VDD's mean and VDDD's together; VDDD's pulses sit wholly inside the window too."""
+    period, cycles = schedule["period"], schedule["cycles"]
+    burst = [k for k, c in enumerate(cycles) if c.get("burst")]
+    t0 = burst_post.edge_time(burst[0], period) - 0.5e-9
+    t1 = burst_post.edge_time(burst[-1], period) + period
+    return expected_i_vdd_ua(schedule) + 1e6 * (I_DBASE + len(burst) * I_DPULSE * 0.5e-9 / (t1 - t0))
+
+
+ORDER = (["time", "v(vss)", "v(vdig)", "v(xdut.vddl)", "i(vbvdd)", "i(vsddd)", "v(clk)", "v(xdut.wlen)",
           "v(xdut.rbl)", "v(xdut.xctl.act)"] + [f"v(q{c})" for c in range(COLS)]
          + [f"v(xdut.wl{r})" for r in range(ROWS)] + [f"v(xdut.xdl{c}.ql)" for c in range(COLS)])
 
@@ -249,6 +262,7 @@ def test_check_good_table(short):
     assert near(figures["bounce_mv"], 2e3 * BOUNCE_V)
     assert near(figures["idle_bounce_mv"], 2e3 * IDLE_V)
     assert near(figures["i_vdd_ua"], expected_i_vdd_ua(short))
+    assert near(figures["i_supply_ua"], expected_i_supply_ua(short))
 
 
 @pytest.mark.parametrize("k", [7, 8])
@@ -282,6 +296,7 @@ def test_check_benches_own_schedules(name):
     assert near(figures["bounce_mv"], 2e3 * BOUNCE_V)
     assert near(figures["idle_bounce_mv"], 2e3 * IDLE_V)
     assert near(figures["i_vdd_ua"], expected_i_vdd_ua(schedule))
+    assert near(figures["i_supply_ua"], expected_i_supply_ua(schedule))
 
 
 @pytest.mark.parametrize("name", ["burst_fast", "burst_ln"])
@@ -433,6 +448,7 @@ def test_check_solid_words(name, order):
     assert near(figures["bounce_mv"], 2e3 * BOUNCE_V)
     assert near(figures["idle_bounce_mv"], 2e3 * IDLE_V)
     assert near(figures["i_vdd_ua"], expected_i_vdd_ua(schedule))
+    assert near(figures["i_supply_ua"], expected_i_supply_ua(schedule))
     errors, notes, figures = burst_post.check(make_table(schedule, wrong=(reads[1], 9)), schedule)
     assert errors == 1 and figures == {}, notes
 
@@ -521,7 +537,7 @@ def test_main_prints_errors_and_figures(tmp_path, capsys, good_text):
         name, sep, value = line.partition(" = ")
         if sep and not name.startswith("note"):
             printed[name] = float(value)
-    assert set(printed) == {"errors", "bounce_mv", "idle_bounce_mv", "t_access_ns", "i_vdd_ua"}
+    assert set(printed) == {"errors", "bounce_mv", "idle_bounce_mv", "t_access_ns", "i_vdd_ua", "i_supply_ua"}
     assert near(printed["t_access_ns"], DELAY * 1e9)
 
 
@@ -608,6 +624,7 @@ BAD_FILES = {
     "inf": (lambda text: replace_words(text, 300, set_word(7, "inf")), "inf"),
     "no_time": (lambda text: text.replace("time", "t", 1), "not time"),
     "no_vector": (lambda text: text.replace("v(xdut.wl3)", "v(xdut.wlx)", 1), "no vector v(xdut.wl3)"),
+    "no_vddd_current": (lambda text: text.replace("i(vsddd)", "i(vsdx)", 1), "no vector i(vsddd)"),
 }
 
 

@@ -49,7 +49,7 @@ wire loads. What is not met or not built stands in [signoff/pending](signoff/pen
 | VDD, VSS | supply | the macro's own rail and return; VSS is the local ground, the substrate and Cd's bottom plate |
 | VDDD, VSSD | supply | the controller's domain: feeds only the interface |
 | CLK | in | a rising edge with EN = 1 starts one access; EN is held by a latch clock gate while CLK is low, and a second gate, from EN and WE, clocks the D registers on writes alone |
-| EN, WE, A[3:0], D[15:0] | in | registered on VDDD at CLK rising, each through a kit delay cell: hold about CLK negative at every corner (an input may change at CLK rising), setup about 1 ns at ss (kit liberty figures; design note 16). D is taken at write edges alone, with the same setup and hold; EN and WE also reach the write clock gate through an and2_1, whose delay adds to their setup (design note 32) |
+| EN, WE, A[3:0], D[15:0] | in | registered on VDDD at CLK rising, each through a kit delay cell: hold about CLK negative at every corner (an input may change at CLK rising), setup about 1 ns at ss (kit liberty figures; design note 16); at sf a write whose EN, WE and D change 1 ns before CLK rising fails (the D registers keep the previous word), and setup there has not been characterised. D is taken at write edges alone, with the same setup and hold; EN and WE also reach the write clock gate through an and2_1, whose delay adds to their setup (design note 32) |
 | LN | in | 1 = low-noise speed, 0 = fast; registered on the ungated CLK; change it only with EN = 0 for one cycle before use |
 | Q[15:0] | out | read data, held until the next read (writes leave it unchanged) |
 
@@ -138,7 +138,8 @@ crossing (design note 48). The LN bursts set breakpoints every 20 ps over the ev
 measured access at the corners they run, which reads within 1.5 % of a 5 ps step at ff and
 0.3 % at ss (design notes 49 and 51): the model bench's burst at every corner, burst_ln_solid at
 tt and ff. burst_ln sets them over the events of tt and ff alone, so its figures at ss, sf and fs
-read the Q crossing low.
+read the Q crossing low. burst_fast has no breakpoints and a 100 ps step cap, which reads the
+island's ring low, and its bounce figures have not been checked against a fine step.
 
 The crossing rows stand for the domain crossings alone (benches/crossing.sp and crossing_ln.sp):
 every input pair switches one way on a write after a read, A and D switch back on a write after

@@ -49,8 +49,9 @@ The benches launch every input 0.3 ns after a CLK rising edge, as a register of 
 controller's domain would, and hold it for a whole cycle. Setup and hold have not been swept,
 so the table gives only what was simulated.
 
-The access time (CLK to valid Q) is measured on the slowest of the four reads in each burst
-bench. The table below gives, for each speed, the slowest of the five corners in one sign-off
+The access time (CLK to valid Q), with each Q pin loading one sky130_fd_sc_hd__inv_1 input, as
+in the benches, is measured on the slowest of the four reads in each burst bench; a heavier load
+lengthens it. The table below gives, for each speed, the slowest of the five corners in one sign-off
 run against the specification's limit, and it is written by `scripts/datasheet.py` from that
 run. Its netlist is the one signoff reports, as explained under Rows.
 
