@@ -3,8 +3,8 @@ Cowslip design review
 
 One row per finding of the plan's review (DR-1 to DR-13), of the second review of the plan
 (R2-1), of the review of the first cut (R3-1 to R3-8) and of the review of the drawn core
-(R4-1 to R4-9) and of the review of the fourth landing's rail and bounce figures (R5-1 to
-R5-5). Severity is the finding's effect if
+(R4-1 to R4-9), of the review of the fourth landing's rail and bounce figures (R5-1 to
+R5-5) and of the findings filed against the fifth landing (F-1 to F-3). Severity is the finding's effect if
 left: **binding** (a locked row fails), **function** (wrong data or a lost access),
 **budget** (a plan figure that could not hold) or **method** (a figure that could not be
 trusted). State: **fixed** (the named run shows it), **built** (the fix is in the circuit or
@@ -289,3 +289,22 @@ bench, with its last result), **open** (listed in ``signoff/pending``). Runs are
      - ``startup`` at every corner; ``write_read`` (a write and a read of the same word, fast,
        at ss and sf)
      - fixed: write_read errors 0 at ss and sf (run AL)
+   * - F-1
+     - with VDDD and VSSD packaged, VSS followed the domain: 16.2 mV in LN at tt
+     - binding
+     - 100.8 pF stacked MIM from VDDD to VSSD in the interface; the bench's sources on the
+       chip-side VSSD (design note 52)
+     - ``burst_ln``, ``burst_fast``, every whole-macro bench through the harness
+     - open at ff (``signoff/pending``)
+   * - F-2
+     - supply current counted VDD alone; with VDDD it is 493.5 uA at tt
+     - binding
+     - none yet: burst_fast prints i_supply_ua (design note 53)
+     - ``burst_fast``, rows ``supply_current`` and ``supply_current_margin``
+     - open
+   * - F-3
+     - the documents left out burst_fast's coarse step, the failing setup at sf and Q's load
+     - method
+     - stated in the README's results and pin table and the datasheet's Timing section
+     - README and doc/datasheet.md
+     - fixed

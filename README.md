@@ -17,6 +17,10 @@ domain and the island within a few tens of ps rings it at 4-6 GHz. Every signal 
 crosses as a complementary pair whose two wires share one RC edge, set by a poly resistor and a
 MIM in the sending domain, into receivers and senders that sit at the domain edge
 (spice/boundary.spice): the island sees a short stub and one balanced receiver gate a wire.
+The controller's domain reaches the board through its own package, as every chip rail does, and
+the interface holds 100.8 pF of stacked MIM (Cdec) between VDDD and VSSD, so that the pin drivers' and
+the interface's edges are fed on chip: without it the domain swung about 60 mV between its rails
+at tt, and the deep n-well and the crossings carried that swing into VSS (design note 52).
 
 Every block is hand-written transistors. rsb_rail, replica_col and sae_drv are drawn
 (layout/core.py) and every bench simulates them extracted; the rest is schematic with estimated
@@ -25,12 +29,12 @@ wire loads. What is not met or not built stands in [signoff/pending](signoff/pen
 ## Block diagram
 
 ```
- board -1.2 ohm-1.5 nH- VDD --+                                   VDDD  VSSD (controller's domain)
+ board -1.2 ohm-1.5 nH- VDD --+               board -1.2 ohm-1.5 nH- VDDD  VSSD (controller's domain)
  board -1.2 ohm-1.5 nH- VSS --+-----------+              +--------+-----+----------------------+
                   rsb_rail    | Md+-Rd+- VDDL            | interface: latch clock gate, input  |<- CLK EN WE LN
                   (drawn)     |   Cm  Cd  |              | registers, senders with RC edges,   |<- A[3:0] D[15:0]
                               | VSS+---+---+             | Q receivers, kit buffers; deep      |-> Q[15:0]
-                              +-----------+ VDDL / VSS   | n-well on VSSD                      |
+                              +-----------+ VDDL / VSS   | n-well on VDDD; Cdec VDDD to VSSD   |
                                           |              +--------+-------------^--------------+
                                           |       complementary   | CK WE LN A D | Q pairs
   +---------------------------------------+-------------- domain edge ----------+--------------+
@@ -47,7 +51,7 @@ wire loads. What is not met or not built stands in [signoff/pending](signoff/pen
 | pin | kind | meaning |
 |---|---|---|
 | VDD, VSS | supply | the macro's own rail and return; VSS is the local ground, the substrate and Cd's bottom plate |
-| VDDD, VSSD | supply | the controller's domain: feeds only the interface |
+| VDDD, VSSD | supply | the controller's domain: feeds only the interface, which holds its own 100.8 pF of decoupling between them |
 | CLK | in | a rising edge with EN = 1 starts one access; EN is held by a latch clock gate while CLK is low, and a second gate, from EN and WE, clocks the D registers on writes alone |
 | EN, WE, A[3:0], D[15:0] | in | registered on VDDD at CLK rising, each through a kit delay cell: hold about CLK negative at every corner (an input may change at CLK rising), setup about 1 ns at ss (kit liberty figures; design note 16); at sf a write whose EN, WE and D change 1 ns before CLK rising fails (the D registers keep the previous word), and setup there has not been characterised. D is taken at write edges alone, with the same setup and hold; EN and WE also reach the write clock gate through an and2_1, whose delay adds to their setup (design note 32) |
 | LN | in | 1 = low-noise speed, 0 = fast; registered on the ungated CLK; change it only with EN = 0 for one cycle before use |
@@ -70,7 +74,7 @@ One block a file in spice/, sizes and their reasons beside the devices.
 | sae_drv (drawn) | RBL RD LN LNB SAE WL_END VDDL VSS | low-threshold trip stage; SAE on reads only, slow in LN; WL_END to ctrl |
 | row_decoder | A0T A0C ... A3C WLEN LN LNB WL[15:0] RWL VDDL VSS | predecode, 16 rows, dummy row 17 (generated) |
 | ctrl | CK_T ... LN_C WL_END RWL WLEN PCB PCB_W WEP RD LN LNB VDDL VSS | the self-timed one-shot; fast in both speeds but for its precharge lines |
-| interface | VDDD VSSD VSS, the pins, the crossing pairs | kit clock gates, delay cells and registers; each pair from one node through lndrv and two sections of res_high_po 0.35 x 6 um and a 2.26 x 2.26 um MIM (generated) |
+| interface | VDDD VSSD VSS, the pins, the crossing pairs | kit clock gates, delay cells and registers; each pair from one node through lndrv and two sections of res_high_po 0.35 x 6 um and a 2.26 x 2.26 um MIM; Cdec, 28 cap_mim_m3_2 units of 30 x 30 um stacked on 28 of cap_mim_m3_1, 100.8 pF from VDDD to VSSD in 25,200 um2 (generated) |
 | boundary | the crossing pairs, the island's pairs, QW[15:0] LN LNB VDDL VSS | 21 xrcv and 16 qsend at the domain edge, and the wires' stubs (generated) |
 | xrcv, qsend, rxinv | | receiver (rxinv on each wire, NAND latch, lndrv drivers); read data sender with two-section RC edges; the receiver's input inverter, equal nfet and pfet |
 | lndrv, tgdly, inv_m, nand2_m, nand3_m, oai21_m | | the project's own gates: lndrv is the two-finger edge-setting driver; tgdly an always-on transmission gate that matches a pair's two sides |

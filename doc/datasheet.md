@@ -67,10 +67,11 @@ run. Its netlist is the one signoff reports, as explained under Rows.
 | Supply | Range | Note |
 |---|---|---|
 | VDD | 1.62 to 1.98 V | through 1.2 ohm and 1.5 nH from the board in every bench |
-| VDDD | equal to VDD in the benches | VSSD is the board's ground in the benches |
+| VDDD | equal to VDD in the benches | VDDD and VSSD reach the board through 1.2 ohm and 1.5 nH each in every bench, with the cells that drive the pins and load Q on them; the macro holds 100.8 pF between them |
 | Temperature | -40 to 105 C | |
 
-The mean current into VDD over the fast checkerboard burst at tt is the row supply_current.
+The mean current into VDD and VDDD together, at the macro's own pins, over the fast checkerboard
+burst at tt is the row supply_current.
 
 ## Rows
 

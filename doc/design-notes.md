@@ -13,7 +13,7 @@ edges; AH, CI of ff20b95, with a few single-corner runs beside it; AI, CI of 255
 single-corner design runs of the round that idled the weak precharge in the fast speed and tried
 an LN rail; AK, CI of f300020; AL, the single-corner design runs of the round that gave the rail its second
 pole; AM, CI of f2a7b73, stopped in its first benches; AN, CI of a0e72f9; AO, the single-corner design
-runs of the round that checked the fine steps at ss and cut CI's time again; AP, CI of d68a127. From W on, the macro's figures are schematic with rsb_rail, replica_col and sae_drv
+runs of the round that checked the fine steps at ss and cut CI's time again; AP, CI of d68a127. AQ, the single-corner design runs of the round that gave VDDD and VSSD their packages; AR, CI of that round. From W on, the macro's figures are schematic with rsb_rail, replica_col and sae_drv
 extracted from their layouts.
 
 ## 1. The one-shot did not start (ctrl, first cut)
@@ -1181,4 +1181,57 @@ with model_agreement 8.1 and 4.7 % (8.9 and 4.7 with the whole comb). CI passed 
 The March at ff took 36 CPU-minutes (run AO): 7,109 steps at about 12 Newton iterations each
 (84,057), 786 rejected; without bypass the iterations were the same over its first 150 ns and the
 run 29 % slower. The cause of the iterations is not found.
+
+## 52. VSS followed the controller's domain once VDDD and VSSD had packages of their own
+Seen: with VDDD and VSSD each through 1.2 ohm and 1.5 nH like VDD and VSS, and the cells that
+drive the pins and load Q on the chip-side VDDD and VSSD, burst_fast read 12.75 mV and burst_ln
+16.2 mV at tt (run AQ, against 1.01 and 0.82 mV with the domain on the board's supply in run
+AP). VDDD and VSSD swung 63 and 60 mV peak to peak in opposite phase (their common part 6.8 mV).
+Cause: two parts. The bench's sources fed the pin drivers from the board's ground, so every
+launch whose pins did not move half each way (after the last read, EN, A and eight D bits fall
+together) pushed the buffers' input-gate charge from the board into the domain, and the island
+moved with it as a whole: +7.8 and -5.0 mV 0.3 to 0.5 ns after that edge, VDD with VSS. An
+on-chip controller's registers sit on VDDD and VSSD and do not do that. The second part is the
+domain's own swing between its rails, from the pin drivers' and the interface's edges on the two
+packages. The island couples to VDDD through the deep n-well's junction to the substrate and to
+VSSD through the crossing wires' gates and stubs, and the two do not cancel.
+Runs (AQ, schematic with the drawn blocks extracted, bench settings). The ideal capacitors were
+added at the top of scratch copies of the benches; the rest are the generated netlists:
+
+| case | burst_fast, tt | burst_ln, tt |
+|---|---|---|
+| sources on the board's ground, no decoupling | 12.75 mV | 16.22 mV |
+| sources on the chip-side VSSD through 300 ohm, no decoupling | 4.38 mV | |
+| the same and an ideal 150 fF from VSS to VSSD | 1.73 mV | |
+| the same sources, an ideal 30 pF from VDDD to VSSD | 1.02 mV | |
+| an ideal 100 pF | 1.00 mV | 1.21 mV |
+| 30.6 pF of cap_mim_m3_1, metal3 (189 fF to the substrate) on VSSD | 1.02 mV (2.41 at ff) | 2.46 mV (4.29 at ff) |
+| the same with metal3 on VDDD | | 3.12 mV |
+| 100.8 pF of cap_mim_m3_1, 623 fF on VSSD | | 1.44 mV |
+| 100.8 pF, cap_mim_m3_2 stacked on cap_mim_m3_1, 312 fF on VSSD (kept) | | 1.18 mV |
+| the same, 156 fF on each of VSSD and VDDD | | 1.47 mV |
+| the same, 312 fF on VDDD | | 1.30 mV |
+| 201.6 pF stacked, 623 fF on VSSD | | 1.08 mV |
+
+In the fast burst the domain's swing fell from 60 mV to 20 mV with 30 pF and to 9 mV with 100 pF.
+Capacitance on VSSD's side helps a little (the well's VDDD side is the larger), but the size of
+the decoupling sets the figure; past 100 pF the LN figure is held by the launch and the Q
+crossing of note 48 (-0.54 mV at +0.7 ns, +0.64 mV at +9 ns in the kept case).
+Fix: the sources stand on the chip-side VSSD through 300 ohm (benches/gen_stim.py), and the
+interface holds Cdec, 28 cap_mim_m3_2 units of 30 x 30 um stacked on 28 of cap_mim_m3_1
+(100.8 pF in 25,200 um2), metal3 and metal5 on VSSD and metal4 on VDDD, with metal3's estimated
+312 fF to the substrate in the netlist (spice/interface.spice). Design note 9 met the same swing
+with a bare package on the domain and moved the domain to the board's supply instead.
+
+## 53. The macro's supply current counts VDDD (supply_current)
+Seen: burst_fast's i_supply_ua, the current into VDD and the macro's own VDDD pin (read by a 0 V
+source at that pin, so that the pin drivers and Q loads are not counted), is 493.5 uA at tt
+against 350 uA: 345.0 uA into VDD and 148.4 uA into VDDD (run AQ, with the decoupling of note
+52, which moves neither). Cause: the interface runs every access from VDDD. An estimate of its
+charge per 10 ns cycle in the checkerboard burst, from the netlist's capacitances and not
+simulated block by block, is 0.8 pC: the D path on writes (the 16 pairs' RC sections, their
+registers and senders, the delay cells on the D pins and the write clock) about 0.5 pC, the
+gated and ungated clocks and the clock pair about 0.15 pC, the address pairs and the Q
+receivers and drivers the rest. No attempt at the row has been made yet; with VDD's 345 uA the
+interface would have to fall below 5 uA, so the row needs both domains' charge cut.
 
