@@ -4,8 +4,9 @@ script checks against: benches/inc/stim_NAME.inc and benches/inc/stim_NAME.json.
 
 Every pin is driven by a kit cell (sky130_fd_sc_hd__buf_2) from a PWL source with real edges;
 in the whole-macro benches these cells and the Q loads sit on the chip-side VDDD and VSSD of
-benches/inc/harness.inc, in the crossing bench on the board's VDIG. Inputs are launched LAUNCH after each CLK rising edge, as a flop
-on that edge would; CLK rises at t_k = (k + 0.5) * period. Run `make stim` after a change."""
+benches/inc/harness.inc, in the crossing bench on the board's VDIG. Inputs are launched LAUNCH
+after each CLK rising edge, as a flop on that edge would; CLK rises at t_k = (k + 0.5) * period.
+Run `make stim` after a change."""
 
 import json
 import math

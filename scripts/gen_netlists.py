@@ -145,10 +145,9 @@ def interface():
     out.append("* the domain swung 60 mV between its rails and the well and the crossings passed that into")
     out.append("* VSS (design note 52). m3_2 stacked on m3_1 (metal3 VSSD, metal4 VDDD, metal5 VSSD) beside")
     out.append("* the domain; the plain capacitor is metal3's estimated coupling to the substrate.")
-    units = DECAP_UNITS
-    out.append(f"XCdec VDDD VSSD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m={units}")
-    out.append(f"XCdec2 VSSD VDDD sky130_fd_pr__cap_mim_m3_2 w=30 l=30 m={units}")
-    out.append(f"Cbp_dec VSSD VSS {units * 900 * METAL3_SUBSTRATE_AF * 1e-3:.0f}f")
+    out.append(f"XCdec VDDD VSSD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m={DECAP_UNITS}")
+    out.append(f"XCdec2 VSSD VDDD sky130_fd_pr__cap_mim_m3_2 w=30 l=30 m={DECAP_UNITS}")
+    out.append(f"Cbp_dec VSSD VSS {DECAP_UNITS * 900 * METAL3_SUBSTRATE_AF * 1e-3:.0f}f")
     out.append(".ends interface")
     return "\n".join(out) + "\n"
 

@@ -1222,12 +1222,23 @@ interface holds Cdec, 28 cap_mim_m3_2 units of 30 x 30 um stacked on 28 of cap_m
 (100.8 pF in 25,200 um2), metal3 and metal5 on VSSD and metal4 on VDDD, with metal3's estimated
 312 fF to the substrate in the netlist (spice/interface.spice). Design note 9 met the same swing
 with a bare package on the domain and moved the domain to the board's supply instead.
+In run AR (CI) bounce_ln reads 2.34 mV at ff (2.53 in run AP) and 1.04 to 1.26 mV at the other
+corners, bounce_fast 0.65 to 2.38 mV, bounce_ln_solid 2.27 mV at ff (4.21) and 1.47 at tt, and
+crossing_fast and crossing_ln 3.90 and 2.79 mV at ff (5.85 and 4.46): in the crossing benches,
+whose domain sits on the board's supply, metal3's 312 fF from VSS to VSSD adds to the island's
+capacitance to the board.
+Left open: the estimator's network (model/estimator.py) still ties the deep n-well's junction and
+the crossing current to an ideal digital supply. The transistors' short LN burst of the model
+bench fell at ss from about 1.48 to 1.08 mV with the domain packaged and decoupled while the
+model's 1.80 mV stayed, so model_agreement reads 67 % there (run AR). A copy of run AR's estimator
+deck at ss with the domain's packages, the decoupling and its substrate coupling rang
+numerically at its 5 ps step, with single steps of several volts on VSS, and was not taken further.
 
 ## 53. The macro's supply current counts VDDD (supply_current)
 Seen: burst_fast's i_supply_ua, the current into VDD and the macro's own VDDD pin (read by a 0 V
-source at that pin, so that the pin drivers and Q loads are not counted), is 493.5 uA at tt
-against 350 uA: 345.0 uA into VDD and 148.4 uA into VDDD (run AQ, with the decoupling of note
-52, which moves neither). Cause: the interface runs every access from VDDD. An estimate of its
+source at that pin, so that the pin drivers and Q loads are not counted), is 493.9 uA at tt
+against 350 uA: 345.3 uA into VDD and 148.6 uA into VDDD (run AR; the decoupling of note 52
+moved neither in run AQ). Cause: the interface runs every access from VDDD. An estimate of its
 charge per 10 ns cycle in the checkerboard burst, from the netlist's capacitances and not
 simulated block by block, is 0.8 pC: the D path on writes (the 16 pairs' RC sections, their
 registers and senders, the delay cells on the D pins and the write clock) about 0.5 pC, the
