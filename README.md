@@ -87,41 +87,41 @@ pictures are doc/layout_rsb_rail.png, doc/layout_replica_col.png and doc/layout_
 
 ## Results
 
-The figures are from run **AP**: `bash .ci/run` on a clean clone of commit d68a127 with an empty
-HOME, whose `signoff run` covers every configuration in signoff/ (it passed, with the open rows
-below on signoff/pending). The macro's rows are schematic with rsb_rail, replica_col and sae_drv
+The figures are from run **AR**: `bash .ci/run` on a clean clone of commit 1a5679e with an empty
+HOME, whose `signoff run` covers every configuration in signoff/. Its one failure was
+model_agreement at ss, which that commit's signoff/pending did not list; the list now does. The macro's rows are schematic with rsb_rail, replica_col and sae_drv
 extracted (Magic, capacitance); the drawn blocks' own rows are extracted. The figures per corner
 are in build/signoff/cowslip/spec/table.md after a run, and in
 [doc/datasheet_rows.md](doc/datasheet_rows.md).
 
 | row | limit | tt | worst (corner) and the others | from | state |
 |---|---|---|---|---|---|
-| bounce_ln, return bounce, LN | <= 2 mV | 0.82 mV | 2.53 mV (ff); sf 1.08, fs 0.71, ss 0.59 | transistors, schematic, drawn blocks extracted | unmet at ff: design notes 47 to 49 |
-| bounce_fast, return bounce, fast | <= 6 mV | 1.01 mV | 2.37 mV (ff); sf 0.95, fs 0.79, ss 0.63 | transistors, schematic, drawn blocks extracted | met |
-| access_fast, CLK to Q, fast | <= 6 ns | 4.27 ns | 7.63 ns (ss); sf 6.15, fs 5.41, ff 2.82 | schematic, drawn blocks extracted | unmet at ss and sf: design notes 23 and 44 |
-| access_ln, CLK to Q, LN | <= 18 ns | 8.97 ns | 17.49 ns (ss); sf 14.85, fs 10.82, ff 5.72 | schematic, drawn blocks extracted | met |
+| bounce_ln, return bounce, LN | <= 2 mV | 1.18 mV | 2.34 mV (ff); sf 1.26, fs 1.06, ss 1.04 | transistors, schematic, drawn blocks extracted | unmet at ff: design notes 47 to 49 and 52 |
+| bounce_fast, return bounce, fast | <= 6 mV | 0.99 mV | 2.38 mV (ff); sf 1.00, fs 0.84, ss 0.65 | transistors, schematic, drawn blocks extracted | met |
+| access_fast, CLK to Q, fast | <= 6 ns | 4.28 ns | 7.63 ns (ss); sf 6.16, fs 5.41, ff 2.81 | schematic, drawn blocks extracted | unmet at ss and sf: design notes 23 and 44 |
+| access_ln, CLK to Q, LN | <= 18 ns | 8.97 ns | 17.52 ns (ss); sf 14.87, fs 10.82, ff 5.74 | schematic, drawn blocks extracted | met |
 | bitline_split, split at SAE, fast, 20 samples a corner | >= 90 mV | 1675 mV (lowest sample) | 1347 mV (fs); ss 1552, sf 1519, ff 1801 | schematic, drawn blocks extracted | met (the whole swing: design note 2) |
 | sa_offset, SA offset sigma, 50 samples | <= 12 mV | 8.54 mV | tt only | schematic | met |
 | sa_offset_cold, SA offset sigma at ss, 20 samples (project) | <= 12 mV | | 8.07 mV (ss only) | schematic | met: design note 41 |
 | read_snm, read SNM at the rail's minimum | >= 120 mV | 396 mV | 312 mV (sf); ss 393, fs 401, ff 412 | schematic | met |
-| supply_current, mean VDD current, fast | <= 350 uA | 345.0 uA | tt only | schematic, drawn blocks extracted | met: design note 39 |
-| supply_current_margin, the same with 10 % margin (project) | <= 315 uA | 345.0 uA | tt only | schematic, drawn blocks extracted | unmet: design notes 39 and 42 |
+| supply_current, mean current into VDD and VDDD, fast | <= 350 uA | 493.9 uA | tt only (VDD 345.3, VDDD 148.6) | schematic, drawn blocks extracted | unmet: design note 53 |
+| supply_current_margin, the same with 10 % margin (project) | <= 315 uA | 493.9 uA | tt only | schematic, drawn blocks extracted | unmet: design notes 39 and 42 |
 | march_tt, march: March C- over 4 words in d_cosim | = 1 | 1 | 1 at every corner | schematic, drawn blocks extracted | met |
 | startup, ramp, idle start, write and read | = 1 | 1 | 1 at every corner | schematic, drawn blocks extracted | met |
-| model_agreement, model against transistors, LN bounce | <= 30 % | 8.1 % | 23.7 % (sf); ss 21.4, fs 5.7, ff 4.7 | model and estimator against transistors | met: design notes 37 and 49 |
+| model_agreement, model against transistors, LN bounce | <= 30 % | 19.4 % | 67.3 % (ss); fs 15.4, sf 4.9, ff 0.8 | model and estimator against transistors | unmet at ss: design note 52 |
 | tone_25mhz, 25 MHz line on VSS, LN (stretch) | <= -70 dBV | -79.4 dBV | -76.9 dBV (ff); fs -80.5, sf -84.6, ss -85.1 | model and estimator | met |
 | bist_bench, march16_model: 16-word March on the model | 0 failed, = 1 | 0, 1 | no corners | model (Icarus) | met |
 | bist_reset, unknown outputs after reset | <= 0 | 0 | no corners | RTL (Icarus) | met |
 | flow_setup, flow_hold: routed controller, ss and ff, 5 % derate | >= 0 ns | 1.606, 0.075 ns | no corners | ORFS on sky130_fd_sc_hd | met |
 | flow_violations, flow_period, flow_derate | 0, <= 10 ns, >= 5 % | 0, 10, 5 | no corners | ORFS | met |
 | burst_fast_errors, burst_ln_errors (project) | <= 0 | 0 | 0 at every corner | schematic, drawn blocks extracted | met |
-| bounce_ln_solid, return bounce, LN, solid pattern (project; tt, ff) | <= 2 mV | 1.75 mV | 4.21 mV (ff) | transistors, schematic, drawn blocks extracted | unmet at ff: design notes 47 to 49 |
+| bounce_ln_solid, return bounce, LN, solid pattern (project; tt, ff) | <= 2 mV | 1.47 mV | 2.27 mV (ff) | transistors, schematic, drawn blocks extracted | unmet at ff: design notes 47 to 49 and 52 |
 | burst_ln_solid_errors (project; tt, ff) | <= 0 | 0 | 0 at ff | schematic, drawn blocks extracted | met |
 | ln_switch_errors, fast to LN and back (project; tt, ss, ff) | <= 0 | 0 | 0 at ss and ff | schematic, drawn blocks extracted | met |
 | bitline_split_ln, split at SAE, LN (project) | >= 90 mV | 1692 mV | 1471 mV (sf) | schematic, drawn blocks extracted | met |
 | bl_diff_reads (project) | <= 0 | 0 | 0 at every corner | schematic, drawn blocks extracted | met |
-| crossing_fast, the crossings alone, fast (project) | <= 1 mV | 2.56 mV | 5.85 mV (ff); sf 2.69, fs 2.28, ss 1.80 | schematic | unmet: design notes 18, 28, 31 and 48 |
-| crossing_ln, the crossings alone, LN (project) | <= 0.5 mV | 1.83 mV | 4.46 mV (ff); sf 1.98, ss 1.58, fs 1.29 | schematic | unmet: design notes 18, 28, 31 and 48 |
+| crossing_fast, the crossings alone, fast (project) | <= 1 mV | | 3.90 mV (ff); lowest corner 1.57 | schematic | unmet: design notes 18, 28, 31 and 48 |
+| crossing_ln, the crossings alone, LN (project) | <= 0.5 mV | | 2.79 mV (ff); lowest corner 1.00 | schematic | unmet: design notes 18, 28, 31 and 48 |
 | snm_cell, cell SNM on the rail less 80 mV (project) | >= 120 mV | 394 mV | 305 mV (sf) | schematic | met |
 | model_rail_tau, the estimator's rail, recharge (project) | >= 3.5 ns | 5.37 ns | 4.02 ns (ff); fs 5.59, sf 5.95, ss 6.99 | the estimator's deck, drawn rail extracted | met |
 | model_rail_droop, the estimator's rail, one 2 pC access (project) | <= 70 mV | 54.2 mV | 58.7 mV (ff); fs 54.4, sf 54.1, ss 49.7 | the estimator's deck, drawn rail extracted | met |
@@ -129,12 +129,12 @@ are in build/signoff/cowslip/spec/table.md after a run, and in
 | rbl_fall, replica_col alone (signoff/replica_col.toml) | <= 0.6 ns | 0.164 ns | 0.328 ns (ss) | extracted | met |
 | sae_delay, sae_drv alone (signoff/sae_drv.toml) | <= 0.4 ns | 0.224 ns | 0.381 ns (ss) | extracted | met |
 
-The planted faults are caught in run AP: the sense amplifier's input pair swapped
+The planted faults are caught in run AR: the sense amplifier's input pair swapped
 (tests/faults/sa_inputs_swapped.patch, row bl_diff_reads), Cd drawn one row of MIM units short
 (tests/faults/cd_row_missing.patch, row model_rail_tau), the VSS strap of Cd's bottom plates
 left off (tests/faults/rsb_rail_strap_missing.patch, LVS of rsb_rail) and the March's last
 element ending one word early (tests/faults/march_last_word.patch, row bist_bench). The three
-drawn blocks pass DRC (KLayout and Magic) and LVS in run AP.
+drawn blocks pass DRC (KLayout and Magic) and LVS in run AR.
 
 With the rail's second pole the reads' recharge step is gone (design note 47), and at ff the LN
 bounce rows are set by the crossings: each write's launch of the D pairs and each read's Q
@@ -153,7 +153,7 @@ solid-pattern LN burst (benches/burst_ln_solid.sp) moves all 16 together.
 
 ![burst_ln at ff](doc/plot_burst_ln.png)
 
-burst_ln at ff, its worst corner (run AP, transistors, schematic with the drawn blocks
+burst_ln at ff, its worst corner (run AR, transistors, schematic with the drawn blocks
 extracted; scripts/datasheet.py): the local rail and the chip-side return.
 
 
@@ -215,41 +215,39 @@ the datasheet's table and plots from a finished run.
 
 ## Run time
 
-Run AP, `bash .ci/run` on a clean clone with an empty HOME on this 8-core, 24 GB machine: 103.5
-minutes of wall time (set-up and tests 3.0, `signoff run` of cowslip 98.9, of the three drawn
-blocks 1.6) and 485.3 CPU-minutes by the run's own closing line. A whole-macro ngspice holds 4.2
+Run AR, `bash .ci/run` on a clean clone with an empty HOME on this 8-core, 24 GB machine: 110.7
+minutes of wall time (set-up and tests 2.6, `signoff run` of cowslip 106.2, of the three drawn
+blocks 1.9) and 524.1 CPU-minutes by the run's own closing line. A whole-macro ngspice holds 4.2
 GB, so CI runs five at once (scripts/jobs.sh; design notes 36 and 51). On a 2-core machine it
-would take about four hours: the aim of 200 CPU-minutes is not met, and the 120-minute limit is
-met on eight cores with 16 minutes to spare (signoff/pending, ci_cpu_minutes). Against run AK
-(248.9 CPU-minutes) the LN bursts' breakpoints over every access's events (design notes 49 and
-51), startup's over ctrl's set (note 50) and write_read are new, and the same decks ran about
-1.5 times slower on this round's machine (burst_fast at tt 5.8 to 6.5 minutes against 3.8).
+would take about four and a half hours: the aim of 200 CPU-minutes is not met, and the 120-minute
+limit is met on eight cores with 9 minutes to spare (signoff/pending, ci_cpu_minutes). Against
+run AP (485.3 CPU-minutes) the packaged domain of design note 52 made the bursts 10 to 25 %
+slower.
 
 CI prints the minutes of every simulation by bench (scripts/run_minutes.py, from the run
 folders' file times; each ngspice runs on one thread, five at once on eight cores, so these are
-their CPU minutes). Run AP:
+their CPU minutes). Run AR:
 
-| bench | simulated | runs | minutes | one run (tt / ss / ff / fs / sf) | run AK |
+| bench | simulated | runs | minutes | longest run | run AP |
 |---|---|---|---|---|---|
-| burst_ln | 520 ns, reltol 1e-3, breakpoints over the events of tt and ff, bypass | 5 | 98.9 | 19.5 / 19.1 / 21.7 / 19.0 / 19.6 | 55.6 |
-| model | block decks, 220 ns of the whole macro in LN with breakpoints over the corner's events, the model and the estimator | 5 | 97.4 | 14.5 / 22.2 / 16.3 / 21.9 / 22.6 | 36.2 |
-| march | 480 ns, with Icarus in d_cosim, bypass | 5 | 87.1 | 13.4 / 13.1 / 35.0 / 11.2 / 14.2 | 52.3 |
-| ln_switch | 480 ns (tt, ss, ff), bypass | 3 | 32.0 | 8.6 / 8.8 / 14.5 / - / - | 17.4 |
-| startup | 1.075 us (1 us ramp), breakpoints over ctrl's set | 5 | 29.9 | 6.2 / 6.5 / 6.2 / 5.2 / 5.5 | 10.9 |
-| bl_diff | 52 ns, bypass, 20 samples a corner | 105 | 27.4 | about 0.26 a sample | 16.8 |
-| burst_fast | 160 ns, reltol 1e-3, bypass, then the butterfly on a circuit of its own | 5 | 26.1 | 5.0 / 4.4 / 7.0 / 4.3 / 5.2 | 19.3 |
-| burst_ln_solid | 240 ns (tt, ff), as burst_ln | 2 | 24.5 | 11.4 / - / 13.1 / - / - | 10.3 |
-| crossing_ln | 56 ns, steps near 4 ps over the measured events | 5 | 18.2 | 3.8 / 3.6 / 3.8 / 3.3 / 3.8 | 11.5 |
-| crossing | 35 ns, steps near 4 ps over the measured events | 5 | 18.0 | 3.7 / 3.9 / 3.7 / 3.5 / 3.2 | 8.3 |
-| write_read | 105 ns (ss, sf), 50 ps cap | 2 | 10.4 | - / 5.0 / - / - / 5.3 | - |
-| sa_offset | 14 transients of 3 ns (a repeat over 12 ns where undecided), 50 samples at tt and 20 at ss | 70 | 3.9 | 0.1 at most | 2.6 |
-| the faults' runs | bl_diff with the swapped pair, the rail fault, the March fault | 14 | 3.9 | | 2.5 |
-| bist_flow, bist, bist_reset | the ORFS flow on 2 cores, Icarus | 3 | 1.4 | | 0.9 |
-| model_rail, butterfly | seconds each | 10 | 0.1 | | 0.0 |
-| sae_drv, replica_col, rsb_rail | their own configurations | 16 | 2.5 | | 1.9 |
+| burst_ln | 520 ns, reltol 1e-3, breakpoints over the events of tt and ff, bypass | 5 | 103.4 | 23.5 | 98.9 |
+| march | 480 ns, with Icarus in d_cosim, bypass | 5 | 102.3 | 40.5 (ff) | 87.1 |
+| model | block decks, 220 ns of the whole macro in LN with breakpoints over the corner's events, the model and the estimator | 5 | 93.1 | 20.8 | 97.4 |
+| ln_switch | 480 ns (tt, ss, ff), bypass | 3 | 35.9 | 16.0 | 32.0 |
+| startup | 1.075 us (1 us ramp), breakpoints over ctrl's set | 5 | 35.2 | 7.5 | 29.9 |
+| bl_diff | 52 ns, bypass, 20 samples a corner | 105 | 31.7 | 0.5 | 27.4 |
+| burst_ln_solid | 240 ns (tt, ff), as burst_ln | 2 | 29.6 | 15.6 | 24.5 |
+| burst_fast | 160 ns, reltol 1e-3, bypass, then the butterfly on a circuit of its own | 5 | 29.2 | 8.0 | 26.1 |
+| crossing_ln | 56 ns, steps near 4 ps over the measured events | 5 | 19.6 | 4.2 | 18.2 |
+| crossing | 35 ns, steps near 4 ps over the measured events | 5 | 17.1 | 3.7 | 18.0 |
+| write_read | 105 ns (ss, sf), 50 ps cap | 2 | 11.3 | 5.7 | 10.4 |
+| sa_offset | 14 transients of 3 ns (a repeat over 12 ns where undecided), 50 samples at tt and 20 at ss | 70 | 4.2 | 0.1 | 3.9 |
+| the faults' runs | bl_diff with the swapped pair, the rail fault, the March fault | 14 | 5.1 | | 3.9 |
+| bist_flow, bist, bist_reset | the ORFS flow on 2 cores, Icarus | 3 | 1.5 | | 1.4 |
+| model_rail, butterfly | seconds each | 10 | 0.1 | | 0.1 |
+| sae_drv, replica_col, rsb_rail | their own configurations | 16 | 3.0 | | 2.5 |
 
-The cowslip benches add up to 479.3 minutes. The March at ff alone takes 35 minutes, at about 12
-Newton iterations a step (design note 51).
+The cowslip benches add up to 519.2 minutes.
 
 ## Documents
 

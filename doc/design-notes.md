@@ -1224,9 +1224,9 @@ interface holds Cdec, 28 cap_mim_m3_2 units of 30 x 30 um stacked on 28 of cap_m
 with a bare package on the domain and moved the domain to the board's supply instead.
 In run AR (CI) bounce_ln reads 2.34 mV at ff (2.53 in run AP) and 1.04 to 1.26 mV at the other
 corners, bounce_fast 0.65 to 2.38 mV, bounce_ln_solid 2.27 mV at ff (4.21) and 1.47 at tt, and
-crossing_fast and crossing_ln 3.90 and 2.79 mV at ff (5.85 and 4.46): in the crossing benches,
-whose domain sits on the board's supply, metal3's 312 fF from VSS to VSSD adds to the island's
-capacitance to the board.
+crossing_fast and crossing_ln 3.90 and 2.79 mV at ff (5.85 and 4.46). The crossing benches keep
+the domain on the board's supply, so their only change is the decoupling and metal3's 312 fF
+from VSS to VSSD, which there is the board's ground; the cause of their fall was not read.
 Left open: the estimator's network (model/estimator.py) still ties the deep n-well's junction and
 the crossing current to an ideal digital supply. The transistors' short LN burst of the model
 bench fell at ss from about 1.48 to 1.08 mV with the domain packaged and decoupled while the
