@@ -295,7 +295,7 @@ bench, with its last result), **open** (listed in ``signoff/pending``). Runs are
      - 100.8 pF stacked MIM from VDDD to VSSD in the interface; the bench's sources on the
        chip-side VSSD (design note 52)
      - ``burst_ln``, ``burst_fast``, every whole-macro bench through the harness
-     - open at ff (``signoff/pending``)
+     - open: bounce_ln at ff, model_agreement at ss (``signoff/pending``); met elsewhere in run AR
    * - F-2
      - supply current counted VDD alone; with VDDD it is 493.5 uA at tt
      - binding
