@@ -37,14 +37,18 @@ COMB_ACCESS_TT_FF = {"write": [(-0.1e-9, 3.5e-9)], "read": [(-0.1e-9, 1.6e-9), (
 COMB_SET = [(-0.1e-9, 4.5e-9)]
 
 
+def source(name, waveform):
+    """A source on the chip-side VSSD, through SOURCE_R into node s_NAME."""
+    return [f"V{name} s_{name}_v VSSD {waveform}", f"Rs{name} s_{name}_v s_{name} {SOURCE_R:g}"]
+
+
 def pwl(times_levels, name):
-    """A PWL source from (time, 0/1) steps on the chip-side VSSD, through SOURCE_R into node
-    s_NAME; levels are fractions of {vdig}."""
+    """A PWL source from (time, 0/1) steps (source()); levels are fractions of {vdig}."""
     points = ["0 {%g*vdig}" % times_levels[0][1]]
     for t, level in times_levels[1:]:
         points.append("%.6gn {%g*vdig}" % (t * 1e9, 1 - level))
         points.append("%.6gn {%g*vdig}" % ((t + EDGE) * 1e9, level))
-    return [f"V{name} s_{name}_v VSSD PWL({' '.join(points)})", f"Rs{name} s_{name}_v s_{name} {SOURCE_R:g}"]
+    return source(name, f"PWL({' '.join(points)})")
 
 
 def steps(values, period):
@@ -80,9 +84,8 @@ def write(name, period, ln, cycles, notes, clock_from=0, comb=None, schedule_fil
              "* The sources stand for the controller's registers, so they sit on the chip-side VSSD: on the",
              "* board's ground, every unbalanced launch pushed charge from the board through the buffers'",
              "* input gates into the domain and the island (design note 52).",
-             "VCLK s_CLK_v VSSD PULSE(0 {vdig} %gn %gn %gn %gn %gn)" % (rise(clock_from, period) * 1e9 - EDGE * 0.5e9,
-                                                                      EDGE * 1e9, EDGE * 1e9, period * 0.5e9 - EDGE * 1e9, period * 1e9),
-             f"RsCLK s_CLK_v s_CLK {SOURCE_R:g}"]
+             *source("CLK", "PULSE(0 {vdig} %gn %gn %gn %gn %gn)" % (rise(clock_from, period) * 1e9 - EDGE * 0.5e9,
+                                                                     EDGE * 1e9, EDGE * 1e9, period * 0.5e9 - EDGE * 1e9, period * 1e9))]
     for pin, values in pins.items():
         lines += pwl(steps(values, period), pin)
     for pin in ["CLK", *pins]:
