@@ -203,18 +203,28 @@ def pwl_lines(name, plus, minus, points):
     return lines
 
 
-def junction_line():
-    """The interface's deep n-well junction from VSS to the digital supply, read from its
-    schematic: besides the VSS package it is the island's main path to the board, and it sets
-    the island's ring."""
+# The interface's devices that tie the controller's domain (VDDD, VSSD) to itself and to the
+# island: the deep n-well's two junctions, the decoupling and its plate's coupling to the substrate.
+DOMAIN_DEVICES = ("Xdpw", "Xdps", "XCdec", "XCdec2", "Cbp_dec")
+DOMAIN_NODES = {"VSS", "VDDD", "VSSD"}
+
+
+def domain_lines():
+    """The domain's devices as the interface's schematic holds them. Besides the VSS package
+    the deep n-well's junction to the substrate is the island's main path to the board, and it
+    sets the island's ring; VDDD and VSSD reach the board through packages of their own."""
     path = ROOT / "spice" / "interface.spice"
+    found = {}
     for line in path.read_text().splitlines():
         fields = line.split()
-        if fields and fields[0].lower() == "xdps":
-            if len(fields) < 4 or fields[1] != "VSS" or fields[2] != "VDDD":
-                raise EstimateError(f"{path}: Xdps is not the VSS to VDDD junction: {line}")
-            return " ".join(["Xdps", "VSS", "VDIG"] + fields[3:])
-    raise EstimateError(f"{path}: no deep n-well junction Xdps")
+        if fields and fields[0] in DOMAIN_DEVICES:
+            if len(fields) < 4 or not set(fields[1:3]) <= DOMAIN_NODES or fields[1] == fields[2]:
+                raise EstimateError(f"{path}: {fields[0]} is not between two of the domain's nodes: {line}")
+            found[fields[0]] = line.strip()
+    missing = [name for name in DOMAIN_DEVICES if name not in found]
+    if missing:
+        raise EstimateError(f"{path}: no {', '.join(missing)} in the interface")
+    return [found[name] for name in DOMAIN_DEVICES]
 
 
 def model_lines():
@@ -248,17 +258,22 @@ def write_deck(workdir, edges, currents, t_stop_ns, probes=PROBES):
              "Vbvdig VDIG 0 {vdig}",
              "Xpv bvdd VDD package",
              "Xpg 0 VSS package",
+             "Xpdv VDIG VDDD package",
+             "Xpdg 0 VSSD package",
              "Xrail VDD VDDL VSS rsb_rail",
-             junction_line(),
+             *domain_lines(),
              "",
              "* island current, VDDL to VSS",
              *pwl_lines("Ivddl", "VDDL", "VSS", pwl(edges, currents["vddl"])),
              "",
-             "* crossing current, from the board's digital supply into VSS",
-             *pwl_lines("Icross", "VDIG", "VSS", pwl(edges, currents["cross"])),
+             "* crossing current, from the digital domain into VSS",
+             *pwl_lines("Icross", "VDDD", "VSS", pwl(edges, currents["cross"])),
              "",
              # A 5 ps cap and reltol 1e-3: gear with a coarse step damps the island's ring.
-             ".options reltol=1e-3",
+             # minbreak: the PWL corners fall a rounding error off the step grid, and the 20 fs
+             # steps they forced gave single points of volts across the domain's packages.
+             # gear as signoff's header sets it: the trapezoidal rule stalls on the packages.
+             ".options reltol=1e-3 minbreak=1p method=gear",
              f".tran {STEP_PS:g}p {t_stop_ns:.6g}n 0 {STEP_PS:g}p",
              ".control",
              "set num_threads=1",

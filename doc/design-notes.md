@@ -13,7 +13,7 @@ edges; AH, CI of ff20b95, with a few single-corner runs beside it; AI, CI of 255
 single-corner design runs of the round that idled the weak precharge in the fast speed and tried
 an LN rail; AK, CI of f300020; AL, the single-corner design runs of the round that gave the rail its second
 pole; AM, CI of f2a7b73, stopped in its first benches; AN, CI of a0e72f9; AO, the single-corner design
-runs of the round that checked the fine steps at ss and cut CI's time again; AP, CI of d68a127. AQ, the single-corner design runs of the round that gave VDDD and VSSD their packages; AR, CI of that round. From W on, the macro's figures are schematic with rsb_rail, replica_col and sae_drv
+runs of the round that checked the fine steps at ss and cut CI's time again; AP, CI of d68a127. AQ, the single-corner design runs of the round that gave VDDD and VSSD their packages; AR, CI of that round; AS, the runs of the round that gave the estimator the domain's network, with the estimator run again on run AR's records and tables. From W on, the macro's figures are schematic with rsb_rail, replica_col and sae_drv
 extracted from their layouts.
 
 ## 1. The one-shot did not start (ctrl, first cut)
@@ -1227,12 +1227,7 @@ corners, bounce_fast 0.65 to 2.38 mV, bounce_ln_solid 2.27 mV at ff (4.21) and 1
 crossing_fast and crossing_ln 3.90 and 2.79 mV at ff (5.85 and 4.46). The crossing benches keep
 the domain on the board's supply, so their only change is the decoupling and metal3's 312 fF
 from VSS to VSSD, which there is the board's ground; the cause of their fall was not read.
-Left open: the estimator's network (model/estimator.py) still ties the deep n-well's junction and
-the crossing current to an ideal digital supply. The transistors' short LN burst of the model
-bench fell at ss from about 1.48 to 1.08 mV with the domain packaged and decoupled while the
-model's 1.80 mV stayed, so model_agreement reads 67 % there (run AR). A copy of run AR's estimator
-deck at ss with the domain's packages, the decoupling and its substrate coupling rang
-numerically at its 5 ps step, with single steps of several volts on VSS, and was not taken further.
+The estimator's network followed the packaged domain afterwards (note 54).
 
 ## 53. The macro's supply current counts VDDD (supply_current)
 Seen: burst_fast's i_supply_ua, the current into VDD and the macro's own VDDD pin (read by a 0 V
@@ -1246,3 +1241,27 @@ gated and ungated clocks and the clock pair about 0.15 pC, the address pairs and
 receivers and drivers the rest. No attempt at the row has been made yet; with VDD's 345 uA the
 interface would have to fall below 5 uA, so the row needs both domains' charge cut.
 
+
+## 54. The estimator missed the transistors by 67 % at ss once the domain had packages (model_agreement)
+Seen: with VDDD and VSSD packaged and decoupled (note 52) the transistors' short LN burst at ss
+fell from about 1.48 to 1.08 mV, and the model's stayed at 1.80 mV: 67.3 % against 30 % (run
+AR). Cause: the estimator's network (model/estimator.py) still held the deep n-well's junction and
+the crossing current on an ideal digital supply, the island's stiffest tie to the board. Given
+the domain's packages, the first deck rang: the PWL corners of the slot currents fell a rounding
+error off the 5 ps grid, ngspice took 20 fs steps there, and across the packages' inductors those
+steps left single points of up to 100 V on VSS. Fix: the deck puts VDDD and VSSD behind the
+package and reads the interface's Xdpw, Xdps, XCdec, XCdec2 and Cbp_dec from its schematic, the
+crossing current comes from VDDD, and `minbreak=1p` keeps the steps off the rounding error (gear
+set in the deck too, since alone the estimator runs without signoff's header and the
+trapezoidal rule stalled on the packages). On run AR's records and tables (run AS):
+
+| corner | transistors | model before | model now | agreement before | now |
+|---|---|---|---|---|---|
+| tt | 1.201 mV | 0.967 | 0.962 | 19.4 % | 19.9 % |
+| ss | 1.075 | 1.799 | 1.080 | 67.3 | 0.5 |
+| ff | 2.279 | 2.260 | 1.969 | 0.8 | 13.6 |
+| sf | 1.442 | 1.372 | 1.132 | 4.9 | 21.5 |
+| fs | 0.913 | 0.773 | 0.771 | 15.4 | 15.5 |
+
+The long burst's tone moved by at most 0.01 dB, and the rail rows of the same network by at most
+0.03 mV and 0.001 ns (model_rail at tt, ss and ff).
