@@ -244,6 +244,32 @@ def test_crossing_current_stays_off_the_rail(tmp_path):
     assert figures["bounce_mv"] > 0
 
 
+def interface_copy(tmp_path, monkeypatch, edit):
+    """The estimator reading an edited copy of the interface's schematic."""
+    text = (ROOT / "spice" / "interface.spice").read_text()
+    (tmp_path / "spice").mkdir()
+    (tmp_path / "spice" / "interface.spice").write_text(edit(text))
+    monkeypatch.setattr(estimator, "ROOT", tmp_path)
+
+
+def test_domain_network_is_the_interface_s(tmp_path, monkeypatch):
+    interface_copy(tmp_path, monkeypatch, lambda text: text.replace("m=28", "m=7"))
+    lines = estimator.domain_lines()
+    assert [line.split()[0] for line in lines] == list(estimator.DOMAIN_DEVICES)
+    assert sum("m=7" in line for line in lines) == 2
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("XCdec2")), "no XCdec2"),
+    (lambda text: text.replace("Xdps VSS VDDD", "Xdps VSS VDIG"), "not between two"),
+    (lambda text: text.replace("Cbp_dec VSSD VSS", "Cbp_dec VSSD VSSD"), "not between two"),
+])
+def test_domain_network_missing_or_wrong_fails(tmp_path, monkeypatch, edit, message):
+    interface_copy(tmp_path, monkeypatch, edit)
+    with pytest.raises(EstimateError, match=message):
+        estimator.domain_lines()
+
+
 @pytest.mark.spice
 def test_command_line_prints_figures_and_note(tmp_path):
     needs_spice()
