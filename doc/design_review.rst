@@ -293,13 +293,15 @@ bench, with its last result), **open** (listed in ``signoff/pending``). Runs are
      - with VDDD and VSSD packaged, VSS followed the domain: 16.2 mV in LN at tt
      - binding
      - 100.8 pF stacked MIM from VDDD to VSSD in the interface; the bench's sources on the
-       chip-side VSSD (design note 52)
-     - ``burst_ln``, ``burst_fast``, every whole-macro bench through the harness
-     - open: bounce_ln at ff, model_agreement at ss (``signoff/pending``); met elsewhere in run AR
+       chip-side VSSD (design note 52); the estimator's network packages the domain (note 54)
+     - ``burst_ln``, ``burst_fast``, every whole-macro bench through the harness; ``model``
+     - open: bounce_ln at ff (``signoff/pending``); model_agreement 0.5 % at ss on run AR's
+       records (run AS)
    * - F-2
-     - supply current counted VDD alone; with VDDD it is 493.5 uA at tt
+     - supply current counted VDD alone; with VDDD it is 493.9 uA at tt
      - binding
-     - none yet: burst_fast prints i_supply_ua (design note 53)
+     - burst_fast prints i_supply_ua (design note 53); the input wires' MIM cut to a quarter
+       or half raised bounce_ln, not kept (note 55)
      - ``burst_fast``, rows ``supply_current`` and ``supply_current_margin``
      - open
    * - F-3

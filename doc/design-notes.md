@@ -1238,8 +1238,8 @@ charge per 10 ns cycle in the checkerboard burst, from the netlist's capacitance
 simulated block by block, is 0.8 pC: the D path on writes (the 16 pairs' RC sections, their
 registers and senders, the delay cells on the D pins and the write clock) about 0.5 pC, the
 gated and ungated clocks and the clock pair about 0.15 pC, the address pairs and the Q
-receivers and drivers the rest. No attempt at the row has been made yet; with VDD's 345 uA the
-interface would have to fall below 5 uA, so the row needs both domains' charge cut.
+receivers and drivers the rest. With VDD's 345 uA the interface would have to fall below 5 uA,
+so the row needs both domains' charge cut. The measured split and the attempts are in note 55.
 
 
 ## 54. The estimator missed the transistors by 67 % at ss once the domain had packages (model_agreement)
@@ -1265,3 +1265,43 @@ trapezoidal rule stalled on the packages). On run AR's records and tables (run A
 
 The long burst's tone moved by at most 0.01 dB, and the rail rows of the same network by at most
 0.03 mV and 0.001 ns (model_rail at tt, ss and ff).
+
+## 55. Where the 494 uA go, and two attempts at the input wires' charge (supply_current)
+Seen: supply_current is 493.9 uA at tt against 350 uA (note 53). A copy of run AR's burst_fast
+deck at tt with a 0 V source in each block's VDDL and in each group's VDDD inside the interface
+(run AS) splits the mean current over the burst. The interface's groups sum to 148.0 uA against
+its pin's 148.7, the island's blocks to 351.0 uA against VDD's 345.4 (Cd ends the window a
+little lower than it began):
+
+| VDD, the island | uA | VDDD, the interface | uA |
+|---|---|---|---|
+| sense amplifiers (16) | 83.6 | D senders (lndrv, tgdly, the wires' RC) | 40.5 |
+| boundary: receivers and Q senders | 74.3 | D registers (16 dfxbp_1, write clock) | 31.3 |
+| ctrl | 64.3 | D delay cells (16 dlygate4sd3_1) | 13.9 |
+| precharge (16 columns) | 61.4 | Q receivers and latches | 12.2 |
+| sae_drv | 21.1 | clock senders (CK pair) | 10.1 |
+| row_decoder | 20.5 | WE and A registers | 9.4 |
+| data latches | 13.7 | WE, A and LN senders | 8.9 |
+| replica_col | 8.3 | gated clock (gates, buffer, inverter) | 8.3 |
+| array | 3.8 | Q pin drivers with their 20 fF loads | 6.4 |
+| | | write clock, other delay cells, LN register | 7.1 |
+| VDD pin | 345.4 | VDDD pin | 148.7 |
+
+Cause: the island's share follows from full-swing reads (note 2: each read moves the bitlines
+and the sense amplifiers' nodes over the rail, and the precharge restores them) and from the
+sense amplifiers' latch, which the offset rows size (note 42); the interface's largest share is
+the D path, whose wires carry 20.4 fF of MIM each for their edges (note 31).
+Attempt 1 (run AS): the input wires' two RC sections as qsend's, 0.35 x 24 um and 1.13 x 1.13
+um MIM (a quarter of the charge at the same RC). burst_fast at tt read 460.7 uA (VDDD 115.7),
+bounce_fast 1.02 mV and access_fast 4.20 ns, crossing_fast at ff 3.53 mV (3.90), crossing_ln
+2.83 mV (2.79); but in LN the senders' weak finger sets the edge (note 31), and into a quarter
+of the capacitance it ran twice as fast (1.71 to 0.94 ns at ff, one pair): bounce_ln rose
+from 1.18 to 1.45 mV at tt and from 2.34 to 2.46 mV at ff, the writes' lobes growing. A weaker
+weak finger for the senders (its long devices 1.7 and 5.8 um, the edge back at 1.77 ns) raised
+one pair's LN bounce from 0.25 to 0.41 mV at ff (crossing_pair), so it was not taken further.
+Attempt 2 (run AS): half the MIM, 0.35 x 12 um and 1.6 x 1.6 um: 471.6 uA, bounce_ln 1.57 mV at
+tt, crossing_fast 4.33 and crossing_ln 3.14 mV at ff. Neither is kept: the wires' charge is
+what holds the LN launch's edge, and the row misses by 144 uA while the headline row would lose
+a third of its margin. Earlier attempts at the same current: note 39 (kept, -35 uA) and note 42
+(the latch nfets halved, -12 uA, not kept for the offset). What is left would take the reads'
+bitline swing (note 2) and the sense amplifier's latch, beside the whole D path.
