@@ -165,7 +165,9 @@ at the run's corner, and the model writes a record of its events. model/estimato
 record into current after the time-series divided capacitance model (Nagata et al., "Physical
 Design Guides for Substrate Noise Reduction in CMOS Digital Circuits", section IV-C): each
 event is a triangle with its block's measured peak and width, summed in 10 ps slots on VDDL and
-across the crossings, and the sum drives rsb_rail and the package network in ngspice. This is
+across the crossings, and the sum drives rsb_rail and the package network in ngspice, with the
+controller's domain behind its own packages and the interface's wells and decoupling read from
+its schematic. This is
 an estimate of switched-capacitance current, not device noise. The model bench
 (`python3 model/bench.py`, signoff's bench `model`) runs the blocks, the model and the estimator
 on a short LN checkerboard burst, the transistors on the same burst, and the model alone on a
