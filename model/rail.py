@@ -78,7 +78,7 @@ def main():
     except EstimateError as error:
         print(f"model rail: {error}", file=sys.stderr)
         return 1
-    print(f"note: the estimator's rail network (rsb_rail, the package, the deep n-well junction) "
+    print(f"note: the estimator's rail network (rsb_rail, the packages, the domain's wells and decoupling) "
           f"after one access of {CHARGE_PC:g} pC on VDDL")
     print(f"droop_mv = {droop:.6g}")
     print(f"tau_ns = {tau:.6g}")
