@@ -295,8 +295,8 @@ bench, with its last result), **open** (listed in ``signoff/pending``). Runs are
      - 100.8 pF stacked MIM from VDDD to VSSD in the interface; the bench's sources on the
        chip-side VSSD (design note 52); the estimator's network packages the domain (note 54)
      - ``burst_ln``, ``burst_fast``, every whole-macro bench through the harness; ``model``
-     - open: bounce_ln at ff (``signoff/pending``); model_agreement 0.5 % at ss on run AR's
-       records (run AS)
+     - open: bounce_ln at ff (``signoff/pending``); model_agreement met at every corner, 0.5 %
+       at ss (run AT)
    * - F-2
      - supply current counted VDD alone; with VDDD it is 493.9 uA at tt
      - binding

@@ -87,9 +87,9 @@ pictures are doc/layout_rsb_rail.png, doc/layout_replica_col.png and doc/layout_
 
 ## Results
 
-The figures are from run **AR**: `bash .ci/run` on a clean clone of commit 1a5679e with an empty
-HOME, whose `signoff run` covers every configuration in signoff/. Its one failure was
-model_agreement at ss, which that commit's signoff/pending did not list; the list now does. The macro's rows are schematic with rsb_rail, replica_col and sae_drv
+The figures are from run **AT**: `bash .ci/run` on a clean clone of commit 88cb896 with an empty
+HOME, whose `signoff run` covers every configuration in signoff/; it ended PASSED, every failure
+on signoff/pending. The macro's rows are schematic with rsb_rail, replica_col and sae_drv
 extracted (Magic, capacitance); the drawn blocks' own rows are extracted. The figures per corner
 are in build/signoff/cowslip/spec/table.md after a run, and in
 [doc/datasheet_rows.md](doc/datasheet_rows.md).
@@ -104,11 +104,11 @@ are in build/signoff/cowslip/spec/table.md after a run, and in
 | sa_offset, SA offset sigma, 50 samples | <= 12 mV | 8.54 mV | tt only | schematic | met |
 | sa_offset_cold, SA offset sigma at ss, 20 samples (project) | <= 12 mV | | 8.07 mV (ss only) | schematic | met: design note 41 |
 | read_snm, read SNM at the rail's minimum | >= 120 mV | 396 mV | 312 mV (sf); ss 393, fs 401, ff 412 | schematic | met |
-| supply_current, mean current into VDD and VDDD, fast | <= 350 uA | 493.9 uA | tt only (VDD 345.3, VDDD 148.6) | schematic, drawn blocks extracted | unmet: design note 53 |
+| supply_current, mean current into VDD and VDDD, fast | <= 350 uA | 493.9 uA | tt only (VDD 345.3, VDDD 148.6) | schematic, drawn blocks extracted | unmet: design notes 53 and 55 |
 | supply_current_margin, the same with 10 % margin (project) | <= 315 uA | 493.9 uA | tt only | schematic, drawn blocks extracted | unmet: design notes 39 and 42 |
 | march_tt, march: March C- over 4 words in d_cosim | = 1 | 1 | 1 at every corner | schematic, drawn blocks extracted | met |
 | startup, ramp, idle start, write and read | = 1 | 1 | 1 at every corner | schematic, drawn blocks extracted | met |
-| model_agreement, model against transistors, LN bounce | <= 30 % | 19.4 % | 67.3 % (ss); fs 15.4, sf 4.9, ff 0.8 | model and estimator against transistors | unmet at ss: design note 52 |
+| model_agreement, model against transistors, LN bounce | <= 30 % | 19.9 % | 21.5 % (sf); fs 15.5, ff 13.6, ss 0.5 | model and estimator against transistors | met: design note 54 |
 | tone_25mhz, 25 MHz line on VSS, LN (stretch) | <= -70 dBV | -79.4 dBV | -76.9 dBV (ff); fs -80.5, sf -84.6, ss -85.1 | model and estimator | met |
 | bist_bench, march16_model: 16-word March on the model | 0 failed, = 1 | 0, 1 | no corners | model (Icarus) | met |
 | bist_reset, unknown outputs after reset | <= 0 | 0 | no corners | RTL (Icarus) | met |
@@ -124,17 +124,17 @@ are in build/signoff/cowslip/spec/table.md after a run, and in
 | crossing_ln, the crossings alone, LN (project) | <= 0.5 mV | | 2.79 mV (ff); lowest corner 1.00 | schematic | unmet: design notes 18, 28, 31 and 48 |
 | snm_cell, cell SNM on the rail less 80 mV (project) | >= 120 mV | 394 mV | 305 mV (sf) | schematic | met |
 | model_rail_tau, the estimator's rail, recharge (project) | >= 3.5 ns | 5.37 ns | 4.02 ns (ff); fs 5.59, sf 5.95, ss 6.99 | the estimator's deck, drawn rail extracted | met |
-| model_rail_droop, the estimator's rail, one 2 pC access (project) | <= 70 mV | 54.2 mV | 58.7 mV (ff); fs 54.4, sf 54.1, ss 49.7 | the estimator's deck, drawn rail extracted | met |
+| model_rail_droop, the estimator's rail, one 2 pC access (project) | <= 70 mV | 54.1 mV | 58.7 mV (ff); fs 54.3, sf 54.1, ss 49.7 | the estimator's deck, drawn rail extracted | met |
 | tau, rsb_rail alone (signoff/rsb_rail.toml) | >= 3.5 ns | 4.86 ns | 3.65 ns (ff) | extracted | met |
 | rbl_fall, replica_col alone (signoff/replica_col.toml) | <= 0.6 ns | 0.164 ns | 0.328 ns (ss) | extracted | met |
 | sae_delay, sae_drv alone (signoff/sae_drv.toml) | <= 0.4 ns | 0.224 ns | 0.381 ns (ss) | extracted | met |
 
-The planted faults are caught in run AR: the sense amplifier's input pair swapped
+The planted faults are caught in run AT: the sense amplifier's input pair swapped
 (tests/faults/sa_inputs_swapped.patch, row bl_diff_reads), Cd drawn one row of MIM units short
 (tests/faults/cd_row_missing.patch, row model_rail_tau), the VSS strap of Cd's bottom plates
 left off (tests/faults/rsb_rail_strap_missing.patch, LVS of rsb_rail) and the March's last
 element ending one word early (tests/faults/march_last_word.patch, row bist_bench). The three
-drawn blocks pass DRC (KLayout and Magic) and LVS in run AR.
+drawn blocks pass DRC (KLayout and Magic) and LVS in run AT.
 
 With the rail's second pole the reads' recharge step is gone (design note 47), and at ff the LN
 bounce rows are set by the crossings: each write's launch of the D pairs and each read's Q
@@ -153,7 +153,7 @@ solid-pattern LN burst (benches/burst_ln_solid.sp) moves all 16 together.
 
 ![burst_ln at ff](doc/plot_burst_ln.png)
 
-burst_ln at ff, its worst corner (run AR, transistors, schematic with the drawn blocks
+burst_ln at ff, its worst corner (run AT, transistors, schematic with the drawn blocks
 extracted; scripts/datasheet.py): the local rail and the chip-side return.
 
 
@@ -217,39 +217,40 @@ the datasheet's table and plots from a finished run.
 
 ## Run time
 
-Run AR, `bash .ci/run` on a clean clone with an empty HOME on this 8-core, 24 GB machine: 110.7
-minutes of wall time (set-up and tests 2.6, `signoff run` of cowslip 106.2, of the three drawn
-blocks 1.9) and 524.1 CPU-minutes by the run's own closing line. A whole-macro ngspice holds 4.2
-GB, so CI runs five at once (scripts/jobs.sh; design notes 36 and 51). On a 2-core machine it
-would take about four and a half hours: the aim of 200 CPU-minutes is not met, and the 120-minute
-limit is met on eight cores with 9 minutes to spare (signoff/pending, ci_cpu_minutes). Against
-run AP (485.3 CPU-minutes) the packaged domain of design note 52 made the bursts 10 to 25 %
-slower.
+Run AT, `bash .ci/run` on a clean clone with an empty HOME on this 8-core, 24 GB machine, with no
+other job beside it: 76.9 minutes of wall time (set-up and tests 2.0, `signoff run` of cowslip
+73.6, of the three drawn blocks 1.3) and 363.6 CPU-minutes by the run's own closing line. A
+whole-macro ngspice holds 4.2 GB, so CI runs five at once (scripts/jobs.sh; design notes 36 and
+51). On a 2-core machine it would take about three hours: the aim of 200 CPU-minutes is not met
+(signoff/pending, ci_cpu_minutes), and the 120-minute limit is met on eight cores. Run AR, of the
+same benches and decks but for the estimator's network, took 110.7 minutes and 524.1
+CPU-minutes; every bench took 20 to 85 % longer there, and what else ran on the machine beside it
+was not recorded.
 
 CI prints the minutes of every simulation by bench (scripts/run_minutes.py, from the run
 folders' file times; each ngspice runs on one thread, five at once on eight cores, so these are
-their CPU minutes). Run AR:
+their CPU minutes). Run AT:
 
-| bench | simulated | runs | minutes | longest run | run AP |
+| bench | simulated | runs | minutes | longest run | run AR |
 |---|---|---|---|---|---|
-| burst_ln | 520 ns, reltol 1e-3, breakpoints over the events of tt and ff, bypass | 5 | 103.4 | 23.5 | 98.9 |
-| march | 480 ns, with Icarus in d_cosim, bypass | 5 | 102.3 | 40.5 (ff) | 87.1 |
-| model | block decks, 220 ns of the whole macro in LN with breakpoints over the corner's events, the model and the estimator | 5 | 93.1 | 20.8 | 97.4 |
-| ln_switch | 480 ns (tt, ss, ff), bypass | 3 | 35.9 | 16.0 | 32.0 |
-| startup | 1.075 us (1 us ramp), breakpoints over ctrl's set | 5 | 35.2 | 7.5 | 29.9 |
-| bl_diff | 52 ns, bypass, 20 samples a corner | 105 | 31.7 | 0.5 | 27.4 |
-| burst_ln_solid | 240 ns (tt, ff), as burst_ln | 2 | 29.6 | 15.6 | 24.5 |
-| burst_fast | 160 ns, reltol 1e-3, bypass, then the butterfly on a circuit of its own | 5 | 29.2 | 8.0 | 26.1 |
-| crossing_ln | 56 ns, steps near 4 ps over the measured events | 5 | 19.6 | 4.2 | 18.2 |
-| crossing | 35 ns, steps near 4 ps over the measured events | 5 | 17.1 | 3.7 | 18.0 |
-| write_read | 105 ns (ss, sf), 50 ps cap | 2 | 11.3 | 5.7 | 10.4 |
-| sa_offset | 14 transients of 3 ns (a repeat over 12 ns where undecided), 50 samples at tt and 20 at ss | 70 | 4.2 | 0.1 | 3.9 |
-| the faults' runs | bl_diff with the swapped pair, the rail fault, the March fault | 14 | 5.1 | | 3.9 |
-| bist_flow, bist, bist_reset | the ORFS flow on 2 cores, Icarus | 3 | 1.5 | | 1.4 |
+| burst_ln | 520 ns, reltol 1e-3, breakpoints over the events of tt and ff, bypass | 5 | 85.4 | 19.2 | 103.4 |
+| model | block decks, 220 ns of the whole macro in LN with breakpoints over the corner's events, the model and the estimator | 5 | 68.3 | 15.3 | 93.1 |
+| march | 480 ns, with Icarus in d_cosim, bypass | 5 | 67.9 | 25.2 | 102.3 |
+| startup | 1.075 us (1 us ramp), breakpoints over ctrl's set | 5 | 23.8 | 5.2 | 35.2 |
+| bl_diff | 52 ns, bypass, 20 samples a corner | 105 | 22.0 | 0.3 | 31.7 |
+| burst_fast | 160 ns, reltol 1e-3, bypass, then the butterfly on a circuit of its own | 5 | 21.3 | 5.9 | 29.2 |
+| ln_switch | 480 ns (tt, ss, ff), bypass | 3 | 19.8 | 8.6 | 35.9 |
+| burst_ln_solid | 240 ns (tt, ff), as burst_ln | 2 | 17.0 | 9.0 | 29.6 |
+| crossing_ln | 56 ns, steps near 4 ps over the measured events | 5 | 11.6 | 2.5 | 19.6 |
+| crossing | 35 ns, steps near 4 ps over the measured events | 5 | 9.3 | 1.9 | 17.1 |
+| write_read | 105 ns (ss, sf), 50 ps cap | 2 | 6.1 | 3.1 | 11.3 |
+| sa_offset | 14 transients of 3 ns (a repeat over 12 ns where undecided), 50 samples at tt and 20 at ss | 70 | 2.8 | 0.1 | 4.2 |
+| the faults' runs | bl_diff with the swapped pair, the rail fault, the March fault | 14 | 2.5 | | 5.1 |
+| bist_flow, bist, bist_reset | the ORFS flow on 2 cores, Icarus | 3 | 0.9 | | 1.5 |
 | model_rail, butterfly | seconds each | 10 | 0.1 | | 0.1 |
-| sae_drv, replica_col, rsb_rail | their own configurations | 16 | 3.0 | | 2.5 |
+| sae_drv, replica_col, rsb_rail | their own configurations | 16 | 2.1 | | 3.0 |
 
-The cowslip benches add up to 519.2 minutes.
+The cowslip benches add up to 358.9 minutes.
 
 ## Documents
 

@@ -13,7 +13,7 @@ edges; AH, CI of ff20b95, with a few single-corner runs beside it; AI, CI of 255
 single-corner design runs of the round that idled the weak precharge in the fast speed and tried
 an LN rail; AK, CI of f300020; AL, the single-corner design runs of the round that gave the rail its second
 pole; AM, CI of f2a7b73, stopped in its first benches; AN, CI of a0e72f9; AO, the single-corner design
-runs of the round that checked the fine steps at ss and cut CI's time again; AP, CI of d68a127. AQ, the single-corner design runs of the round that gave VDDD and VSSD their packages; AR, CI of that round; AS, the runs of the round that gave the estimator the domain's network, with the estimator run again on run AR's records and tables. From W on, the macro's figures are schematic with rsb_rail, replica_col and sae_drv
+runs of the round that checked the fine steps at ss and cut CI's time again; AP, CI of d68a127. AQ, the single-corner design runs of the round that gave VDDD and VSSD their packages; AR, CI of that round; AS, the runs of the round that gave the estimator the domain's network, with the estimator run again on run AR's records and tables; AT, CI of that round. From W on, the macro's figures are schematic with rsb_rail, replica_col and sae_drv
 extracted from their layouts.
 
 ## 1. The one-shot did not start (ctrl, first cut)
@@ -1264,7 +1264,8 @@ trapezoidal rule stalled on the packages). On run AR's records and tables (run A
 | fs | 0.913 | 0.773 | 0.771 | 15.4 | 15.5 |
 
 The long burst's tone moved by at most 0.01 dB, and the rail rows of the same network by at most
-0.03 mV and 0.001 ns (model_rail at tt, ss and ff).
+0.03 mV and 0.001 ns (model_rail at tt, ss and ff). Run AT (CI of 88cb896) gave the same five
+figures to the printed digits.
 
 ## 55. Where the 494 uA go, and two attempts at the input wires' charge (supply_current)
 Seen: supply_current is 493.9 uA at tt against 350 uA (note 53). A copy of run AR's burst_fast
