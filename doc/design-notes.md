@@ -1263,9 +1263,9 @@ trapezoidal rule stalled on the packages). On run AR's records and tables (run A
 | sf | 1.442 | 1.372 | 1.132 | 4.9 | 21.5 |
 | fs | 0.913 | 0.773 | 0.771 | 15.4 | 15.5 |
 
-The long burst's tone moved by at most 0.01 dB, and the rail rows of the same network by at most
-0.03 mV and 0.001 ns (model_rail at tt, ss and ff). Run AT (CI of 88cb896) gave the same five
-figures to the printed digits.
+Run AT (CI of 88cb896) gave the same five figures to the printed digits. Against run AR the long
+burst's tone moved by at most 0.01 dB, and the rail rows of the same network by at most 0.11 mV
+(droop at fs) and 0.001 ns.
 
 ## 55. Where the 494 uA go, and two attempts at the input wires' charge (supply_current)
 Seen: supply_current is 493.9 uA at tt against 350 uA (note 53). A copy of run AR's burst_fast
