@@ -18,16 +18,16 @@ Xbc sclk 0 0 VDIG VDIG gclk sky130_fd_sc_hd__clkbuf_4
 Xbd sd 0 0 VDIG VDIG dd sky130_fd_sc_hd__buf_2
 Xr gclk dd 0 0 VDIG VDIG q qn sky130_fd_sc_hd__dfxbp_1
 XT qn Td sln lnb VDIG 0 lndrv
-XRT Td Tm 0 sky130_fd_pr__res_high_po w=0.35 l=6
-XMTm Tm 0 sky130_fd_pr__cap_mim_m3_1 w=2.26 l=2.26
-XR2T Tm T 0 sky130_fd_pr__res_high_po w=0.35 l=6
-XMT T 0 sky130_fd_pr__cap_mim_m3_1 w=2.26 l=2.26
+XRT Td Tm 0 sky130_fd_pr__res_high_po w=0.35 l=72
+XMTm Tm 0 sky130_fd_pr__cap_mim_m3_1 w=1.13 l=1.13
+XR2T Tm T 0 sky130_fd_pr__res_high_po w=0.35 l=72
+XMT T 0 sky130_fd_pr__cap_mim_m3_1 w=1.13 l=1.13
 XG q qd VDIG 0 tgdly
 XC qd Cd sln lnb VDIG 0 lndrv
-XRC Cd Cm 0 sky130_fd_pr__res_high_po w=0.35 l=6
-XMCm Cm 0 sky130_fd_pr__cap_mim_m3_1 w=2.26 l=2.26
-XR2C Cm C 0 sky130_fd_pr__res_high_po w=0.35 l=6
-XMC C 0 sky130_fd_pr__cap_mim_m3_1 w=2.26 l=2.26
+XRC Cd Cm 0 sky130_fd_pr__res_high_po w=0.35 l=72
+XMCm Cm 0 sky130_fd_pr__cap_mim_m3_1 w=1.13 l=1.13
+XR2C Cm C 0 sky130_fd_pr__res_high_po w=0.35 l=72
+XMC C 0 sky130_fd_pr__cap_mim_m3_1 w=1.13 l=1.13
 
 * stubs and the receiver on the island
 CwT T VSS 0.5f

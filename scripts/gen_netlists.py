@@ -122,12 +122,16 @@ def interface():
     out.append("* Both wires of a pair share one shape whatever the corner, and the island sees only the")
     out.append("* stub across the edge and one rxinv gate. One section started each edge at its steepest,")
     out.append("* and the return rang at that instant; the second starts it smoothly (design note 31).")
+    out.append("* The D wires have a quarter of the MIM behind twelve times the resistance, so that the RC")
+    out.append("* and not the sender's weak finger sets their edge in both speeds (design note 56). They")
+    out.append("* carry writes only, and their slower fast-speed edge is off the access path.")
     for t, c in [("CK_T", "CK_C"), ("LN_T", "LN_C")] + [(f"{n}_T", f"{n}_C") if n == "WE" else (f"{n}T", f"{n}C") for n, _ in regs]:
+        length, side = (72, 1.13) if t.startswith("D") else (6, 2.26)
         for wire in (t, c):
-            out.append(f"XR{wire} {wire}d {wire}m VSSD sky130_fd_pr__res_high_po w=0.35 l=6")
-            out.append(f"XM{wire}m {wire}m VSSD sky130_fd_pr__cap_mim_m3_1 w=2.26 l=2.26")
-            out.append(f"XR2{wire} {wire}m {wire} VSSD sky130_fd_pr__res_high_po w=0.35 l=6")
-            out.append(f"XM{wire} {wire} VSSD sky130_fd_pr__cap_mim_m3_1 w=2.26 l=2.26")
+            out.append(f"XR{wire} {wire}d {wire}m VSSD sky130_fd_pr__res_high_po w=0.35 l={length}")
+            out.append(f"XM{wire}m {wire}m VSSD sky130_fd_pr__cap_mim_m3_1 w={side} l={side}")
+            out.append(f"XR2{wire} {wire}m {wire} VSSD sky130_fd_pr__res_high_po w=0.35 l={length}")
+            out.append(f"XM{wire} {wire} VSSD sky130_fd_pr__cap_mim_m3_1 w={side} l={side}")
     out.append("* Q receivers: rxinv on each wire, a latch, the pin driver; the wires' stubs over this domain")
     for c in range(COLS):
         out.append(f"XqiT{c} Q{c}T qiT{c} VDDD VSSD rxinv")

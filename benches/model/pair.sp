@@ -54,14 +54,14 @@ Xl20 gclk 0 0 0 VDIG VDIG ql20 qnl20 sky130_fd_sc_hd__dfxbp_1
 XtD qn DTd lnd lnbd VDIG 0 lndrv
 XtgD q qdD VDIG 0 tgdly
 XcD qdD DCd lnd lnbd VDIG 0 lndrv
-XRDT DTd DTm 0 sky130_fd_pr__res_high_po w=0.35 l=6
-XMDTm DTm 0 sky130_fd_pr__cap_mim_m3_1 w=2.26 l=2.26
-XR2DT DTm DT 0 sky130_fd_pr__res_high_po w=0.35 l=6
-XMDT DT 0 sky130_fd_pr__cap_mim_m3_1 w=2.26 l=2.26
-XRDC DCd DCm 0 sky130_fd_pr__res_high_po w=0.35 l=6
-XMDCm DCm 0 sky130_fd_pr__cap_mim_m3_1 w=2.26 l=2.26
-XR2DC DCm DC 0 sky130_fd_pr__res_high_po w=0.35 l=6
-XMDC DC 0 sky130_fd_pr__cap_mim_m3_1 w=2.26 l=2.26
+XRDT DTd DTm 0 sky130_fd_pr__res_high_po w=0.35 l=72
+XMDTm DTm 0 sky130_fd_pr__cap_mim_m3_1 w=1.13 l=1.13
+XR2DT DTm DT 0 sky130_fd_pr__res_high_po w=0.35 l=72
+XMDT DT 0 sky130_fd_pr__cap_mim_m3_1 w=1.13 l=1.13
+XRDC DCd DCm 0 sky130_fd_pr__res_high_po w=0.35 l=72
+XMDCm DCm 0 sky130_fd_pr__cap_mim_m3_1 w=1.13 l=1.13
+XR2DC DCm DC 0 sky130_fd_pr__res_high_po w=0.35 l=72
+XMDC DC 0 sky130_fd_pr__cap_mim_m3_1 w=1.13 l=1.13
 
 * clock pair senders
 Xgi gclk 0 0 VDIG VDIG gclkn sky130_fd_sc_hd__clkinv_1

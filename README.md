@@ -74,7 +74,7 @@ One block a file in spice/, sizes and their reasons beside the devices.
 | sae_drv (drawn) | RBL RD LN LNB SAE WL_END VDDL VSS | low-threshold trip stage; SAE on reads only, slow in LN; WL_END to ctrl |
 | row_decoder | A0T A0C ... A3C WLEN LN LNB WL[15:0] RWL VDDL VSS | predecode, 16 rows, dummy row 17 (generated) |
 | ctrl | CK_T ... LN_C WL_END RWL WLEN PCB PCB_W WEP RD LN LNB VDDL VSS | the self-timed one-shot; fast in both speeds but for its precharge lines |
-| interface | VDDD VSSD VSS, the pins, the crossing pairs | kit clock gates, delay cells and registers; each pair from one node through lndrv and two sections of res_high_po 0.35 x 6 um and a 2.26 x 2.26 um MIM; Cdec, 28 cap_mim_m3_2 units of 30 x 30 um stacked on 28 of cap_mim_m3_1, 100.8 pF from VDDD to VSSD in 25,200 um2 (generated) |
+| interface | VDDD VSSD VSS, the pins, the crossing pairs | kit clock gates, delay cells and registers; each pair from one node through lndrv and two sections of res_high_po and MIM, 0.35 x 6 um and 2.26 x 2.26 um (0.35 x 72 um and 1.13 x 1.13 um on the D pairs); Cdec, 28 cap_mim_m3_2 units of 30 x 30 um stacked on 28 of cap_mim_m3_1, 100.8 pF from VDDD to VSSD in 25,200 um2 (generated) |
 | boundary | the crossing pairs, the island's pairs, QW[15:0] LN LNB VDDL VSS | 21 xrcv and 16 qsend at the domain edge, and the wires' stubs (generated) |
 | xrcv, qsend, rxinv | | receiver (rxinv on each wire, NAND latch, lndrv drivers); read data sender with two-section RC edges; the receiver's input inverter, equal nfet and pfet |
 | lndrv, tgdly, inv_m, nand2_m, nand3_m, oai21_m | | the project's own gates: lndrv is the two-finger edge-setting driver; tgdly an always-on transmission gate that matches a pair's two sides |
