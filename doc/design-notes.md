@@ -13,7 +13,7 @@ edges; AH, CI of ff20b95, with a few single-corner runs beside it; AI, CI of 255
 single-corner design runs of the round that idled the weak precharge in the fast speed and tried
 an LN rail; AK, CI of f300020; AL, the single-corner design runs of the round that gave the rail its second
 pole; AM, CI of f2a7b73, stopped in its first benches; AN, CI of a0e72f9; AO, the single-corner design
-runs of the round that checked the fine steps at ss and cut CI's time again; AP, CI of d68a127. AQ, the single-corner design runs of the round that gave VDDD and VSSD their packages; AR, CI of that round; AS, the runs of the round that gave the estimator the domain's network, with the estimator run again on run AR's records and tables; AT, CI of that round. From W on, the macro's figures are schematic with rsb_rail, replica_col and sae_drv
+runs of the round that checked the fine steps at ss and cut CI's time again; AP, CI of d68a127. AQ, the single-corner design runs of the round that gave VDDD and VSSD their packages; AR, CI of that round; AS, the runs of the round that gave the estimator the domain's network, with the estimator run again on run AR's records and tables; AT, CI of that round. AU, CI of that round's last commit; AV, the single-corner design runs of the round that gave the D wires RC-set edges; AW, CI of that round. From W on, the macro's figures are schematic with rsb_rail, replica_col and sae_drv
 extracted from their layouts.
 
 ## 1. The one-shot did not start (ctrl, first cut)
@@ -1306,3 +1306,49 @@ what holds the LN launch's edge, and the row misses by 144 uA while the headline
 a third of its margin. Earlier attempts at the same current: note 39 (kept, -35 uA) and note 42
 (the latch nfets halved, -12 uA, not kept for the offset). What is left would take the reads'
 bitline swing (note 2) and the sense amplifier's latch, beside the whole D path.
+
+## 56. The D wires' LN edge was the senders' weak finger, not their RC (supply_current, bounce_ln)
+Seen: note 55's quarter MIM on the input wires saved 33 uA, but the LN edge then ran twice as
+fast and bounce_ln rose. On crossing_pair at ff (run AV, one D pair from an ideal digital
+supply) the D wire took 0.47 / 0.53 ns (rise / fall, 0.2 to 1.6 V) in the fast speed and 1.71 /
+1.70 ns in LN, and the pair's island read 0.41 mV fast and 0.25 mV in LN.
+Cause: each of the two sections, 0.35 x 6 um into 2.26 x 2.26 um, is about 60 ps, far below the
+weak finger's own time into the wire's 20 fF. In LN the edge is that finger's ramp, whose abrupt
+start the short RC passes to the island, and a smaller MIM only makes the ramp steeper.
+Fix: the D wires get a quarter of the MIM behind twelve times the resistance (0.35 x 72 um, about
+66 kOhm, into 1.13 x 1.13 um, twice), so the RC sets the edge in both speeds and starts it
+smoothly (scripts/gen_netlists.py; crossing_pair.sp and the model's pair.sp follow). D carries
+writes only, so its slower fast-speed edge is off the access path. CK, WE, A and LN keep their
+sections, since they set the access time. crossing_pair at ff (run AV):
+
+| D wire sections | fast edge, rise / fall | LN edge | pair, fast | pair, LN |
+|---|---|---|---|---|
+| 0.35 x 6 um, 2.26 x 2.26 um (before) | 0.47 / 0.53 ns | 1.71 / 1.70 ns | 0.41 mV | 0.25 mV |
+| 0.35 x 24 um, 1.13 x 1.13 um (note 55) | | 0.94 ns | 0.40 mV | 0.29 mV |
+| 0.35 x 48 um, 1.13 x 1.13 um | 0.86 / 1.12 ns | 1.33 / 1.55 ns | 0.24 mV | 0.14 mV |
+| 0.35 x 72 um, 1.13 x 1.13 um (kept) | 1.36 / 1.78 ns | 1.82 / 2.20 ns | 0.10 mV | 0.09 mV |
+| 0.35 x 96 um, 1.13 x 1.13 um | 1.93 / 2.53 ns | 2.39 / 2.95 ns | 0.11 mV | 0.06 mV |
+
+The whole macro at one corner each (run AV, schematic with the drawn blocks extracted, against
+run AT):
+
+| figure | run AT | run AV |
+|---|---|---|
+| supply_current, tt (VDD, VDDD) | 493.9 uA (345.3, 148.6) | 476.2 uA (345.2, 131.0) |
+| bounce_ln, ff / tt / ss / fs / sf | 2.34 / 1.18 / 1.04 / 1.06 / 1.26 mV | 1.78 / 1.04 / 0.85 / 0.99 / 0.91 mV |
+| bounce_ln_solid, ff | 2.27 mV | 2.15 mV |
+| crossing_fast, ff | 3.90 mV | 2.19 mV |
+| crossing_ln, ff | 2.79 mV | 1.97 mV |
+| bounce_fast, ff / tt / ss | 2.38 / 0.99 / 0.65 mV | 1.55 / 0.77 / 0.48 mV |
+| access_fast, tt / ss | 4.28 / 7.63 ns | 4.27 / 7.62 ns |
+| access_ln, ss | 17.52 ns | 17.52 ns |
+| model_agreement, tt | 19.9 % | 1.4 % |
+
+The cost is the fast write's margin. At ss (run AV, a copy of burst_fast's deck that saves D0's
+island wires, WEP and the wordlines) D0's wires cross mid-rail at the write driver +3.25 ns
+(falling) and +3.9 to 4.0 ns (rising) after CLK, against +2.3 to 2.6 ns before, while WEP rises
+at +4.0 ns and the wordline at +4.8 ns: D now leads the wordline by 0.8 ns, where it led by
+2.2 ns. burst_fast and burst_ln at ss, write_read and the March at ss ran without an error. At ff the
+writes' launch in burst_ln fell from -1.17 to -0.56 mV, and each read's Q crossing, +1.07 to
++1.22 mV at +5.2 to 5.8 ns, now sets the row. On the solid pattern the second write's launch,
+-0.89 mV at +0.52 ns (-0.92 before), did not move; it was not split by pair in this round.
