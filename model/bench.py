@@ -11,6 +11,7 @@ sys.path.insert(0, str(ROOT))
 import bist  # noqa: E402
 import blocks  # noqa: E402
 import estimator  # noqa: E402
+import island  # noqa: E402
 import transistors  # noqa: E402
 
 # Long record for the tone: the checkerboard's write-write-read-read repeated
@@ -41,14 +42,19 @@ def main():
 
     plan = transistors.schedule()
     bounce, t0, t1 = transistors.run(work / "transistors")
+    own = island.run(work / "island")
     record = bist.model_record(plan, work / "model", delays=delays, corner=corner)
-    short = estimator.estimate(record, waveforms, (t0 * 1e9, t1 * 1e9), work / "estimate", tone=False)
+    short = estimator.estimate(record, waveforms, (t0 * 1e9, t1 * 1e9), work / "estimate", tone=False,
+                               island=own)
 
     plan_long, window = long_schedule(plan)
     record_long = bist.model_record(plan_long, work / "model_long", delays=delays, corner=corner)
-    long = estimator.estimate(record_long, waveforms, window, work / "estimate_long", tone=True)
+    long = estimator.estimate(record_long, waveforms, window, work / "estimate_long", tone=True,
+                              island=own)
 
     print(estimator.NOTE)
+    print(f"island_r_ohm = {own[0]:.6g}")
+    print(f"island_c_pf = {own[1] * 1e12:.6g}")
     print(f"transistor_bounce_mv = {bounce:.6g}")
     print(f"model_bounce_mv = {short['bounce_mv']:.6g}")
     print(f"bounce_error_pct = {error_pct(short['bounce_mv'], bounce):.6g}")
@@ -60,6 +66,7 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (bist.BenchError, estimator.EstimateError, transistors.BenchError, blocks.BlockError) as error:
+    except (bist.BenchError, estimator.EstimateError, transistors.BenchError, blocks.BlockError,
+            island.IslandError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         sys.exit(1)

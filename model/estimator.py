@@ -227,6 +227,17 @@ def domain_lines():
     return [found[name] for name in DOMAIN_DEVICES]
 
 
+def island_lines(island):
+    """The island's own admittance (model/island.py), a series R and C from VDDL to VSS."""
+    if island is None:
+        return []
+    r_ohm, c_f = island
+    if not (r_ohm >= 0 and c_f > 0):
+        raise EstimateError(f"the island's R {r_ohm} ohm and C {c_f} F are not a lossy capacitance")
+    return ["* the island's own devices and wires (model/island.py)",
+            f"Cisl VDDL nisl {c_f:.6g}", f"Risl nisl VSS {max(r_ohm, 1e-3):.6g}"]
+
+
 def model_lines():
     """The kit's typical models and the schematic rail, for runs outside signoff."""
     pdk = os.environ.get("PDK_ROOT")
@@ -239,7 +250,7 @@ def model_lines():
             f".include {ROOT / 'spice' / 'rsb_rail.spice'}"]
 
 
-def write_deck(workdir, edges, currents, t_stop_ns, probes=PROBES):
+def write_deck(workdir, edges, currents, t_stop_ns, probes=PROBES, island=None):
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if bool(header) != bool(netlist):
@@ -261,6 +272,7 @@ def write_deck(workdir, edges, currents, t_stop_ns, probes=PROBES):
              "Xpdv VDIG VDDD package",
              "Xpdg 0 VSSD package",
              "Xrail VDD VDDL VSS rsb_rail",
+             *island_lines(island),
              *domain_lines(),
              "",
              "* island current, VDDL to VSS",
@@ -356,10 +368,11 @@ def tone_dbv(t_ns, vss, start_ns, stop_ns):
     return 20 * math.log10(amplitude / math.sqrt(2))
 
 
-def estimate(record, waveforms, window, workdir, slot_ps=10.0, tone=None, timeout_s=1800):
+def estimate(record, waveforms, window, workdir, slot_ps=10.0, tone=None, timeout_s=1800, island=None):
     """Figures of one record: bounce_mv over window (start_ns, stop_ns), tone_dbv when the
     window holds at least four 40 ns periods (tone=True requires it, False leaves it out), the
-    charges on the grid and through the VDD pin, and the peak currents."""
+    charges on the grid and through the VDD pin, and the peak currents. island is the island's
+    own series (R, C) from model/island.py, or None for the rail alone."""
     start_ns, stop_ns = (float(value) for value in window)
     if not stop_ns > start_ns >= 0:
         raise EstimateError(f"window {start_ns} to {stop_ns} ns is empty")
@@ -378,7 +391,7 @@ def estimate(record, waveforms, window, workdir, slot_ps=10.0, tone=None, timeou
     slot_ns = slot_ps / 1000
     edges, currents = build_currents(events, table, slot_ns, stop_ns)
     t_stop = max(stop_ns, edges[-1]) + SETTLE_NS
-    deck = write_deck(workdir, edges, currents, t_stop)
+    deck = write_deck(workdir, edges, currents, t_stop, island=island)
     t, vss, i_vdd = run_deck(deck, timeout_s)
     out = {
         "bounce_mv": peak_to_peak(t, vss, start_ns, stop_ns) * 1e3,
