@@ -75,7 +75,8 @@ bench, with its last result), **open** (listed in ``signoff/pending``). Runs are
      - binding
      - LN weak fingers on every charge mover; see R3-1 for the crossings
      - ``burst_ln`` at ff, row ``bounce_ln``
-     - open: 4.65 mV at ff, met at the other corners (run W)
+     - fixed: 1.78 mV at ff, met at every corner (run AX, design note 56); 4.65 mV at ff in
+       run W
    * - DR-10
      - the fast budget was a typical figure (ff, with the VDD node's ring)
      - binding
@@ -189,8 +190,8 @@ bench, with its last result), **open** (listed in ``signoff/pending``). Runs are
        to 1.0 and 1.5 mV and cost the LN access at ss 0.65 and 0.3 ns (design note 40); not
        kept
      - ``bounce_ln`` at ff and ss, the ``tau`` row
-     - open: bounce_ln 4.69 mV at ff (run AD), 3.70 mV after notes 31 and 32 (run AI), 3.40 mV
-       (run AK); CI's 100 ps cap reads the step 7-14 % low at ff (design note 45)
+     - fixed by R5-1's pole: bounce_ln 4.69 mV at ff (run AD), 3.40 mV (run AK), 1.78 mV and
+       met at every corner (run AX); CI's 100 ps cap read the step 7-14 % low (note 45)
    * - R4-4
      - the weak precharge line toggles on every access in the fast speed, about 36 uA of the
        supply current
@@ -213,12 +214,12 @@ bench, with its last result), **open** (listed in ``signoff/pending``). Runs are
      - the estimator couples the island to the board only through the deep n-well junction, so
        the estimate rings about 1.5 times high at tt and ff
      - binding
-     - open: the island's coupling taken from the macro's netlist, the read's events timed from
-       SAE
-     - row ``model_agreement``
-     - fixed: the row is met at every corner after notes 31 and 32 changed the crossings (at
-       most 27.0 %, at sf, run AH); the island's coupling is not in the estimator yet, so the
-       review's own fix is not built (design note 37)
+     - the island's own admittance, from an AC run of the idle macro at each corner, beside the
+       rail in the estimator's deck (model/island.py, design note 57); the read's events are
+       still timed from the block decks, not from the macro's SAE
+     - row ``model_agreement``; tests/test_island.py
+     - fixed: met at every corner, at most 27.6 % (fs, run AX); without it the D wires' change
+       left 31.0 % at ff (run AW)
    * - R4-7
      - the fast access at ss is lost in edge-limited drivers and a read that slows over a
        burst: 7.90 ns
@@ -234,7 +235,9 @@ bench, with its last result), **open** (listed in ``signoff/pending``). Runs are
      - attempt 1 built: edges that start smoothly (two RC sections) and D on writes alone; the
        launch table is in design note 31; the receivers' switching is now as large a part
      - ``crossing``, ``crossing_ln``, ``bounce_ln`` on both patterns
-     - open: the launch of all 21 pairs at ff in LN 8.12 to 3.42 mV against 0.8 (run AG)
+     - open: the launch of all 21 pairs at ff in LN 8.12 to 3.42 mV against 0.8 (run AG); the
+       D wires' RC-set edges (note 56) cut the writes' launch in burst_ln at ff from -1.17
+       to -0.56 mV (run AV)
    * - R4-9
      - the burst benches judge only patterns whose reads flip every bit: a random sequence read
        right printed no figure
@@ -295,15 +298,15 @@ bench, with its last result), **open** (listed in ``signoff/pending``). Runs are
      - 100.8 pF stacked MIM from VDDD to VSSD in the interface; the bench's sources on the
        chip-side VSSD (design note 52); the estimator's network packages the domain (note 54)
      - ``burst_ln``, ``burst_fast``, every whole-macro bench through the harness; ``model``
-     - open: bounce_ln at ff (``signoff/pending``); model_agreement met at every corner, 0.5 %
-       at ss (run AT)
+     - fixed: bounce_ln met at every corner, 1.78 mV at ff once the D wires' edges were set by
+       their RC (run AX, design note 56); model_agreement met at every corner (run AX)
    * - F-2
-     - supply current counted VDD alone; with VDDD it is 493.9 uA at tt
+     - supply current counted VDD alone; with VDDD it was 493.9 uA at tt
      - binding
-     - burst_fast prints i_supply_ua (design note 53); the input wires' MIM cut to a quarter
-       or half raised bounce_ln, not kept (note 55)
-     - ``burst_fast``, rows ``supply_current`` and ``supply_current_margin``
-     - open
+     - burst_fast prints i_supply_ua (note 53); the D wires' RC-set edges saved 17.7 uA (note
+       56)
+     - ``burst_fast``, row ``supply_current``
+     - open: 476.2 uA at tt (run AX)
    * - F-3
      - the documents left out burst_fast's coarse step, the failing setup at sf and Q's load
      - method

@@ -13,7 +13,7 @@ edges; AH, CI of ff20b95, with a few single-corner runs beside it; AI, CI of 255
 single-corner design runs of the round that idled the weak precharge in the fast speed and tried
 an LN rail; AK, CI of f300020; AL, the single-corner design runs of the round that gave the rail its second
 pole; AM, CI of f2a7b73, stopped in its first benches; AN, CI of a0e72f9; AO, the single-corner design
-runs of the round that checked the fine steps at ss and cut CI's time again; AP, CI of d68a127. AQ, the single-corner design runs of the round that gave VDDD and VSSD their packages; AR, CI of that round; AS, the runs of the round that gave the estimator the domain's network, with the estimator run again on run AR's records and tables; AT, CI of that round. AU, CI of that round's last commit; AV, the single-corner design runs of the round that gave the D wires RC-set edges; AW, CI of that round. From W on, the macro's figures are schematic with rsb_rail, replica_col and sae_drv
+runs of the round that checked the fine steps at ss and cut CI's time again; AP, CI of d68a127. AQ, the single-corner design runs of the round that gave VDDD and VSSD their packages; AR, CI of that round; AS, the runs of the round that gave the estimator the domain's network, with the estimator run again on run AR's records and tables; AT, CI of that round. AU, CI of that round's last commit; AV, the single-corner design runs of the round that gave the D wires RC-set edges; AW, CI of its first commit, which failed on model_agreement at ff; AX, CI of the commit that gave the estimator the island's admittance; AY, CI of that round's last commit. From W on, the macro's figures are schematic with rsb_rail, replica_col and sae_drv
 extracted from their layouts.
 
 ## 1. The one-shot did not start (ctrl, first cut)
@@ -1312,19 +1312,21 @@ Seen: note 55's quarter MIM on the input wires saved 33 uA, but the LN edge then
 fast and bounce_ln rose. On crossing_pair at ff (run AV, one D pair from an ideal digital
 supply) the D wire took 0.47 / 0.53 ns (rise / fall, 0.2 to 1.6 V) in the fast speed and 1.71 /
 1.70 ns in LN, and the pair's island read 0.41 mV fast and 0.25 mV in LN.
-Cause: each of the two sections, 0.35 x 6 um into 2.26 x 2.26 um, is about 60 ps, far below the
+Cause: each of the two sections, 0.35 x 6 um into 2.26 x 2.26 um, is well under 0.1 ns, far below the
 weak finger's own time into the wire's 20 fF. In LN the edge is that finger's ramp, whose abrupt
 start the short RC passes to the island, and a smaller MIM only makes the ramp steeper.
 Fix: the D wires get a quarter of the MIM behind twelve times the resistance (0.35 x 72 um, about
-66 kOhm, into 1.13 x 1.13 um, twice), so the RC sets the edge in both speeds and starts it
-smoothly (scripts/gen_netlists.py; crossing_pair.sp and the model's pair.sp follow). D carries
-writes only, so its slower fast-speed edge is off the access path. CK, WE, A and LN keep their
-sections, since they set the access time. crossing_pair at ff (run AV):
+70 kOhm at tt, into 1.13 x 1.13 um, twice), so the RC sets the edge in both speeds and starts it
+smoothly (scripts/gen_netlists.py; crossing_pair.sp and the model's pair.sp follow). With the
+longer resistors' own capacitance to VSSD (about 2.7 fF each in the kit's model) a wire holds
+about half the charge it held before. D carries writes only, so its slower fast-speed edge is
+off the access path. CK, WE, A and LN keep their sections, since they set the access time.
+crossing_pair at ff (run AV, and run AS for note 55's row):
 
 | D wire sections | fast edge, rise / fall | LN edge | pair, fast | pair, LN |
 |---|---|---|---|---|
 | 0.35 x 6 um, 2.26 x 2.26 um (before) | 0.47 / 0.53 ns | 1.71 / 1.70 ns | 0.41 mV | 0.25 mV |
-| 0.35 x 24 um, 1.13 x 1.13 um (note 55) | | 0.94 ns | 0.40 mV | 0.29 mV |
+| 0.35 x 24 um, 1.13 x 1.13 um (note 55) | 0.43 / 0.55 ns | 0.94 / 1.04 ns | 0.40 mV | 0.29 mV |
 | 0.35 x 48 um, 1.13 x 1.13 um | 0.86 / 1.12 ns | 1.33 / 1.55 ns | 0.24 mV | 0.14 mV |
 | 0.35 x 72 um, 1.13 x 1.13 um (kept) | 1.36 / 1.78 ns | 1.82 / 2.20 ns | 0.10 mV | 0.09 mV |
 | 0.35 x 96 um, 1.13 x 1.13 um | 1.93 / 2.53 ns | 2.39 / 2.95 ns | 0.11 mV | 0.06 mV |
@@ -1342,7 +1344,7 @@ run AT):
 | bounce_fast, ff / tt / ss | 2.38 / 0.99 / 0.65 mV | 1.55 / 0.77 / 0.48 mV |
 | access_fast, tt / ss | 4.28 / 7.63 ns | 4.27 / 7.62 ns |
 | access_ln, ss | 17.52 ns | 17.52 ns |
-| model_agreement, tt | 19.9 % | 1.4 % |
+| model_agreement, tt, before note 57 | 19.9 % | 1.4 % |
 
 The cost is the fast write's margin. At ss (run AV, a copy of burst_fast's deck that saves D0's
 island wires, WEP and the wordlines) D0's wires cross mid-rail at the write driver +3.25 ns
@@ -1352,3 +1354,44 @@ at +4.0 ns and the wordline at +4.8 ns: D now leads the wordline by 0.8 ns, wher
 writes' launch in burst_ln fell from -1.17 to -0.56 mV, and each read's Q crossing, +1.07 to
 +1.22 mV at +5.2 to 5.8 ns, now sets the row. On the solid pattern the second write's launch,
 -0.89 mV at +0.52 ns (-0.92 before), did not move; it was not split by pair in this round.
+What is left of supply_current: VDDD fell by 17.6 uA and VDD did not move, so the split of note 55
+holds for the island and was not run again. With the interface at 131 uA the island would have
+to fall from 345 to 219 uA, by 37 %. Its reads (the sense amplifiers 83.6 uA, the precharge's
+read part about 26, sae_drv 21.1, the data latches 13.7, replica_col 8.3) follow from the whole
+swing of note 2 and from the latch that the offset rows size (halving its nfets saved 12 uA,
+note 42). Its writes' bitline swing is the precharge's other 35 uA, and the lines that ctrl and
+the row decoder drive take 84.8 uA. Every one of these would have to fall by more than a third
+at once, and the five resizings recorded (notes 39, 42, 55 and 56) came to 12 to 35 uA each. The row needs a read that stops at
+a small split with a sense amplifier whose offset does not rest on its latch, or fewer crossings,
+and either is a change to the architecture. It stays pending at 476.2 uA.
+
+## 57. With the D wires' RC-set edges the estimate read 31 % high at ff (model_agreement)
+Seen: run AW (CI of the D wires' change, note 56) failed on model_agreement at ff: the estimate
+read 1.876 mV against the transistors' 1.432 (31.0 %, the row's limit 30 %). The other corners
+were within it: tt 1.4, ss 23.2, fs 24.6 and sf 19.4 %, the estimate under the transistors at
+ss, fs and sf. In run AT the same estimate at ff had read 1.969 mV against 2.279.
+Cause: the estimate's read lobe at ff, +1.63 mV about 0.4 ns after SAE, is about 1.5 times the
+transistors' +1.09 to 1.16 mV, in run AT as well. Its bitline, sae and q events come from the
+block decks' ideal island, with none of the island's own capacitance and damping (note 25,
+review R4-6). Until note 56 the transistors' writes, about -1.0 / +0.9 mV at the D receivers, set
+both figures' peak to peak, and the read lobe stayed hidden. The estimator on run AW's records
+without the bitline events read 1.06 mV, without the q events 1.40 and without sae 1.68.
+Fix: model/island.py measures the island's own admittance between VDDL and VSS, with an AC run
+of the idle macro at the run's corner in which rsb_rail is a DC feed, and fits it as a series R
+and C at 1 GHz after the conductance at 10 MHz is taken out (about 20 mS in these runs, which a
+resistor beside the rail would wrongly add at every frequency). The model bench gives it to the estimator, whose deck
+puts it from VDDL to VSS. model_rail keeps the rail alone. The run costs about 1.5 minutes a
+corner. The estimator on run AW's records and blocks, with each corner's fit:
+
+| corner | island R, C | estimate | transistors | model_agreement (run AW) |
+|---|---|---|---|---|
+| tt | 12.9 ohm, 3.83 pF | 0.888 mV | 0.916 mV | 3.0 % (1.4) |
+| ss | 16.6 ohm, 3.28 pF | 0.682 mV | 0.888 mV | 23.2 % (23.2) |
+| ff | 15.1 ohm, 2.67 pF | 1.799 mV | 1.432 mV | 25.7 % (31.0) |
+| fs | 16.5 ohm, 3.32 pF | 0.804 mV | 1.111 mV | 27.6 % (24.6) |
+| sf | 13.2 ohm, 3.80 pF | 0.911 mV | 1.145 mV | 20.4 % (19.4) |
+
+The admittance damps the estimate where its currents are fastest, at ff, and moves it little at
+the slow corners, where it was already low. The read lobe's timing is still the block decks'
+(the estimate's SAE at ff comes about 0.4 ns before the transistors' RBL trips), and the read's
+column current is not timed from the macro's SAE (note 25's second step).
