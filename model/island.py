@@ -18,8 +18,9 @@ from estimator import SPICEINIT  # noqa: E402
 
 FIT_HZ = 1e9
 START_HZ, STOP_HZ = 1e7, 1e10
-# The start state's hold through 1 Mohm a node, not 100 ohm: it still chooses each latch's side
-# in the operating point, and its conductance is the same at every frequency.
+# The start state's hold at 100 Mohm a node, not 100 ohm, so that its conductance is negligible
+# and the same at every frequency. Whether it still sets every latch's side in the operating
+# point was not checked: that point leaves about 20 mS between VDDL and VSS (design note 57).
 PRESET_HOLD = "DC 1u"
 
 
@@ -38,7 +39,7 @@ def netlist_without_rail(netlist):
 
 
 def weak_preset():
-    """benches/inc/preset_ln.inc with its hold left on at 1 Mohm a node."""
+    """benches/inc/preset_ln.inc with its hold left on at 100 Mohm a node."""
     text = (ROOT / "benches" / "inc" / "preset_ln.inc").read_text()
     text, count = re.subn(r"^(Vpreset preset 0) PWL\(.*\)$", rf"\1 {PRESET_HOLD}", text, flags=re.M)
     if count != 1:
