@@ -4,7 +4,7 @@ IVERILOG ?= iverilog
 VVP      ?= vvp
 BUILD    := build
 
-.PHONY: netlists stim all setup setup-venv rtl layout test-rtl bist flow test tt ranges finestep datasheet clean
+.PHONY: netlists stim all setup setup-venv rtl layout test-rtl bist flow test tt ranges writes finestep datasheet clean
 
 all: rtl
 
@@ -93,6 +93,21 @@ ranges: setup
 	  block=$${pair%%:*}; bench=$${pair#*:}; \
 	  signoff sim benches/ranges/$$block.toml $$bench --corner $(RANGE_CORNERS) --out $(BUILD)/ranges/$$block \
 	    || exit 1; cat $(BUILD)/ranges/$$block/spec/table.md; done
+
+# ---- Writes at the crossings of the ranges (outside CI) ---------------------------------------
+# write_cold and write_cold_ln at tt, ss and ff (each with its passives) at 1.62 and 1.98 V and
+# -40 and 105 C: every write right, and d_lead_ns, D at the write drivers ahead of the wordline.
+# Results in doc/design-notes.md (note 58).
+
+WRITE_POINTS := 1.62:-40 1.62:105 1.98:-40 1.98:105
+
+writes: setup
+	mkdir -p $(BUILD)/writes
+	for c in tt ss ff; do for p in $(WRITE_POINTS); do echo "$$c $${p%%:*} $${p#*:}"; done; done | \
+	  xargs -P 2 -L 1 sh -c 'PATH=$(VENV_BIN):$$PATH signoff sim signoff/cowslip.toml write_cold write_cold_ln \
+	    --corner $$0 --at vdd=$$1 --at temp=$$2 --at vdig=$$1 -j 2 --out $(BUILD)/writes/$$0_$$1_$$2 > $(BUILD)/writes/$$0_$$1_$$2.log 2>&1 \
+	    || { echo "writes: $$0 $$1 V $$2 C failed"; exit 255; }'
+	cat $(BUILD)/writes/*.log
 
 # ---- CI's integration settings against a fine step (outside CI) ------------------------------
 # burst_ln at one corner with a 5 ps step cap, against CI's 100 ps cap (both reltol 1e-3); the

@@ -16,6 +16,9 @@ half swing by a Q bit that moves, slowest bit of the slowest burst read), i_vdd_
 current into the VDD pin over the burst) and i_supply_ua (the same into VDD and the macro's own
 VDDD pin together). Otherwise it exits 1. A read that keeps every bit
 gives no access time, and a burst whose reads move no Q bit at all is an error.
+Where the data holds the D pairs at the write drivers (v(xdut.d0lt) on), it also prints
+d_lead_ns, in either mode: the least time, over every write and every pair that moves, from the
+pair's last crossing of half VDDL to the wordline's rise through half VDDL.
 With --errors-only (ln_switch, whose schedule has no burst) it prints errors alone and exits
 0 once the data could be read, so that the row judges the count.
 """
@@ -247,6 +250,34 @@ def check(data, schedule, with_figures=True):
     return errors, notes, figures
 
 
+def write_lead(data, schedule):
+    """(lead, label): over every write and every D pair at the write drivers that moves, the
+    least time from the pair's last crossing of half VDDL to the addressed wordline's rise
+    through half VDDL; negative where D settles after the wordline. None when the data holds no
+    pair at the write drivers (v(xdut.d0lt))."""
+    if "v(xdut.d0lt)" not in data:
+        return None
+    period, cycles = schedule["period"], schedule["cycles"]
+    t = need(data, "time")
+    half = need(data, "v(xdut.vddl)") / 2
+    leads = []
+    for k, cycle in enumerate(cycles):
+        if not (cycle["en"] and cycle["we"]):
+            continue
+        t_edge = edge_time(k, period)
+        t_end = min(t_edge + period, t[-1])
+        rises = crossings(t, need(data, f"v(xdut.wl{address(cycle, k)})") - half, 0.0, t_edge, t_end, rising=True)
+        if len(rises) != 1:
+            raise DataError(f"edge {k}: {len(rises)} wordline rises in the write's cycle")
+        for c in range(COLS):
+            moves = [tc for side in "tc" for tc in crossings(t, need(data, f"v(xdut.d{c}l{side})") - half, 0.0, t_edge, t_end)]
+            if moves:
+                leads.append((rises[0] - max(moves), f"edge {k} D{c}"))
+    if not leads:
+        raise DataError("no D pair moves at the write drivers in any write")
+    return min(leads, key=lambda pair: pair[0])
+
+
 def main(argv):
     errors_only = len(argv) > 1 and argv[1] == "--errors-only"
     if errors_only:
@@ -258,12 +289,16 @@ def main(argv):
         schedule = json.loads(Path(argv[1]).read_text())
         data = load(argv[2] if len(argv) == 3 else Path(os.environ.get("SIGNOFF_DIR", ".")) / "burst.txt")
         errors, notes, figures = check(data, schedule, with_figures=not errors_only)
+        lead = write_lead(data, schedule)
     except (DataError, OSError, ValueError, KeyError) as error:
         print(f"burst_post: cannot measure: {error}", file=sys.stderr)
         return 1
     for note in notes:
         print(f"note: {note}")
     print(f"errors = {errors}")
+    if lead is not None:
+        print(f"note: least D lead at {lead[1]}")
+        print(f"d_lead_ns = {1e9 * lead[0]:.6g}")
     if errors_only:
         return 0
     if errors:

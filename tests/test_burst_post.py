@@ -681,3 +681,87 @@ def test_malformed_schedule_fails_with_a_clear_message(tmp_path, capsys, short, 
     path.write_text(json.dumps(schedule))
     code, out, err = run_main(capsys, data, path)
     assert code != 0 and "cannot measure" in err
+
+
+# ---- d_lead_ns: D at the write drivers against the wordline ---------------------------------
+# make_table's wordlines cross half VDDL EDGE / 2 + 0.5 ns - EDGE / 2 = 0.5 ns after each edge.
+
+WL_AT = 0.5e-9
+
+
+def with_d_pairs(d, schedule, settle=0.2e-9, late=()):
+    """The 16 D pairs at the write drivers: each write's word EDGE-long ramps centred settle
+    after its edge; late: (k, c, extra) pairs, pair c of write k settles extra later."""
+    period, cycles = schedule["period"], schedule["cycles"]
+    t = d["time"]
+    for c in range(COLS):
+        changes, level = [], 0
+        for k, cycle in enumerate(cycles):
+            if not (cycle["en"] and cycle["we"]):
+                continue
+            new = (cycle["d"] >> c) & 1
+            extra = sum(x for kk, cc, x in late if (kk, cc) == (k, c))
+            changes.append((burst_post.edge_time(k, period) + settle + extra, new))
+            level = new
+        d[f"v(xdut.d{c}lt)"] = steps_wave(t, 0.0, [(tc, v * VDDL) for tc, v in changes])
+        d[f"v(xdut.d{c}lc)"] = steps_wave(t, VDDL, [(tc, (1 - v) * VDDL) for tc, v in changes])
+    return d
+
+
+def writes(schedule):
+    return [k for k, c in enumerate(schedule["cycles"]) if c["en"] and c["we"]]
+
+
+def test_write_lead_is_the_wordline_less_the_data(short):
+    lead, label = burst_post.write_lead(with_d_pairs(make_table(short), short), short)
+    assert near(lead, WL_AT - 0.2e-9), lead
+
+
+def test_write_lead_goes_negative_when_data_trails_the_wordline(short):
+    k = writes(short)[0]
+    lead, label = burst_post.write_lead(with_d_pairs(make_table(short), short, late=[(k, 3, 0.5e-9)]), short)
+    assert near(lead, WL_AT - 0.7e-9), lead
+    assert label == f"edge {k} D3"
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_write_lead_takes_the_least_in_either_order(order):
+    schedule = json.loads((ROOT / "benches" / "inc" / "stim_burst_fast.json").read_text())
+    first, second = writes(schedule)[:2]
+    late = [(first, 1, 0.05e-9), (second, 2, 0.15e-9)] if order == 0 else [(first, 1, 0.15e-9), (second, 2, 0.05e-9)]
+    lead, label = burst_post.write_lead(with_d_pairs(make_table(schedule), schedule, late=late), schedule)
+    assert near(lead, WL_AT - 0.35e-9), lead
+    assert label == (f"edge {second} D2" if order == 0 else f"edge {first} D1")
+
+
+def test_write_lead_without_the_pairs_is_none(short):
+    assert burst_post.write_lead(make_table(short), short) is None
+
+
+def test_write_lead_without_a_wordline_fails(short):
+    k = writes(short)[0]
+    with pytest.raises(burst_post.DataError, match="wordline rises"):
+        burst_post.write_lead(with_d_pairs(make_table(short, drop_wl=k), short), short)
+
+
+def test_write_lead_with_no_pair_moving_fails(short):
+    d = make_table(short)
+    for c in range(COLS):
+        d[f"v(xdut.d{c}lt)"] = np.zeros_like(d["time"])
+        d[f"v(xdut.d{c}lc)"] = np.full_like(d["time"], VDDL)
+    with pytest.raises(burst_post.DataError, match="no D pair moves"):
+        burst_post.write_lead(d, short)
+
+
+@pytest.mark.parametrize("errors_only", [False, True])
+def test_main_prints_d_lead_in_either_mode(tmp_path, capsys, short, errors_only):
+    d = with_d_pairs(make_table(short), short)
+    names = ORDER + [f"v(xdut.d{c}l{s})" for c in range(COLS) for s in "tc"]
+    data = tmp_path / "burst.txt"
+    data.write_text(table_text(d, names))
+    args = ["burst_post.py"] + (["--errors-only"] if errors_only else []) + [str(SHORT), str(data)]
+    code = burst_post.main(args)
+    out, err = capsys.readouterr()
+    assert code == 0, err
+    lines = dict(line.split(" = ") for line in out.splitlines() if " = " in line and not line.startswith("note"))
+    assert near(float(lines["d_lead_ns"]), 1e9 * (WL_AT - 0.2e-9))

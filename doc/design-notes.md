@@ -13,7 +13,7 @@ edges; AH, CI of ff20b95, with a few single-corner runs beside it; AI, CI of 255
 single-corner design runs of the round that idled the weak precharge in the fast speed and tried
 an LN rail; AK, CI of f300020; AL, the single-corner design runs of the round that gave the rail its second
 pole; AM, CI of f2a7b73, stopped in its first benches; AN, CI of a0e72f9; AO, the single-corner design
-runs of the round that checked the fine steps at ss and cut CI's time again; AP, CI of d68a127. AQ, the single-corner design runs of the round that gave VDDD and VSSD their packages; AR, CI of that round; AS, the runs of the round that gave the estimator the domain's network, with the estimator run again on run AR's records and tables; AT, CI of that round. AU, CI of that round's last commit; AV, the single-corner design runs of the round that gave the D wires RC-set edges; AW, CI of its first commit, which failed on model_agreement at ff; AX, CI of the commit that gave the estimator the island's admittance; AY, CI of that round's last commit. From W on, the macro's figures are schematic with rsb_rail, replica_col and sae_drv
+runs of the round that checked the fine steps at ss and cut CI's time again; AP, CI of d68a127. AQ, the single-corner design runs of the round that gave VDDD and VSSD their packages; AR, CI of that round; AS, the runs of the round that gave the estimator the domain's network, with the estimator run again on run AR's records and tables; AT, CI of that round. AU, CI of that round's last commit; AV, the single-corner design runs of the round that gave the D wires RC-set edges; AW, CI of its first commit, which failed on model_agreement at ff; AX, CI of the commit that gave the estimator the island's admittance; AY, CI of that round's last commit; AZ, the single-corner design runs of the round that gave ctrl the write data replica (`signoff sim` and `make writes`). From W on, the macro's figures are schematic with rsb_rail, replica_col and sae_drv
 extracted from their layouts.
 
 ## 1. The one-shot did not start (ctrl, first cut)
@@ -1395,3 +1395,24 @@ The admittance damps the estimate where its currents are fastest, at ff, and mov
 the slow corners, where it was already low. The read lobe's timing is still the block decks'
 (the estimate's SAE at ff comes about 0.4 ns before the transistors' RBL trips), and the read's
 column current is not timed from the macro's SAE (note 25's second step).
+
+## 58. Fast writes behind the wordline at 1.98 V and -40 C (write_cold)
+Seen: fast writes at ss with the ss passives, 1.98 V and -40 C were reported lost in words 0 and 1
+of a checkerboard from 0F0F: each cell that had to go from 1 to 0 kept its 1, with D1's rising
+side at the write drivers 0.2 ns after the wordline's rise. The project's whole-macro benches
+ran ss at 1.62 V only, where note 56 measured D 0.8 ns ahead of the wordline. The new bench
+write_cold (benches/write_cold.sp: every word and the D registers start at 0F0F, then four
+checkerboard writes and their reads, fast, 20 ps step cap) prints d_lead_ns: over every write
+and every D pair that moves, the time from the pair's last crossing of half VDDL at the write
+drivers to the wordline's rise through half VDDL (benches/burst_post.py). On the circuit of run
+AX (run AZ, schematic with the drawn blocks extracted) it reads -0.085 ns at ss, 1.98 V, -40 C and
++0.051 ns at tt, 1.98 V, -40 C. All of its reads were right there, and so were burst_fast's and
+write_read's at ss, 1.98 V, -40 C, and write_cold's with a 1 ns supply ramp, 80 ns of idle and
+100 ps input edges (-0.078 ns): these benches show D behind the wordline but not the lost data.
+write_cold_errors and write_lead_cold (at least 0.5 ns) hold both corners at 1.98 V and -40 C.
+Cause: the D wires' RC (0.35 x 72 um into 1.13 x 1.13 um, twice, note 56) sets their edge and
+does not speed up with the supply, while the clock pair, ctrl's matched delay and the wordline's
+gates do. At ss the wordline's rise after the CLK pin moved from +4.8 ns at 1.62 V (note 56) to
++2.6 ns at 1.98 V, and D's last crossing at the write drivers only from +3.9 to +2.7 ns; WEP rose
+at +2.2 ns, also before D had settled.
+
