@@ -1415,43 +1415,4 @@ does not speed up with the supply, while the clock pair, ctrl's matched delay an
 gates do. At ss the wordline's rise after the CLK pin moved from +4.8 ns at 1.62 V (note 56) to
 +2.6 ns at 1.98 V, and D's last crossing at the write drivers only from +3.9 to +2.7 ns; WEP rose
 at +2.2 ns, also before D had settled.
-Fix: ctrl's write data replica (spice/ctrl.spice). On a write the one-shot's set also waits for
-a copy of a D pair's path past the registers: an lndrv on the speed lines, the D wires' two
-sections (0.35 x 72 um into 1.13 x 1.13 um) and an rxinv, then go = not(we) or the copy's
-arrival into the set's nand3. The copy's RC cancels the D wires' at every corner, supply and
-temperature. It starts at ctrl's clock, which comes after the D registers launch (the clock
-pair's own crossing), and go still has the set, the latch and the wordline's gates to pass, so
-D's lead is those gates' delay, which scales with the transistors and is positive everywhere.
-The model's delay table gets clk_to_wl_write, which model/blocks.py measures from the column
-deck's writes. Four attempts, run AZ, each a `signoff sim` of the whole macro:
-
-| attempt | what it showed |
-|---|---|
-| the copy from ckd, after the matched delay | at ss the write's set came at +5.7 ns, after the clock's fall had begun to end ckd; write_read at ss read word 3 wrong (16 errors) |
-| from ckb, ahead of the matched delay, go from rdb | write_read right at ss; at sf a write after a read went through unheld: rdb rose 0.1 ns after ckd, and the lead stayed 0.63 ns |
-| go from we, the receiver's first edge | held at sf (2.89 ns), but the copy moved on every access: supply_current 486.1 uA at tt against 476.2 |
-| writes alone start it (an oai21 from ckb and web), its last driver an inverter (kept) | burst_fast: tt 1.60 ns, ss 2.83; write_cold at ff with high passives, 1.98 V, -40 C: 1.22; 481.4 uA at tt |
-
-The cost is the write's start (burst_fast, run AZ). At ss, 1.62 V, a write after a read now
-raises its wordline at +7.25 ns after the CLK pin, where it rose at +4.8, and lowers it at
-+9.65 ns, 0.35 ns before the next CLK rises; a write after a write 0.55 ns earlier. At tt the
-write's wordline rises at +3.8 to +4.1 ns, a read's at +2.5. Reads do not wait: access_fast read
-7.655 ns at ss (7.62 in run AX) and 4.268 at tt (4.27).
-
-At every crossing of the ranges (`make writes`, run AZ: write_cold, fast, and write_cold_ln, LN,
-each corner with its own passives) every read was right, and d_lead_ns, fast / LN, read:
-
-| transistors, passives | 1.62 V, -40 C | 1.62 V, 105 C | 1.98 V, -40 C | 1.98 V, 105 C |
-|---|---|---|---|---|
-| tt, typical | 2.23 / 5.52 ns | 1.94 / 5.09 ns | 1.35 / 3.03 ns | 1.40 / 3.74 ns |
-| ss, high | 2.81 / 7.41 ns | 2.41 / 6.72 ns | 1.64 / 3.90 ns | 1.69 / 4.78 ns |
-| ff, low | 1.79 / 4.20 ns | 1.58 / 3.95 ns | 1.12 / 2.42 ns | 1.16 / 2.97 ns |
-
-The least lead is 1.12 ns, fast, at ff, 1.98 V and -40 C; with ff's transistors and the high
-passives (benches/ranges, ff_rc_high) it is 1.22 ns fast and 2.76 ns in LN. LN writes led by
-1.72 ns already before the fix (burst_ln at ss, 1.98 V, -40 C, circuit of run AX): the LN
-wordline's ramp is slow. The margin stated is 0.5 ns, held by write_lead (burst_fast) and
-write_lead_ln (burst_ln) at the five corners and by write_lead_cold at ss and tt at 1.98 V and
--40 C. The model bench at fs and ff (run AZ) read model_agreement 22.6 and 22.7 %, against 27.6
-and 25.7 in run AX.
 
