@@ -251,7 +251,7 @@ def check(data, schedule, with_figures=True):
 
 
 def write_lead(data, schedule):
-    """(lead, label): over every write and every D pair at the write drivers that moves, the
+    """(time, label): over every write and every D pair at the write drivers that moves, the
     least time from the pair's last crossing of half VDDL to the addressed wordline's rise
     through half VDDL; negative where D settles after the wordline. None when the data holds no
     pair at the write drivers (v(xdut.d0lt))."""
@@ -289,16 +289,16 @@ def main(argv):
         schedule = json.loads(Path(argv[1]).read_text())
         data = load(argv[2] if len(argv) == 3 else Path(os.environ.get("SIGNOFF_DIR", ".")) / "burst.txt")
         errors, notes, figures = check(data, schedule, with_figures=not errors_only)
-        lead = write_lead(data, schedule)
+        ahead = write_lead(data, schedule)
     except (DataError, OSError, ValueError, KeyError) as error:
         print(f"burst_post: cannot measure: {error}", file=sys.stderr)
         return 1
     for note in notes:
         print(f"note: {note}")
     print(f"errors = {errors}")
-    if lead is not None:
-        print(f"note: least D lead at {lead[1]}")
-        print(f"d_lead_ns = {1e9 * lead[0]:.6g}")
+    if ahead is not None:
+        print(f"note: D least ahead of the wordline at {ahead[1]}")
+        print(f"d_lead_ns = {1e9 * ahead[0]:.6g}")
     if errors_only:
         return 0
     if errors:

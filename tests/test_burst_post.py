@@ -713,14 +713,14 @@ def writes(schedule):
 
 
 def test_write_lead_is_the_wordline_less_the_data(short):
-    lead, label = burst_post.write_lead(with_d_pairs(make_table(short), short), short)
-    assert near(lead, WL_AT - 0.2e-9), lead
+    ahead, label = burst_post.write_lead(with_d_pairs(make_table(short), short), short)
+    assert near(ahead, WL_AT - 0.2e-9), ahead
 
 
 def test_write_lead_goes_negative_when_data_trails_the_wordline(short):
     k = writes(short)[0]
-    lead, label = burst_post.write_lead(with_d_pairs(make_table(short), short, late=[(k, 3, 0.5e-9)]), short)
-    assert near(lead, WL_AT - 0.7e-9), lead
+    ahead, label = burst_post.write_lead(with_d_pairs(make_table(short), short, late=[(k, 3, 0.5e-9)]), short)
+    assert near(ahead, WL_AT - 0.7e-9), ahead
     assert label == f"edge {k} D3"
 
 
@@ -729,8 +729,8 @@ def test_write_lead_takes_the_least_in_either_order(order):
     schedule = json.loads((ROOT / "benches" / "inc" / "stim_burst_fast.json").read_text())
     first, second = writes(schedule)[:2]
     late = [(first, 1, 0.05e-9), (second, 2, 0.15e-9)] if order == 0 else [(first, 1, 0.15e-9), (second, 2, 0.05e-9)]
-    lead, label = burst_post.write_lead(with_d_pairs(make_table(schedule), schedule, late=late), schedule)
-    assert near(lead, WL_AT - 0.35e-9), lead
+    ahead, label = burst_post.write_lead(with_d_pairs(make_table(schedule), schedule, late=late), schedule)
+    assert near(ahead, WL_AT - 0.35e-9), ahead
     assert label == (f"edge {second} D2" if order == 0 else f"edge {first} D1")
 
 

@@ -13,7 +13,7 @@ edges; AH, CI of ff20b95, with a few single-corner runs beside it; AI, CI of 255
 single-corner design runs of the round that idled the weak precharge in the fast speed and tried
 an LN rail; AK, CI of f300020; AL, the single-corner design runs of the round that gave the rail its second
 pole; AM, CI of f2a7b73, stopped in its first benches; AN, CI of a0e72f9; AO, the single-corner design
-runs of the round that checked the fine steps at ss and cut CI's time again; AP, CI of d68a127. AQ, the single-corner design runs of the round that gave VDDD and VSSD their packages; AR, CI of that round; AS, the runs of the round that gave the estimator the domain's network, with the estimator run again on run AR's records and tables; AT, CI of that round. AU, CI of that round's last commit; AV, the single-corner design runs of the round that gave the D wires RC-set edges; AW, CI of its first commit, which failed on model_agreement at ff; AX, CI of the commit that gave the estimator the island's admittance; AY, CI of that round's last commit; AZ, the single-corner design runs of the round that gave ctrl the write data replica (`signoff sim` and `make writes`). From W on, the macro's figures are schematic with rsb_rail, replica_col and sae_drv
+runs of the round that checked the fine steps at ss and cut CI's time again; AP, CI of d68a127. AQ, the single-corner design runs of the round that gave VDDD and VSSD their packages; AR, CI of that round; AS, the runs of the round that gave the estimator the domain's network, with the estimator run again on run AR's records and tables; AT, CI of that round. AU, CI of that round's last commit; AV, the single-corner design runs of the round that gave the D wires RC-set edges; AW, CI of its first commit, which failed on model_agreement at ff; AX, CI of the commit that gave the estimator the island's admittance; AY, CI of that round's last commit; AZ, the single-corner design runs of the round that tried ctrl's write data replica (`signoff sim` and `make writes`); BA, CI of that replica (commit 0d8e2a9), stopped after 118 minutes. From W on, the macro's figures are schematic with rsb_rail, replica_col and sae_drv
 extracted from their layouts.
 
 ## 1. The one-shot did not start (ctrl, first cut)
@@ -1415,4 +1415,24 @@ does not speed up with the supply, while the clock pair, ctrl's matched delay an
 gates do. At ss the wordline's rise after the CLK pin moved from +4.8 ns at 1.62 V (note 56) to
 +2.6 ns at 1.98 V, and D's last crossing at the write drivers only from +3.9 to +2.7 ns; WEP rose
 at +2.2 ns, also before D had settled.
+First attempt, not kept (commit 0d8e2a9, reverted by the next commit): ctrl's write data
+replica. On a write the one-shot's set also waited for a copy of a D pair's path past the
+registers (an lndrv on the speed lines, the D wires' two sections, an rxinv and an inverter,
+started by ck and we through an oai21; go = not(we) or the copy's arrival, into the set's
+nand3), so that the copy's RC cancels the D wires' and D leads by the clock pair's crossing and
+the gates from the set to the wordline. In run AZ every write was right at tt, ss and ff at
+1.62 and 1.98 V and -40 and 105 C, fast and LN (write_cold and write_cold_ln, make writes), D
+leading by 1.12 ns at the least (fast, ff, 1.98 V, -40 C). Run BA, CI of it, did not pass:
+- the model bench at ss stopped: in the column deck no wordline fall came between 19.96 and
+  29.8 ns (the read after the held write), so model_agreement had no figure at ss;
+- the benches full of writes ran about twice as long as in run AX (burst_ln's runs 26 to 32
+  minutes against 16.7 at the longest, the March at ff over 36, startup about 9 against 3.9),
+  with the same number of time points in burst_ln, and at 118 minutes CI was still running;
+- it also moved bounce_ln at ff from 1.78 to 1.90 mV and met bounce_ln_solid at ff (1.81 mV),
+  with supply_current at tt 481.4 uA and access_fast at ss 7.655 ns.
+Before it comes back: the column deck's write and read windows must allow the held write, and
+the cause of the longer runs must be found (the copy's slow RC input into its rxinv in every
+write is the first suspect). Its attempts within run AZ: the copy from ckd ended the write's
+set after the clock's fall at ss (write_read there read wrong); go from rdb let a write after
+a read through at sf; the copy on every access cost 9.9 uA at tt.
 
