@@ -4,7 +4,7 @@ Cowslip design review
 One row per finding of the plan's review (DR-1 to DR-13), of the second review of the plan
 (R2-1), of the review of the first cut (R3-1 to R3-8) and of the review of the drawn core
 (R4-1 to R4-9), of the review of the fourth landing's rail and bounce figures (R5-1 to
-R5-5) and of the findings filed against the fifth landing (F-1 to F-3). Severity is the finding's effect if
+R5-5) and of the findings filed against the fifth landing (F-1 to F-4). Severity is the finding's effect if
 left: **binding** (a locked row fails), **function** (wrong data or a lost access),
 **budget** (a plan figure that could not hold) or **method** (a figure that could not be
 trusted). State: **fixed** (the named run shows it), **built** (the fix is in the circuit or
@@ -313,3 +313,9 @@ bench, with its last result), **open** (listed in ``signoff/pending``). Runs are
      - stated in the README's results and pin table and the datasheet's Timing section
      - README and doc/datasheet.md
      - fixed
+   * - F-4
+     - fast writes at ss, 1.98 V, -40 C: D trailed the wordline at the write drivers
+     - function
+     - not yet: the write data replica (note 58) was reverted after run BA
+     - ``write_cold``, rows ``write_cold_errors`` and ``write_lead_cold``
+     - open: -0.085 ns at ss (run AZ)
