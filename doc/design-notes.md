@@ -1409,6 +1409,12 @@ AX (run AZ, schematic with the drawn blocks extracted) it reads -0.085 ns at ss,
 +0.051 ns at tt, 1.98 V, -40 C. All of its reads were right there, and so were burst_fast's and
 write_read's at ss, 1.98 V, -40 C, and write_cold's with a 1 ns supply ramp, 80 ns of idle and
 100 ps input edges (-0.078 ns): these benches show D behind the wordline but not the lost data.
+They simulate the interface's kit cells (D registers, clock gate, delay, clock buffers, the
+pins' buf_2) from the kit's plain netlists, with no junction areas or wiring; with those cells extracted from their
+layouts the same checkerboard at ss, 1.98 V, -40 C loses its 1-to-0 writes (words 0 and 1 read
+5F5F and AFAF, D 0.24 ns behind the wordline): the extraction slows the path from CLK through
+the D registers about 0.16 ns more than the wordline's. The 0.5 ns of write_lead_cold leaves room
+for that.
 write_cold_errors and write_lead_cold (at least 0.5 ns) hold both corners at 1.98 V and -40 C.
 Cause: the D wires' RC (0.35 x 72 um into 1.13 x 1.13 um, twice, note 56) sets their edge and
 does not speed up with the supply, while the clock pair, ctrl's matched delay and the wordline's
