@@ -33,8 +33,9 @@ COMB_ACCESS = {"write": [(-0.1e-9, 7.0e-9)], "read": [(-0.1e-9, 1.6e-9), (4.7e-9
 # the model bench takes it there; burst_ln takes it at every corner, since five corners of the
 # whole comb do not fit CI's time
 COMB_ACCESS_TT_FF = {"write": [(-0.1e-9, 3.5e-9)], "read": [(-0.1e-9, 1.6e-9), (4.7e-9, 10.0e-9)]}
-# About an enabled CLK rise of startup, to past ctrl's set at the slowest corner (act 3.1 ns at ss)
-COMB_SET = [(-0.1e-9, 4.5e-9)]
+# About an enabled CLK rise of startup, to past ctrl's set at the slowest corner (ss): a write's
+# set waits for the write data replica (act about 6 ns at ss; a read's 3.1 ns)
+COMB_SET = [(-0.1e-9, 7.0e-9)]
 
 
 def source(name, waveform):

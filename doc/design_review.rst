@@ -314,9 +314,9 @@ bench, with its last result), **open** (listed in ``signoff/pending``). Runs are
      - README and doc/datasheet.md
      - fixed
    * - F-4
-     - fast writes at ss, 1.98 V, -40 C: D trails the wordline; with the interface's kit cells
-       extracted, 1-to-0 writes are lost (benches use plain netlists)
+     - fast writes at 1.98 V, -40 C: D trailed the wordline; with the interface's kit cells
+       extracted, 1-to-0 writes were lost
      - function
-     - not yet (note 58)
-     - ``write_cold``, row ``write_lead_cold``
-     - open: -0.085 ns at ss (run AZ)
+     - ctrl's write data replica (note 58)
+     - ``write_cold``, rows ``write_lead_cold``, ``write_lead``
+     - built: least 1.12 ns (run AZ)

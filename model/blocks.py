@@ -283,7 +283,7 @@ def column_block(data, speed, vdd):
     fits["write"] = fit_triangle(t_write, np.where(t_write < w_down, written, 0.0), w_up)
     delays = {"sck_to_wl": t_up - t_ck, "wl_to_sae": t_sae - t_up, "wl_width": t_down - t_up,
               "precharge": t_restored - t_down, "sae_to_qw": t_qw - t_sae,
-              "wl_width_write": w_down - w_up}
+              "wl_width_write": w_down - w_up, "sck_to_wl_write": w_up - w_ck}
     return fits, delays
 
 
@@ -313,7 +313,7 @@ def write_tables(out, corner, fits, delays, notes):
     waves.write_text("\n".join(lines) + "\n")
     lines = ["# cowslip delays v1",
              f"# Written by model/blocks.py from benches/model/*.sp at corner {corner}; do not edit."]
-    for name in ("clk_to_wl", "wl_to_sae", "sae_to_q", "wl_width", "precharge"):
+    for name in ("clk_to_wl", "wl_to_sae", "sae_to_q", "wl_width", "precharge", "clk_to_wl_write"):
         for speed in SPEEDS:
             lines.append(f"{name} {speed} {delays[(name, speed)]:.4f}")
     table = out / "delays.txt"
@@ -347,6 +347,7 @@ def measure_all(out):
         for event, fit in {**pair, **block, "q": q}.items():
             fits[(event, speed)] = fit
         delays[("clk_to_wl", speed)] = gate + times["sck_to_wl"]
+        delays[("clk_to_wl_write", speed)] = gate + times["sck_to_wl_write"]
         delays[("wl_to_sae", speed)] = times["wl_to_sae"]
         delays[("sae_to_q", speed)] = times["sae_to_qw"] + qw_to_q
         delays[("wl_width", speed)] = times["wl_width"]

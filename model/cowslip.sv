@@ -2,10 +2,10 @@
 //
 // At each CLK rise the LN register takes the LN pin, and with EN high the interface registers
 // take WE, A and D and the access starts. Its events follow at the times of the delay table:
-// the wordline at t_clk + clk_to_wl (a write changes the array there), sense enable
-// wl_to_sae later, and Q sae_to_q after that, while the bitlines are restored from the end of
-// the wordline. Every event can be written to an event record with the counts of what really
-// moved, for the switched-capacitance estimator.
+// the wordline at t_clk + clk_to_wl (clk_to_wl_write for a write, which changes the array
+// there), sense enable wl_to_sae later, and Q sae_to_q after that, while the bitlines are
+// restored from the end of the wordline. Every event can be written to an event record with
+// the counts of what really moved, for the switched-capacitance estimator.
 
 `timescale 1ns/1ps
 
@@ -30,13 +30,14 @@ module cowslip #(
   localparam int SAE_TO_Q  = 2;
   localparam int WL_WIDTH  = 3;
   localparam int PRECHARGE = 4;
-  localparam int NDELAYS   = 5;
+  localparam int CLK_TO_WL_WRITE = 5;                // a write's set waits for ctrl's copy of the D wires
+  localparam int NDELAYS   = 6;
 
   // A name with no ln line in the table (or no table) takes fast x 2.5 in LN. The factor is
   // assumed, not measured: give the table ln lines from the block runs.
   localparam real LN_FACTOR_DEFAULT = 2.5;
 
-  string delay_name [NDELAYS] = '{"clk_to_wl", "wl_to_sae", "sae_to_q", "wl_width", "precharge"};
+  string delay_name [NDELAYS] = '{"clk_to_wl", "wl_to_sae", "sae_to_q", "wl_width", "precharge", "clk_to_wl_write"};
   real   delay_ns   [NDELAYS][2];                   // [name][speed], speed 0 = fast, 1 = ln
 
   // Array, stuck cells and the sense latch
@@ -75,6 +76,7 @@ module cowslip #(
     delay_ns[SAE_TO_Q][0]  = 1.1;
     delay_ns[WL_WIDTH][0]  = 1.2;
     delay_ns[PRECHARGE][0] = 1.0;
+    delay_ns[CLK_TO_WL_WRITE][0] = 4.2;
     for (k = 0; k < NDELAYS; k++) begin
       seen[k][0] = 1'b0;
       seen[k][1] = 1'b0;
@@ -205,7 +207,7 @@ module cowslip #(
     real t_wl, t_sae, t_q, t_end;
     logic [COLS-1:0] word;
 
-    t_wl  = t_clk + delay_ns[CLK_TO_WL][ln];
+    t_wl  = t_clk + delay_ns[write ? CLK_TO_WL_WRITE : CLK_TO_WL][ln];
     t_sae = t_wl  + delay_ns[WL_TO_SAE][ln];
     t_q   = t_sae + delay_ns[SAE_TO_Q][ln];
     t_end = t_wl  + delay_ns[WL_WIDTH][ln];
@@ -266,7 +268,7 @@ module cowslip #(
       if (we_r) n_writes++;
       else n_reads++;
       if (ln_r) n_ln++;
-      ready_at = t_clk + delay_ns[CLK_TO_WL][ln_r] + delay_ns[WL_WIDTH][ln_r] + delay_ns[PRECHARGE][ln_r];
+      ready_at = t_clk + delay_ns[we_r ? CLK_TO_WL_WRITE : CLK_TO_WL][ln_r] + delay_ns[WL_WIDTH][ln_r] + delay_ns[PRECHARGE][ln_r];
       fork
         access(we_r, a_r, d_r, ln_r, t_clk);
       join_none

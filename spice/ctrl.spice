@@ -19,12 +19,28 @@ XRd2 rdb RD VDDL VSS inv_m
 XD1 ck d1 VSS VDDL VDDL VSS lndrv
 XCd1 d1 VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 XD2 d1 ckd VDDL VSS inv_m
+* write data replica: on writes the set also waits for a copy of a D pair's path past the
+* registers: the sender's lndrv, the D wires' two sections and rxinv. The D wires' RC does not
+* speed up with the supply and the gates do, so no gate delay can stand in (design note 58).
+* Writes alone move it, from ck and we (ckb and web: off the read path's ck), ahead of the
+* matched delay: from ckd it ended the write's set after the clock's fall at ss.
+XDr0 ckb web VDDL ckr VDDL VSS oai21_m
+XDr1 ckr dr1 LN LNB VDDL VSS lndrv
+XRr1 dr1 drm VSS sky130_fd_pr__res_high_po w=0.35 l=72
+XCr1 drm VSS sky130_fd_pr__cap_mim_m3_1 w=1.13 l=1.13
+XRr2 drm drw VSS sky130_fd_pr__res_high_po w=0.35 l=72
+XCr2 drw VSS sky130_fd_pr__cap_mim_m3_1 w=1.13 l=1.13
+XDr2 drw drr VDDL VSS rxinv
+XDr3 drr drb VDDL VSS inv_m
+* go = not(we) or the replica, so reads are not held. From we, the receiver's first edge on a
+* write after a read: through rdb, go fell after ckd rose at sf and the write was not held.
+XDr4 we drb go VDDL VSS nand2_m
 
-* set request, a handshake: s = ckd and not(used), used = ckd and (act or used)
+* set request, a handshake: s = ckd and go and not(used), used = ckd and (act or used)
 * (a timed set pulse could end before the latch flipped)
 XU1 acto used ckd usedb VDDL VSS oai21_m
 XU2 usedb used VDDL VSS inv_m
-XS1 ckd usedb sb VDDL VSS nand2_m
+XS1 ckd usedb go sb VDDL VSS nand3_m
 XS2 sb s VDDL VSS inv_m
 * reset-dominant latch: act = not(WL_END) and (s or act)
 XA0 WL_END wleb VDDL VSS inv_m

@@ -101,21 +101,22 @@ def first(rows, event, after):
 
 
 # Edge k at (k + 0.5) * period: the write is taken at edge 1, the reads at edges 2 and 3.
-@pytest.mark.parametrize("ln,table,wl,wl_end,sae,access", [
-    (0, None, 2.4, 3.6, 3.2, 4.3),                        # the model's own tt fast figures
-    (1, None, 6.0, 9.0, 8.0, 10.75),                      # LN without a table: fast x 2.5
-    (0, "delays_full.txt", 2.0, 3.1, 2.7, 4.0),
-    (1, "delays_full.txt", 3.1, 5.7, 5.3, 7.0),           # the table's ln lines
-    (1, "delays_fast_only.txt", 5.0, 7.75, 6.75, 10.0),   # fast x 2.5
+# wl_write: the write's wordline (clk_to_wl_write); its precharge follows wl_width after it
+@pytest.mark.parametrize("ln,table,wl,wl_write,wl_width,sae,access", [
+    (0, None, 2.4, 4.2, 1.2, 3.2, 4.3),                   # the model's own tt fast figures
+    (1, None, 6.0, 10.5, 3.0, 8.0, 10.75),                # LN without a table: fast x 2.5
+    (0, "delays_full.txt", 2.0, 2.6, 1.1, 2.7, 4.0),
+    (1, "delays_full.txt", 3.1, 3.9, 2.6, 5.3, 7.0),      # the table's ln lines
+    (1, "delays_fast_only.txt", 5.0, 6.5, 2.75, 6.75, 10.0),   # fast x 2.5
 ])
-def test_model_timing(tmp_path, ln, table, wl, wl_end, sae, access):
+def test_model_timing(tmp_path, ln, table, wl, wl_write, wl_width, sae, access):
     delays = CASES / table if table else None
     rows = read_record(bist.model_record(schedule(ln), tmp_path, delays=delays))
     speed = "ln" if ln else "fast"
     t_write, t_read = 1.5 * 40, 2.5 * 40
-    assert first(rows, "wordline", t_write)[0] == pytest.approx(t_write + wl, abs=1e-3)
-    assert first(rows, "write", t_write)[0] == pytest.approx(t_write + wl, abs=1e-3)
-    assert first(rows, "precharge", t_write)[0] == pytest.approx(t_write + wl_end, abs=1e-3)
+    assert first(rows, "wordline", t_write)[0] == pytest.approx(t_write + wl_write, abs=1e-3)
+    assert first(rows, "write", t_write)[0] == pytest.approx(t_write + wl_write, abs=1e-3)
+    assert first(rows, "precharge", t_write)[0] == pytest.approx(t_write + wl_write + wl_width, abs=1e-3)
     assert first(rows, "wordline", t_read)[0] == pytest.approx(t_read + wl, abs=1e-3)
     assert first(rows, "sae", t_read)[0] == pytest.approx(t_read + sae, abs=1e-3)
     assert first(rows, "q", t_read)[0] == pytest.approx(t_read + sae, abs=1e-3)
@@ -132,8 +133,8 @@ def test_record_counts_what_moved(tmp_path):
     assert at[(t1, "launch")] == 11
     assert at[(t1, "crossing")] == 12
     assert at[(t1 + 20, "crossing")] == 1                 # the clock pair back down
-    assert at[(t1 + 2.4, "write")] == 16
-    assert (t1 + 2.4, "bitline") not in at
+    assert at[(t1 + 4.2, "write")] == 16
+    assert (t1 + 4.2, "bitline") not in at
     # First read: WE moves; eight Q pairs move from the preset 0 to 00FF
     assert at[(t2, "launch")] == 1
     assert at[(t2, "crossing")] == 2

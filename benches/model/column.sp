@@ -5,7 +5,7 @@
 * data latch into a qsend) and the SAE load of 15 more sense amplifiers. Each block that an event stands
 * for has its own 0 V source from VDDL, so its current is read alone.
 * Schedule: fast write of 1 into row 0 at 5 ns, fast read at 15 ns, LN from 22 ns, LN write of 0
-* at 30 ns, LN read at 70 ns. The address is 0, held.
+* at 30 ns, LN read at 70 ns; WE with each clock rise. The address is 0, held.
 Vvss VSS 0 0
 Vddl VDDL VSS {vdd}
 Vdig vdig 0 {vdig}
@@ -19,7 +19,9 @@ Vs_sa VDDL VDDL_SA 0
 * digital side: clock, WE and LN as sender inputs
 Vck sck 0 PWL(0 0 5n 0 5.15n {vdig} 10n {vdig} 10.15n 0 15n 0 15.15n {vdig} 20n {vdig} 20.15n 0
 + 30n 0 30.15n {vdig} 50n {vdig} 50.15n 0 70n 0 70.15n {vdig} 90n {vdig} 90.15n 0)
-Vwe swe 0 PWL(0 {vdig} 13n {vdig} 13.15n 0 23n 0 23.15n {vdig} 62n {vdig} 62.15n 0)
+* WE moves with the clock, as from the macro's registers. Set 2 ns ahead of the read instead, RD
+* rose before the held write's replica bitline was restored (ss), and SAE fired early.
+Vwe swe 0 PWL(0 {vdig} 15n {vdig} 15.15n 0 30n 0 30.15n {vdig} 70n {vdig} 70.15n 0)
 Vln sln 0 PWL(0 0 22n 0 22.15n {vdig})
 Vz sz 0 0
 Vo so1 0 {vdig}

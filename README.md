@@ -39,7 +39,8 @@ wire loads. What is not met or not built stands in [signoff/pending](signoff/pen
                                           |       complementary   | CK WE LN A D | Q pairs
   +---------------------------------------+-------------- domain edge ----------+--------------+
   | boundary: xrcv receivers (rxinv, latch, drivers) and qsend senders with RC edges           |
-  | ctrl: one-shot set by a handshake after a matched delay; WL_END is a dominant level reset  |
+  | ctrl: one-shot set by a handshake after a matched delay, on writes also after a copy of    |
+  |       the D wires' path (the write data replica); WL_END is a dominant level reset         |
   | row_decoder: 2+2 predecode, 16 rows + dummy row 17 -> WL[15:0] -> array 16 x 16 -> BL/BLB  |
   |       dummy row -> RWL -> replica_col (drawn) -> RBL -> sae_drv (drawn) -> SAE, WL_END     |
   | per column: precharge, write_driver, sense_amp, dout_latch (moves on reads only)           |
@@ -73,7 +74,7 @@ One block a file in spice/, sizes and their reasons beside the devices.
 | replica_col (drawn) | RWL LNB RD PCB PCB_W RBL VDDL VSS | 16 replica cells at the row pitch; 6 pull RBL down in the fast speed, 4 on LN reads, 2 on LN writes |
 | sae_drv (drawn) | RBL RD LN LNB SAE WL_END VDDL VSS | low-threshold trip stage; SAE on reads only, slow in LN; WL_END to ctrl |
 | row_decoder | A0T A0C ... A3C WLEN LN LNB WL[15:0] RWL VDDL VSS | predecode, 16 rows, dummy row 17 (generated) |
-| ctrl | CK_T ... LN_C WL_END RWL WLEN PCB PCB_W WEP RD LN LNB VDDL VSS | the self-timed one-shot; fast in both speeds but for its precharge lines |
+| ctrl | CK_T ... LN_C WL_END RWL WLEN PCB PCB_W WEP RD LN LNB VDDL VSS | the self-timed one-shot; fast in both speeds but for its precharge lines; on writes its set also waits for the write data replica, a copy of a D wire's sender, two RC sections and receiver, so that D reaches the write drivers before WEP and the wordline at every supply and temperature |
 | interface | VDDD VSSD VSS, the pins, the crossing pairs | kit clock gates, delay cells and registers; each pair from one node through lndrv and two sections of res_high_po and MIM, 0.35 x 6 um and 2.26 x 2.26 um (0.35 x 72 um and 1.13 x 1.13 um on the D pairs); Cdec, 28 cap_mim_m3_2 units of 30 x 30 um stacked on 28 of cap_mim_m3_1, 100.8 pF from VDDD to VSSD in 25,200 um2 (generated) |
 | boundary | the crossing pairs, the island's pairs, QW[15:0] LN LNB VDDL VSS | 21 xrcv and 16 qsend at the domain edge, and the wires' stubs (generated) |
 | xrcv, qsend, rxinv | | receiver (rxinv on each wire, NAND latch, lndrv drivers); read data sender with two-section RC edges; the receiver's input inverter, equal nfet and pfet |
@@ -118,6 +119,8 @@ are in build/signoff/cowslip/spec/table.md after a run, and in
 | bounce_ln_solid, return bounce, LN, solid pattern (project; tt, ff) | <= 2 mV | 1.35 mV | 2.15 mV (ff) | transistors, schematic, drawn blocks extracted | unmet at ff: design notes 47 to 49, 52 and 56 |
 | burst_ln_solid_errors (project; tt, ff) | <= 0 | 0 | 0 at ff | schematic, drawn blocks extracted | met |
 | ln_switch_errors, fast to LN and back (project; tt, ss, ff) | <= 0 | 0 | 0 at ss and ff | schematic, drawn blocks extracted | met |
+| write_cold_errors, write_lead_cold: fast writes from 0F0F, how far D at the write drivers is ahead of the wordline, 1.98 V and -40 C (project; ss, tt) | 0; >= 0.5 ns | 0; 1.35 ns | ss 0; 1.64 ns | schematic, drawn blocks extracted | met in run AZ: design note 58 |
+| write_lead, write_lead_ln: the same, fast and LN bursts (project) | >= 0.5 ns | 1.60 ns (fast) | ss 2.83 ns (fast) | schematic, drawn blocks extracted | met at tt and ss in run AZ: design note 58 |
 | bitline_split_ln, split at SAE, LN (project) | >= 90 mV | 1692 mV | 1471 mV (sf) | schematic, drawn blocks extracted | met |
 | bl_diff_reads (project) | <= 0 | 0 | 0 at every corner | schematic, drawn blocks extracted | met |
 | crossing_fast, the crossings alone, fast (project) | <= 1 mV | 1.19 mV | 2.19 mV (ff); lowest 0.97 (ss) | schematic | unmet: design notes 18, 28, 31, 48 and 56 |
@@ -162,7 +165,8 @@ extracted; scripts/datasheet.py): the local rail and the chip-side return.
 
 model/cowslip.sv is a real-number model of the macro with its pins and both speeds. Each access
 follows the delay table that model/blocks.py measures from small block decks (benches/model/)
-at the run's corner, and the model writes a record of its events. model/estimator.py turns the
+at the run's corner (a write's wordline from its own delay, clk_to_wl_write, since ctrl holds a
+write for its write data replica), and the model writes a record of its events. model/estimator.py turns the
 record into current after the time-series divided capacitance model (Nagata et al., "Physical
 Design Guides for Substrate Noise Reduction in CMOS Digital Circuits", section IV-C): each
 event is a triangle with its block's measured peak and width, summed in 10 ps slots on VDDL and
@@ -212,9 +216,11 @@ d_cosim then looks for its compiled controller under a lower-cased path.
 CI runs `bash .ci/run`: set-up, `make test`, `signoff run` on every configuration in signoff/
 (cowslip, rsb_rail, replica_col, sae_drv), then it prints the minutes of the simulations by
 bench, signoff/pending, and the run's wall time and CPU minutes. `.ci/run` needs PDK_ROOT and FLOW_HOME (OpenROAD-flow-scripts' flow
-folder) set. Two targets run outside CI, and their results are in doc/design-notes.md:
-`make ranges` (each block's shortest bench at the crossings of the specification's ranges) and
-`make finestep` (burst_ln with a 5 ps step over the burst, against CI's integration settings).
+folder) set. Three targets run outside CI, and their results are in doc/design-notes.md:
+`make ranges` (each block's shortest bench at the crossings of the specification's ranges),
+`make writes` (write_cold and write_cold_ln, fast and LN writes, at tt, ss and ff at 1.62 and
+1.98 V and -40 and 105 C) and `make finestep` (burst_ln with a 5 ps step over the burst, against
+CI's integration settings).
 `make bist` and `make flow` run the logic's benches alone, and `make datasheet RUN=NAME` remakes
 the datasheet's table and plots from a finished run.
 

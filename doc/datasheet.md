@@ -29,11 +29,13 @@ the wordline, so the macro needs no external timing.
 ## Operation
 
 At a rising CLK edge with EN high the interface registers WE and A on VDDD, and D as well when
-WE is high, and their pairs cross into the island. A read therefore moves no D pair. ctrl waits a matched delay for the crossed inputs and starts the
-one-shot: precharge off, the wordline on, then, on a read, sense enable from the replica
-column, the data latch and Q's crossing out of the island. The replica ends the wordline on
-reads and writes, and precharge restores the bitlines before the next edge. A write leaves Q
-unchanged.
+WE is high, and their pairs cross into the island. A read therefore moves no D pair. ctrl waits
+a matched delay for the crossed inputs, and a write also waits for a copy of the D wires' path
+(the write data replica), so that the data reach the write drivers before the write drivers and
+the wordline turn on. Then the one-shot: precharge off, the wordline on, then, on a read, sense
+enable from the replica column, the data latch and Q's crossing out of the island. The replica
+column ends the wordline on reads and writes, and precharge restores the bitlines before the
+next edge. A write leaves Q unchanged.
 
 LN is registered like A. Set it in an idle cycle, and the next access runs in the new speed.
 
@@ -44,6 +46,8 @@ LN is registered like A. Set it in an idle cycle, and the next access runs in th
 | Cycle | 10 ns | 40 ns | the benches' periods |
 | Input setup to CLK rising | period less 0.3 ns, as simulated | the same | not characterised further |
 | Input hold after CLK rising | 0.3 ns, as simulated | the same | not characterised further |
+| CLK pin to the wordline, write | 3.8 to 4.1 ns at tt, up to 7.25 ns at ss (run AZ) | not tabulated | a read's 2.5 ns at tt; a write waits for the write data replica (design note 58) |
+| D ahead of the wordline at the write drivers | at least 0.5 ns | the same | rows write_lead, write_lead_ln and write_lead_cold; the least in run AZ, 1.12 ns, fast, at ff, 1.98 V, -40 C (make writes, design note 58) |
 
 The benches launch every input 0.3 ns after a CLK rising edge, as a register of the
 controller's domain would, and hold it for a whole cycle. Setup and hold have not been swept,

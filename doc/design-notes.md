@@ -13,7 +13,7 @@ edges; AH, CI of ff20b95, with a few single-corner runs beside it; AI, CI of 255
 single-corner design runs of the round that idled the weak precharge in the fast speed and tried
 an LN rail; AK, CI of f300020; AL, the single-corner design runs of the round that gave the rail its second
 pole; AM, CI of f2a7b73, stopped in its first benches; AN, CI of a0e72f9; AO, the single-corner design
-runs of the round that checked the fine steps at ss and cut CI's time again; AP, CI of d68a127. AQ, the single-corner design runs of the round that gave VDDD and VSSD their packages; AR, CI of that round; AS, the runs of the round that gave the estimator the domain's network, with the estimator run again on run AR's records and tables; AT, CI of that round. AU, CI of that round's last commit; AV, the single-corner design runs of the round that gave the D wires RC-set edges; AW, CI of its first commit, which failed on model_agreement at ff; AX, CI of the commit that gave the estimator the island's admittance; AY, CI of that round's last commit; AZ, the single-corner design runs of the round that tried ctrl's write data replica (`signoff sim` and `make writes`); BA, CI of that replica (commit 0d8e2a9), stopped after 118 minutes. From W on, the macro's figures are schematic with rsb_rail, replica_col and sae_drv
+runs of the round that checked the fine steps at ss and cut CI's time again; AP, CI of d68a127. AQ, the single-corner design runs of the round that gave VDDD and VSSD their packages; AR, CI of that round; AS, the runs of the round that gave the estimator the domain's network, with the estimator run again on run AR's records and tables; AT, CI of that round. AU, CI of that round's last commit; AV, the single-corner design runs of the round that gave the D wires RC-set edges; AW, CI of its first commit, which failed on model_agreement at ff; AX, CI of the commit that gave the estimator the island's admittance; AY, CI of that round's last commit; AZ, the single-corner design runs of the round that tried ctrl's write data replica (`signoff sim` and `make writes`); BA, CI of that replica (commit 0d8e2a9), stopped after 118 minutes; BB, the single-corner design runs of the round that brought the replica back (`signoff sim`); BC, CI of that round. From W on, the macro's figures are schematic with rsb_rail, replica_col and sae_drv
 extracted from their layouts.
 
 ## 1. The one-shot did not start (ctrl, first cut)
@@ -1421,24 +1421,40 @@ does not speed up with the supply, while the clock pair, ctrl's matched delay an
 gates do. At ss the wordline's rise after the CLK pin moved from +4.8 ns at 1.62 V (note 56) to
 +2.6 ns at 1.98 V, and D's last crossing at the write drivers only from +3.9 to +2.7 ns; WEP rose
 at +2.2 ns, also before D had settled.
-First attempt, not kept (commit 0d8e2a9, reverted by the next commit): ctrl's write data
-replica. On a write the one-shot's set also waited for a copy of a D pair's path past the
-registers (an lndrv on the speed lines, the D wires' two sections, an rxinv and an inverter,
-started by ck and we through an oai21; go = not(we) or the copy's arrival, into the set's
-nand3), so that the copy's RC cancels the D wires' and D leads by the clock pair's crossing and
-the gates from the set to the wordline. In run AZ every write was right at tt, ss and ff at
-1.62 and 1.98 V and -40 and 105 C, fast and LN (write_cold and write_cold_ln, make writes), D
-leading by 1.12 ns at the least (fast, ff, 1.98 V, -40 C). Run BA, CI of it, did not pass:
-- the model bench at ss stopped: in the column deck no wordline fall came between 19.96 and
-  29.8 ns (the read after the held write), so model_agreement had no figure at ss;
-- the benches full of writes ran about twice as long as in run AX (burst_ln's runs 26 to 32
-  minutes against 16.7 at the longest, the March at ff over 36, startup about 9 against 3.9),
-  with the same number of time points in burst_ln, and at 118 minutes CI was still running;
-- it also moved bounce_ln at ff from 1.78 to 1.90 mV and met bounce_ln_solid at ff (1.81 mV),
-  with supply_current at tt 481.4 uA and access_fast at ss 7.655 ns.
-Before it comes back: the column deck's write and read windows must allow the held write, and
-the cause of the longer runs must be found (the copy's slow RC input into its rxinv in every
-write is the first suspect). Its attempts within run AZ: the copy from ckd ended the write's
-set after the clock's fall at ss (write_read there read wrong); go from rdb let a write after
-a read through at sf; the copy on every access cost 9.9 uA at tt.
+Fix: ctrl's write data replica. On a write the one-shot's set also waits for a copy of a D
+pair's path past the registers (an lndrv on the speed lines, the D wires' two sections, an
+rxinv and an inverter, started by ck and we through an oai21; go = not(we) or the copy's
+arrival, into the set's nand3), so that the copy's RC cancels the D wires' and D leads by the
+clock pair's crossing and the gates from the set to the wordline, which scale with the
+transistors. Reads do not wait. In run AZ every write was right at tt, ss and ff at 1.62 and
+1.98 V and -40 and 105 C, fast and LN (write_cold and write_cold_ln, make writes), D leading by
+1.12 ns at the least (fast, ff, 1.98 V, -40 C; 1.22 at ff with high passives):
+
+| D ahead of the wordline, fast / LN (ns) | 1.62 V, -40 C | 1.62 V, 105 C | 1.98 V, -40 C | 1.98 V, 105 C |
+|---|---|---|---|---|
+| tt | 2.23 / 5.52 | 1.94 / 5.09 | 1.35 / 3.03 | 1.40 / 3.74 |
+| ss | 2.81 / 7.41 | 2.41 / 6.72 | 1.64 / 3.90 | 1.69 / 4.78 |
+| ff | 1.79 / 4.20 | 1.58 / 3.95 | 1.12 / 2.42 | 1.16 / 2.97 |
+
+The figures are on the kit's plain netlists of the interface's cells; with those cells extracted
+D was 0.16 ns later against the wordline before the fix, inside the 0.5 ns of the rows, and that
+case has not been simulated with the replica. The replica was first landed as commit 0d8e2a9
+and reverted after its CI (run BA) failed on two counts:
+- the model bench at ss stopped: the column deck (benches/model/column.sp) dropped WE 2 ns
+  before the read's clock, while the held write's wordline ended after the clock's fall; RD rose
+  before the replica bitline was restored and SAE fired at the read's clock, so the read found no
+  Q move. The registers move WE with the clock, and so does the deck now; at ss its read is then
+  right and SAE waits for the read's wordline (run BB, the column deck alone);
+- CI ran past 118 minutes, with burst_ln's runs 26 to 32 minutes. Side by side in run BB,
+  burst_ln at tt took 1128 s of CPU with the replica, 1106 s without it and 1041 s on cd70764,
+  so the replica does not lengthen the runs; CI of 9dc5b31, without the replica, also took 116
+  minutes, against 65 for the CI before it.
+What the fix costs: at ss (1.62 V) a write's wordline starts up to 5.6 ns after CLK (act in
+burst_fast, run BB; 3.0 for a read) and ends up to 8.3 ns after it, so its replica bitline is
+restored only 0.55 ns before the next read's RD rises (write_read at ss, run BB; 1.20 ns in
+burst_fast) where it had about 3 ns: if RD came first, SAE would fire before the read's wordline.
+Run BA also moved bounce_ln at ff from 1.78 to 1.90 mV, supply_current at tt to 481.4 uA and
+access_fast at ss to 7.655 ns. Other attempts in run AZ: the copy from ckd ended the write's set
+after the clock's fall at ss (write_read there read wrong); go from rdb let a write after a read
+through at sf; the copy on every access cost 9.9 uA at tt.
 
