@@ -75,8 +75,8 @@ bench, with its last result), **open** (listed in ``signoff/pending``). Runs are
      - binding
      - LN weak fingers on every charge mover; see R3-1 for the crossings
      - ``burst_ln`` at ff, row ``bounce_ln``
-     - fixed: 1.78 mV at ff, met at every corner (run AX, design note 56); 4.65 mV at ff in
-       run W
+     - fixed: 1.90 mV at ff, met at every corner (run BC; design notes 56 and 58); 4.65 mV at
+       ff in run W
    * - DR-10
      - the fast budget was a typical figure (ff, with the VDD node's ring)
      - binding
@@ -190,8 +190,8 @@ bench, with its last result), **open** (listed in ``signoff/pending``). Runs are
        to 1.0 and 1.5 mV and cost the LN access at ss 0.65 and 0.3 ns (design note 40); not
        kept
      - ``bounce_ln`` at ff and ss, the ``tau`` row
-     - fixed by R5-1's pole: bounce_ln 4.69 mV at ff (run AD), 3.40 mV (run AK), 1.78 mV and
-       met at every corner (run AX); CI's 100 ps cap read the step 7-14 % low (note 45)
+     - fixed by R5-1's pole: bounce_ln 4.69 mV at ff (run AD), 3.40 mV (run AK), 1.90 mV and
+       met at every corner (run BC); CI's 100 ps cap read the step 7-14 % low (note 45)
    * - R4-4
      - the weak precharge line toggles on every access in the fast speed, about 36 uA of the
        supply current
@@ -218,7 +218,7 @@ bench, with its last result), **open** (listed in ``signoff/pending``). Runs are
        rail in the estimator's deck (model/island.py, design note 57); the read's events are
        still timed from the block decks, not from the macro's SAE
      - row ``model_agreement``; tests/test_island.py
-     - fixed: met at every corner, at most 27.6 % (fs, run AX); without it the D wires' change
+     - fixed: met at every corner, at most 22.7 % (fs, run BC); without it the D wires' change
        left 31.0 % at ff (run AW)
    * - R4-7
      - the fast access at ss is lost in edge-limited drivers and a read that slows over a
@@ -246,8 +246,8 @@ bench, with its last result), **open** (listed in ``signoff/pending``). Runs are
        move, a burst whose reads move no bit fails; a solid-pattern LN burst (design note 34)
      - tests/test_burst_post.py (reads that keep some bits); rows ``bounce_ln_solid`` and
        ``burst_ln_solid_errors`` at tt and ff
-     - built: the same figures as before on run AE's outputs; bounce_ln_solid 1.79 mV at tt
-       and 4.01 mV at ff (run AI)
+     - fixed: the same figures as before on run AE's outputs; bounce_ln_solid met at tt and
+       ff, 1.34 and 1.81 mV (run BC)
    * - R5-1
      - the rail is one pole between the load and the package, so the package current steps
        with VDDL: each read lifts VSS 2.1-2.5 mV at ff in LN
@@ -298,15 +298,15 @@ bench, with its last result), **open** (listed in ``signoff/pending``). Runs are
      - 100.8 pF stacked MIM from VDDD to VSSD in the interface; the bench's sources on the
        chip-side VSSD (design note 52); the estimator's network packages the domain (note 54)
      - ``burst_ln``, ``burst_fast``, every whole-macro bench through the harness; ``model``
-     - fixed: bounce_ln met at every corner, 1.78 mV at ff once the D wires' edges were set by
-       their RC (run AX, design note 56); model_agreement met at every corner (run AX)
+     - fixed: bounce_ln met at every corner, 1.90 mV at ff, with the D wires' edges set by
+       their RC (run BC, design note 56); model_agreement met at every corner (run BC)
    * - F-2
      - supply current counted VDD alone; with VDDD it was 493.9 uA at tt
      - binding
      - burst_fast prints i_supply_ua (note 53); the D wires' RC-set edges saved 17.7 uA (note
        56)
      - ``burst_fast``, row ``supply_current``
-     - open: 476.2 uA at tt (run AX)
+     - open: 481.4 uA at tt (run BC)
    * - F-3
      - the documents left out burst_fast's coarse step, the failing setup at sf and Q's load
      - method
@@ -317,6 +317,6 @@ bench, with its last result), **open** (listed in ``signoff/pending``). Runs are
      - fast writes at 1.98 V, -40 C: D trailed the wordline; with the interface's kit cells
        extracted, 1-to-0 writes were lost
      - function
-     - ctrl's write data replica (note 58)
+     - write data replica (note 58)
      - ``write_cold``, rows ``write_lead_cold``, ``write_lead``
-     - built: least 1.12 ns (run AZ)
+     - fixed: least 1.05 ns (burst_fast, ff, run BC)

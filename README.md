@@ -88,56 +88,57 @@ pictures are doc/layout_rsb_rail.png, doc/layout_replica_col.png and doc/layout_
 
 ## Results
 
-The figures are from run **AX**: `bash .ci/run` on a clean clone of commit daf4995 with an empty
-HOME, whose `signoff run` covers every configuration in signoff/; it ended PASSED, every failure
-on signoff/pending. The macro's rows are schematic with rsb_rail, replica_col and sae_drv
+The figures are from run **BC**: `bash .ci/run` on a clean clone of commit 831d815 with an empty
+HOME, whose `signoff run` covers every configuration in signoff/. It ended FAILED on one count:
+bounce_ln_solid, met at both its corners, still had its row in signoff/pending, since removed;
+every other failure stood on signoff/pending. The macro's rows are schematic with rsb_rail, replica_col and sae_drv
 extracted (Magic, capacitance); the drawn blocks' own rows are extracted. The figures per corner
 are in build/signoff/cowslip/spec/table.md after a run, and in
 [doc/datasheet_rows.md](doc/datasheet_rows.md).
 
 | row | limit | tt | worst (corner) and the others | from | state |
 |---|---|---|---|---|---|
-| bounce_ln, return bounce, LN | <= 2 mV | 1.04 mV | 1.78 mV (ff); fs 0.99, sf 0.91, ss 0.85 | transistors, schematic, drawn blocks extracted | met: design note 56 |
-| bounce_fast, return bounce, fast | <= 6 mV | 0.77 mV | 1.55 mV (ff); fs 0.75, sf 0.66, ss 0.48 | transistors, schematic, drawn blocks extracted | met |
-| access_fast, CLK to Q, fast | <= 6 ns | 4.27 ns | 7.62 ns (ss); sf 6.15, fs 5.41, ff 2.81 | schematic, drawn blocks extracted | unmet at ss and sf: design notes 23 and 44 |
-| access_ln, CLK to Q, LN | <= 18 ns | 8.97 ns | 17.52 ns (ss); sf 14.85, fs 10.81, ff 5.72 | schematic, drawn blocks extracted | met |
-| bitline_split, split at SAE, fast, 20 samples a corner | >= 90 mV | 1675 mV (lowest sample) | 1347 mV (fs); ss 1552, sf 1519, ff 1801 | schematic, drawn blocks extracted | met (the whole swing: design note 2) |
+| bounce_ln, return bounce, LN | <= 2 mV | 0.93 mV | 1.90 mV (ff); fs 1.06, sf 0.93, ss 0.78 | transistors, schematic, drawn blocks extracted | met: design notes 56 and 58 |
+| bounce_fast, return bounce, fast | <= 6 mV | 0.76 mV | 1.48 mV (ff); fs 0.76, sf 0.65, ss 0.46 | transistors, schematic, drawn blocks extracted | met |
+| access_fast, CLK to Q, fast | <= 6 ns | 4.27 ns | 7.655 ns (ss); sf 6.16, fs 5.42, ff 2.82 | schematic, drawn blocks extracted | unmet at ss and sf: design notes 23 and 44 |
+| access_ln, CLK to Q, LN | <= 18 ns | 9.03 ns | 17.55 ns (ss); sf 14.88, fs 11.07, ff 5.74 | schematic, drawn blocks extracted | met |
+| bitline_split, split at SAE, fast, 20 samples a corner | >= 90 mV | 1671 mV (lowest sample) | 1366 mV (fs); ss 1551, sf 1520, ff 1809 | schematic, drawn blocks extracted | met (the whole swing: design note 2) |
 | sa_offset, SA offset sigma, 50 samples | <= 12 mV | 8.54 mV | tt only | schematic | met |
 | sa_offset_cold, SA offset sigma at ss, 20 samples (project) | <= 12 mV | | 8.07 mV (ss only) | schematic | met: design note 41 |
-| read_snm, read SNM at the rail's minimum | >= 120 mV | 395 mV | 311 mV (sf); ss 393, fs 400, ff 412 | schematic | met |
-| supply_current, mean current into VDD and VDDD, fast | <= 350 uA | 476.2 uA | tt only (VDD 345.2, VDDD 131.0) | schematic, drawn blocks extracted | unmet: design notes 53, 55 and 56 |
-| supply_current_margin, the same with 10 % margin (project) | <= 315 uA | 476.2 uA | tt only | schematic, drawn blocks extracted | unmet: design notes 39 and 42 |
+| read_snm, read SNM at the rail's minimum | >= 120 mV | 397 mV | 314 mV (sf); ss 396, fs 402, ff 413 | schematic | met |
+| supply_current, mean current into VDD and VDDD, fast | <= 350 uA | 481.4 uA | tt only | schematic, drawn blocks extracted | unmet: design notes 53, 55, 56 and 58 |
+| supply_current_margin, the same with 10 % margin (project) | <= 315 uA | 481.4 uA | tt only | schematic, drawn blocks extracted | unmet: design notes 39 and 42 |
 | march_tt, march: March C- over 4 words in d_cosim | = 1 | 1 | 1 at every corner | schematic, drawn blocks extracted | met |
 | startup, ramp, idle start, write and read | = 1 | 1 | 1 at every corner | schematic, drawn blocks extracted | met |
-| model_agreement, model against transistors, LN bounce | <= 30 % | 3.0 % | 27.6 % (fs); ff 25.7, ss 23.2, sf 20.4 | model and estimator against transistors | met: design notes 54 and 57 |
-| tone_25mhz, 25 MHz line on VSS, LN (stretch) | <= -70 dBV | -79.8 dBV | -77.1 dBV (ff); fs -80.9, sf -85.1, ss -85.7 | model and estimator | met |
+| model_agreement, model against transistors, LN bounce | <= 30 % | 21.6 % | 22.7 % (fs); ff 21.9, sf 20.1, ss 7.2 | model and estimator against transistors | met: design notes 54, 57 and 58 |
+| tone_25mhz, 25 MHz line on VSS, LN (stretch) | <= -70 dBV | -79.8 dBV | -77.1 dBV (ff); fs -81.0, sf -84.8, ss -85.9 | model and estimator | met |
 | bist_bench, march16_model: 16-word March on the model | 0 failed, = 1 | 0, 1 | no corners | model (Icarus) | met |
 | bist_reset, unknown outputs after reset | <= 0 | 0 | no corners | RTL (Icarus) | met |
 | flow_setup, flow_hold: routed controller, ss and ff, 5 % derate | >= 0 ns | 1.606, 0.075 ns | no corners | ORFS on sky130_fd_sc_hd | met |
 | flow_violations, flow_period, flow_derate | 0, <= 10 ns, >= 5 % | 0, 10, 5 | no corners | ORFS | met |
 | burst_fast_errors, burst_ln_errors (project) | <= 0 | 0 | 0 at every corner | schematic, drawn blocks extracted | met |
-| bounce_ln_solid, return bounce, LN, solid pattern (project; tt, ff) | <= 2 mV | 1.35 mV | 2.15 mV (ff) | transistors, schematic, drawn blocks extracted | unmet at ff: design notes 47 to 49, 52 and 56 |
+| bounce_ln_solid, return bounce, LN, solid pattern (project; tt, ff) | <= 2 mV | 1.34 mV | 1.81 mV (ff) | transistors, schematic, drawn blocks extracted | met: design notes 47 to 49, 52, 56 and 58 |
 | burst_ln_solid_errors (project; tt, ff) | <= 0 | 0 | 0 at ff | schematic, drawn blocks extracted | met |
 | ln_switch_errors, fast to LN and back (project; tt, ss, ff) | <= 0 | 0 | 0 at ss and ff | schematic, drawn blocks extracted | met |
-| write_cold_errors, write_lead_cold: fast writes from 0F0F, how far D at the write drivers is ahead of the wordline, 1.98 V and -40 C (project; ss, tt) | 0; >= 0.5 ns | 0; 1.35 ns | ss 0; 1.64 ns | schematic, drawn blocks extracted | met in run AZ: design note 58 |
-| write_lead, write_lead_ln: the same, fast and LN bursts (project) | >= 0.5 ns | 1.60 ns (fast) | ss 2.83 ns (fast) | schematic, drawn blocks extracted | met at tt and ss in run AZ: design note 58 |
+| write_cold_errors, write_lead_cold: fast writes from 0F0F, how far D at the write drivers is ahead of the wordline, 1.98 V and -40 C (project; ss, tt) | 0; >= 0.5 ns | 0; 1.35 ns | ss 0; 1.64 ns | schematic, drawn blocks extracted | met: design note 58 |
+| write_lead, write_lead_ln: the same, fast and LN bursts (project) | >= 0.5 ns | 1.60 ns; 3.92 ns | 1.05 ns (ff, fast); fs 1.73, sf 2.47, ss 2.83; LN 2.43 (ff) | schematic, drawn blocks extracted | met: design note 58 |
 | bitline_split_ln, split at SAE, LN (project) | >= 90 mV | 1692 mV | 1471 mV (sf) | schematic, drawn blocks extracted | met |
 | bl_diff_reads (project) | <= 0 | 0 | 0 at every corner | schematic, drawn blocks extracted | met |
 | crossing_fast, the crossings alone, fast (project) | <= 1 mV | 1.19 mV | 2.19 mV (ff); lowest 0.97 (ss) | schematic | unmet: design notes 18, 28, 31, 48 and 56 |
 | crossing_ln, the crossings alone, LN (project) | <= 0.5 mV | 0.86 mV | 1.97 mV (ff); lowest 0.66 (fs) | schematic | unmet: design notes 18, 28, 31, 48 and 56 |
 | snm_cell, cell SNM on the rail less 80 mV (project) | >= 120 mV | 394 mV | 305 mV (sf) | schematic | met |
 | model_rail_tau, the estimator's rail, recharge (project) | >= 3.5 ns | 5.37 ns | 4.02 ns (ff); fs 5.59, sf 5.95, ss 6.99 | the estimator's deck, drawn rail extracted | met |
-| model_rail_droop, the estimator's rail, one 2 pC access (project) | <= 70 mV | 54.1 mV | 58.7 mV (ff); fs 54.3, sf 54.1, ss 49.7 | the estimator's deck, drawn rail extracted | met |
-| tau, rsb_rail alone (signoff/rsb_rail.toml) | >= 3.5 ns | 4.86 ns | 3.65 ns (ff) | extracted | met |
+| model_rail_droop, the estimator's rail, one 2 pC access (project) | <= 70 mV | 54.2 mV | 58.7 mV (ff); fs 54.3, sf 54.1, ss 49.7 | the estimator's deck, drawn rail extracted | met |
+| tau, rsb_rail alone (signoff/rsb_rail.toml) | >= 3.5 ns | 5.35 ns | 4.01 ns (ff) | extracted | met |
 | rbl_fall, replica_col alone (signoff/replica_col.toml) | <= 0.6 ns | 0.164 ns | 0.328 ns (ss) | extracted | met |
 | sae_delay, sae_drv alone (signoff/sae_drv.toml) | <= 0.4 ns | 0.224 ns | 0.381 ns (ss) | extracted | met |
 
-The planted faults are caught in run AX: the sense amplifier's input pair swapped
+The planted faults are caught in run BC: the sense amplifier's input pair swapped
 (tests/faults/sa_inputs_swapped.patch, row bl_diff_reads), Cd drawn one row of MIM units short
 (tests/faults/cd_row_missing.patch, row model_rail_tau), the VSS strap of Cd's bottom plates
 left off (tests/faults/rsb_rail_strap_missing.patch, LVS of rsb_rail) and the March's last
 element ending one word early (tests/faults/march_last_word.patch, row bist_bench). The three
-drawn blocks pass DRC (KLayout and Magic) and LVS in run AX.
+drawn blocks pass DRC (KLayout and Magic) and LVS in run BC.
 
 With the rail's second pole the reads' recharge step is gone (design note 47), and at ff the LN
 bounce rows are set by the crossings (design note 48). Since the D wires' edges are set by their
@@ -157,7 +158,7 @@ solid-pattern LN burst (benches/burst_ln_solid.sp) moves all 16 together.
 
 ![burst_ln at ff](doc/plot_burst_ln.png)
 
-burst_ln at ff, its worst corner (run AX, transistors, schematic with the drawn blocks
+burst_ln at ff, its worst corner (run BC, transistors, schematic with the drawn blocks
 extracted; scripts/datasheet.py): the local rail and the chip-side return.
 
 
@@ -226,39 +227,42 @@ the datasheet's table and plots from a finished run.
 
 ## Run time
 
-Run AX, `bash .ci/run` on a clean clone with an empty HOME on this 8-core, 24 GB machine, with no
-other job beside it: 66.8 minutes of wall time (set-up and tests 1.8, `signoff run` of cowslip
-63.9, of the three drawn blocks 1.1) and 317.8 CPU-minutes by the run's own closing line. A
+Run BC, `bash .ci/run` on a clean clone with an empty HOME on this 8-core, 24 GB machine, with no
+other job beside it: 99.8 minutes of wall time (set-up and tests 2.0, `signoff run` of cowslip
+96.5, of the three drawn blocks 1.3) and 477.8 CPU-minutes by the run's own closing line. A
 whole-macro ngspice holds 4.2 GB, so CI runs five at once (scripts/jobs.sh; design notes 36 and
-51). On a 2-core machine it would take about 2.7 hours: the aim of 200 CPU-minutes is not met
-(signoff/pending, ci_cpu_minutes), and the 120-minute limit is met on eight cores. Run AT, before
-the D wires' RC-set edges (design note 56) and the island's AC run in the model bench (note 57),
-took 76.9 minutes and 363.6 CPU-minutes.
+51). On a 2-core machine it would take about 4 hours: the aim of 200 CPU-minutes is not met
+(signoff/pending, ci_cpu_minutes), and the 120-minute limit is met on eight cores with 20
+minutes to spare. Every bench took 1.1 to 1.7 times its minutes of run AX (66.8 minutes, 317.8
+CPU-minutes), bl_diff and sa_offset too, which the write data replica does not touch; side by
+side in run BB the replica cost 2 % of burst_ln's time at tt and 8 % of the model bench's at fs
+(design note 58). CI of 9dc5b31, before the replica, took 116 minutes.
 
 CI prints the minutes of every simulation by bench (scripts/run_minutes.py, from the run
 folders' file times; each ngspice runs on one thread, five at once on eight cores, so these are
-their CPU minutes). Run AX:
+their CPU minutes). Run BC:
 
-| bench | simulated | runs | minutes | longest run | run AT |
+| bench | simulated | runs | minutes | longest run | run AX |
 |---|---|---|---|---|---|
-| burst_ln | 520 ns, reltol 1e-3, breakpoints over the events of tt and ff, bypass | 5 | 73.4 | 16.7 | 85.4 |
-| model | block decks, the idle macro's AC run, 220 ns of the whole macro in LN with breakpoints over the corner's events, the model and the estimator | 5 | 65.7 | 14.7 | 68.3 |
-| march | 480 ns, with Icarus in d_cosim, bypass | 5 | 56.2 | 20.9 | 67.9 |
-| burst_fast | 160 ns, reltol 1e-3, bypass, then the butterfly on a circuit of its own | 5 | 21.0 | 5.7 | 21.3 |
-| startup | 1.075 us (1 us ramp), breakpoints over ctrl's set | 5 | 18.7 | 3.9 | 23.8 |
-| ln_switch | 480 ns (tt, ss, ff), bypass | 3 | 17.7 | 7.8 | 19.8 |
-| bl_diff | 52 ns, bypass, 20 samples a corner | 105 | 16.6 | 0.2 | 22.0 |
-| burst_ln_solid | 240 ns (tt, ff), as burst_ln | 2 | 14.7 | 7.7 | 17.0 |
-| crossing_ln | 56 ns, steps near 4 ps over the measured events | 5 | 9.9 | 2.2 | 11.6 |
-| crossing | 35 ns, steps near 4 ps over the measured events | 5 | 8.2 | 1.7 | 9.3 |
-| write_read | 105 ns (ss, sf), 50 ps cap | 2 | 5.7 | 2.9 | 6.1 |
-| sa_offset | 14 transients of 3 ns (a repeat over 12 ns where undecided), 50 samples at tt and 20 at ss | 70 | 2.8 | 0.1 | 2.8 |
-| the faults' runs | bl_diff with the swapped pair, the rail fault, the March fault | 14 | 2.1 | | 2.5 |
-| bist_flow, bist, bist_reset | the ORFS flow on 2 cores, Icarus | 3 | 0.9 | | 0.9 |
-| model_rail, butterfly | seconds each | 10 | 0.0 | | 0.1 |
-| sae_drv, replica_col, rsb_rail | their own configurations | 16 | 1.8 | | 2.1 |
+| burst_ln | 520 ns, reltol 1e-3, breakpoints over the events of tt and ff, bypass | 5 | 107.1 | 23.7 | 73.4 |
+| model | block decks, the idle macro's AC run, 220 ns of the whole macro in LN with breakpoints over the corner's events, the model and the estimator | 5 | 99.9 | 22.2 | 65.7 |
+| march | 480 ns, with Icarus in d_cosim, bypass | 5 | 83.5 | 30.0 | 56.2 |
+| startup | 1.075 us (1 us ramp), breakpoints over ctrl's set | 5 | 32.3 | 7.0 | 18.7 |
+| bl_diff | 52 ns, bypass, 20 samples a corner | 105 | 27.8 | 0.4 | 16.6 |
+| burst_fast | 160 ns, reltol 1e-3, bypass, then the butterfly on a circuit of its own | 5 | 27.8 | 7.8 | 21.0 |
+| ln_switch | 480 ns (tt, ss, ff), bypass | 3 | 22.4 | 9.6 | 17.7 |
+| burst_ln_solid | 240 ns (tt, ff), as burst_ln | 2 | 19.0 | 9.9 | 14.7 |
+| write_cold | 130 ns (ss, tt at 1.98 V, -40 C), 20 ps cap | 2 | 15.6 | 7.8 | |
+| crossing_ln | 56 ns, steps near 4 ps over the measured events | 5 | 12.8 | 2.8 | 9.9 |
+| crossing | 35 ns, steps near 4 ps over the measured events | 5 | 10.3 | 2.2 | 8.2 |
+| write_read | 105 ns (ss, sf), 50 ps cap | 2 | 6.5 | 3.3 | 5.7 |
+| sa_offset | 14 transients of 3 ns (a repeat over 12 ns where undecided), 50 samples at tt and 20 at ss | 70 | 3.8 | 0.1 | 2.8 |
+| the faults' runs | bl_diff with the swapped pair, the rail fault, the March fault | 14 | 2.8 | | 2.1 |
+| bist_flow, bist, bist_reset | the ORFS flow on 2 cores, Icarus | 3 | 1.4 | | 0.9 |
+| model_rail, butterfly | seconds each | 10 | 0.0 | | 0.0 |
+| sae_drv, replica_col, rsb_rail | their own configurations | 16 | 2.0 | | 1.8 |
 
-The cowslip benches add up to 313.7 minutes.
+The cowslip benches add up to 473.2 minutes.
 
 ## Documents
 

@@ -1457,4 +1457,12 @@ Run BA also moved bounce_ln at ff from 1.78 to 1.90 mV, supply_current at tt to 
 access_fast at ss to 7.655 ns. Other attempts in run AZ: the copy from ckd ended the write's set
 after the clock's fall at ss (write_read there read wrong); go from rdb let a write after a read
 through at sf; the copy on every access cost 9.9 uA at tt.
+In run BC (CI of 831d815) every burst, March, startup and write bench read right at each of its
+corners. D was ahead of the wordline by 1.05 ns at the least (burst_fast at ff; LN 2.43 ns, and
+write_cold 1.64 ns at ss and 1.35 at tt, both at 1.98 V and -40 C). bounce_ln read 1.90 mV at
+ff, and bounce_ln_solid 1.81 mV at ff, now met; model_agreement lay between 7.2 % (ss) and
+22.7 % (fs), supply_current at tt read 481.4 uA (476.2 in run AX) and access_fast at ss 7.655
+ns (7.62). Run BC took 99.8 minutes and 477.8 CPU-minutes against run AX's 66.8 and 317.8,
+with every bench 1.1 to 1.7 times slower, bl_diff and sa_offset too; side by side in run BB
+the model bench at fs took 1171 s with the replica and 1083 s without it.
 
