@@ -19,8 +19,8 @@ Vs_sa VDDL VDDL_SA 0
 * digital side: clock, WE and LN as sender inputs
 Vck sck 0 PWL(0 0 5n 0 5.15n {vdig} 10n {vdig} 10.15n 0 15n 0 15.15n {vdig} 20n {vdig} 20.15n 0
 + 30n 0 30.15n {vdig} 50n {vdig} 50.15n 0 70n 0 70.15n {vdig} 90n {vdig} 90.15n 0)
-* WE moves with the clock, as from the macro's registers. Set 2 ns ahead of the read instead, RD
-* rose before the held write's replica bitline was restored (ss), and SAE fired early.
+* WE moves with the clock, as the macro's registers move it: WE ahead of the read's clock raises
+* RD before a held write's replica bitline is restored (ss), and SAE fires early.
 Vwe swe 0 PWL(0 {vdig} 15n {vdig} 15.15n 0 30n 0 30.15n {vdig} 70n {vdig} 70.15n 0)
 Vln sln 0 PWL(0 0 22n 0 22.15n {vdig})
 Vz sz 0 0
